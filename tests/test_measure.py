@@ -1,0 +1,265 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+VDD = 1.8
+REF = 50e-9
+FIRST_EDGE = 5e-9
+RISE = 50e-12
+
+
+def clock(time, period, shift):
+    """Square wave of swing VDD with rising crossings at shift + k period."""
+    phase = np.mod((time - shift) / period + 0.25, 1.0) - 0.25
+    level = np.minimum(phase * period / RISE + 0.5, (period / 2 - phase * period) / RISE + 0.5)
+    return VDD * np.clip(level, 0.0, 1.0)
+
+
+def exponential_tail(time, start, amplitude, tau):
+    return np.where(time > start, amplitude * np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+
+
+def centred_tail(centre, start, amplitude, tau, period=REF):
+    """Exact mean of the exponential tail over one period centred on a reference edge."""
+    low = max(centre - period / 2, start)
+    high = centre + period / 2
+    if high <= start:
+        return 0.0
+    return amplitude * tau / period * (math.exp(-(low - start) / tau) - math.exp(-(high - start) / tau))
+
+
+def expected_recovery(start, amplitude, tau, band=3e-3):
+    edges = FIRST_EDGE + REF * np.arange(200)
+    edges = edges[edges > start]
+    deviation = np.array([abs(centred_tail(edge, start, amplitude, tau)) for edge in edges])
+    last = np.nonzero(deviation >= band)[0][-1]
+    d0, d1 = deviation[last], deviation[last + 1]
+    return edges[last] + (d0 - band) / (d0 - d1) * REF - start
+
+
+def grid(stop, step=5e-12):
+    return np.arange(0.0, stop, step)
+
+
+# edges
+
+def test_rising_edges_of_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    signal = np.linspace(0, 1.0, 11)
+    assert measure.rising_edges(time, signal, 0.35) == pytest.approx([3.5e-9])
+
+
+def test_falling_edges_are_not_rising():
+    time = grid(200e-9)
+    ref = clock(time, REF, FIRST_EDGE)
+    rising = measure.rising_edges(time, ref, VDD / 2)
+    falling = measure.rising_edges(time, VDD - ref, VDD / 2)
+    assert rising[:3] == pytest.approx([5e-9, 55e-9, 105e-9], abs=1e-13)
+    assert falling[:3] == pytest.approx([30e-9, 80e-9, 130e-9], abs=1e-13)
+
+
+def test_phase_error_sign():
+    ref = np.array([5e-9, 55e-9])
+    assert measure.phase_errors(ref, ref + 30e-12) == pytest.approx([30e-12, 30e-12])
+    assert measure.phase_errors(ref, ref - 30e-12) == pytest.approx([-30e-12, -30e-12])
+
+
+def test_phase_error_picks_nearest_edge():
+    ref = np.array([55e-9])
+    div = np.array([5.02e-9, 54.9e-9, 105e-9])
+    assert measure.phase_errors(ref, div) == pytest.approx([-100e-12])
+
+
+# cycle averages
+
+def test_cycle_average_holds_one_pulse():
+    time = grid(200e-9)
+    area = 0.5 * 1e-9
+    pulse = np.where((time > 60e-9) & (time < 61e-9), 0.5, 0.0)
+    signal = 0.8 + pulse
+    centres, averages = measure.cycle_averages(time, signal, np.array([5e-9, 55e-9, 105e-9]))
+    assert centres == pytest.approx([55e-9, 105e-9])
+    assert averages == pytest.approx([0.8 + area / REF, 0.8], abs=2e-5)
+
+
+def test_cycle_average_of_ramp_is_its_centre():
+    time = grid(200e-9)
+    _, averages = measure.cycle_averages(time, 1e6 * time, np.array([55e-9, 105e-9]))
+    assert averages == pytest.approx([0.055, 0.105], rel=1e-6)
+
+
+# lock bench
+
+def lock_run(offset_ps=20.0, tau=0.3e-6, excursion=20e-3, late_phase=None):
+    time = grid(3.5e-6)
+    phase = 1e-12 * offset_ps + 2e-9 * np.exp(-time / 0.25e-6)
+    if late_phase is not None:
+        index, error = late_phase
+        edge = FIRST_EDGE + index * REF
+        phase = np.where(np.abs(time - edge) < REF / 2, error, phase)
+    waves = {
+        "time": time,
+        "vref": clock(time, REF, FIRST_EDGE),
+        "vdiv": clock(time, REF, FIRST_EDGE + phase),
+        "vctl": 0.8 + excursion * np.exp(-time / tau),
+        "vclk": clock(time, 1 / 480e6, 0.1e-9),
+        "idd": -1.2e-3 + 0.3e-3 * np.sin(2 * np.pi * time / REF),
+    }
+    return waves
+
+
+def test_lock_figures_known_answers():
+    figures = measure.lock_figures(lock_run())
+    assert figures["fout_mhz"] == pytest.approx(480.0, abs=0.01)
+    assert figures["idd_ma"] == pytest.approx(1.2, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
+    assert figures["spo_ps"] == pytest.approx(20.0, abs=0.5)
+
+    # the vc band closes first: 20 mV exp(-t/0.3 us) under 3 mV from 0.57 us; the phase
+    # (20 ps + 2 ns exp(-t/0.25 us)) is under 100 ps from 0.8047 us, so the window opens at 0.805 us
+    assert figures["lock_time_us"] == pytest.approx(0.805, abs=1e-6)
+
+
+def test_lock_time_follows_vc_band():
+    figures = measure.lock_figures(lock_run(tau=0.6e-6))
+    edges = FIRST_EDGE + REF * np.arange(1, 70)
+    deviation = np.array([centred_tail(edge, 0.0, 20e-3, 0.6e-6) for edge in edges])
+    first = edges[np.nonzero(deviation < 3e-3)[0][0]]
+    assert figures["lock_time_us"] == pytest.approx(first * 1e6, abs=1e-6)
+
+
+def test_early_phase_glitch_restarts_window():
+    # the clean window opens at edge 16; a 150 ps error at edge 17 moves it to edge 18
+    glitch = measure.lock_figures(lock_run(late_phase=(17, 150e-12)))["lock_time_us"]
+    assert glitch == pytest.approx((FIRST_EDGE + 18 * REF) * 1e6, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(10e-12, -80e-12), (-80e-12, 10e-12)])
+def test_worst_phase_error_in_both_orders(errors):
+    waves = lock_run(offset_ps=0.0)
+    time = waves["time"]
+    shift = np.zeros_like(time)
+    for index, error in zip((66, 67), errors):
+        edge = FIRST_EDGE + index * REF
+        shift = np.where(np.abs(time - edge) < REF / 2, error, shift)
+    waves["vdiv"] = clock(time, REF, FIRST_EDGE + shift)
+    figures = measure.lock_figures(waves)
+    assert figures["phase_error_ps"] == pytest.approx(80.0, abs=0.5)
+
+
+def test_unlocked_run_has_no_lock_time():
+    waves = lock_run()
+    waves["vdiv"] = clock(waves["time"], REF * 1.01, FIRST_EDGE)
+    figures = measure.lock_figures(waves)
+    assert figures["lock_time_us"] is None
+    assert figures["phase_error_ps"] > 100
+
+
+# strike bench
+
+def strike_run(strike, amplitude, tau, prestrike=0.0, stop=2.5e-6):
+    time = grid(stop, 10e-12)
+    vc = 0.8 + exponential_tail(time, strike, amplitude, tau)
+    vc = vc + prestrike * np.exp(-time / 0.1e-6)
+    return {
+        "time": time,
+        "vref": clock(time, REF, FIRST_EDGE),
+        "vdiv": clock(time, REF, FIRST_EDGE + 10e-12),
+        "vctl": vc,
+    }
+
+
+@pytest.mark.parametrize("amplitude", [30e-3, -30e-3])
+@pytest.mark.parametrize("strike", [0.2e-6, 0.22e-6])
+def test_recovery_at_two_strike_phases(strike, amplitude):
+    figures = measure.strike_figures(strike_run(strike, amplitude, 0.1e-6), strike_time=strike)
+    assert figures["recovery_us"] == pytest.approx(expected_recovery(strike, amplitude, 0.1e-6) * 1e6, abs=2e-4)
+
+
+def test_recovery_scales_with_time_constant():
+    fast = measure.strike_figures(strike_run(0.2e-6, 30e-3, 0.1e-6))["recovery_us"]
+    slow = measure.strike_figures(strike_run(0.2e-6, 30e-3, 0.2e-6))["recovery_us"]
+    assert slow / fast == pytest.approx(expected_recovery(0.2e-6, 30e-3, 0.2e-6) / expected_recovery(0.2e-6, 30e-3, 0.1e-6), rel=1e-3)
+    assert 1.8 < slow / fast < 2.2
+
+
+def test_peak_of_strike():
+    figures = measure.strike_figures(strike_run(0.2e-6, -0.09, 20e-9))
+    assert figures["peak_mv"] == pytest.approx(90.0, abs=0.2)
+
+
+def test_late_settling_leaves_recovery_missing():
+    # 5 mV still settling in the last cycle before the strike
+    figures = measure.strike_figures(strike_run(0.2e-6, 30e-3, 0.1e-6, prestrike=40e-3))
+    assert figures["prestrike_dev_mv"] > 1.0
+    assert figures["recovery_us"] is None
+
+
+def test_strike_that_never_settles_is_missing():
+    figures = measure.strike_figures(strike_run(0.2e-6, 30e-3, 3e-6))
+    assert figures["recovery_us"] is None
+
+
+# files and the command line
+
+def write_waves(path, waves, columns):
+    rows = np.column_stack([waves[name] for name in columns])
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["measure.py", "lock", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    (tmp_path / "lock.dat").write_text("time vref vdiv vctl vclk idd\n0 0 0 0.8 0 0\n1e-9 0 0 nan? 0 0\n")
+    assert measure.main(["measure.py", "lock", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_truncated_file_fails(tmp_path):
+    (tmp_path / "lock.dat").write_text("time vref vdiv vctl vclk idd\n0 0 0 0.8 0 0\n1e-9 0 0\n")
+    with pytest.raises(measure.WaveformError, match="fields"):
+        measure.read_waveforms(tmp_path / "lock.dat", measure.LOCK_COLUMNS)
+
+
+def test_file_without_a_column_fails(tmp_path):
+    (tmp_path / "lock.dat").write_text("time vref vdiv\n0 0 0\n1e-9 0 0\n")
+    with pytest.raises(measure.WaveformError, match="vctl"):
+        measure.read_waveforms(tmp_path / "lock.dat", measure.LOCK_COLUMNS)
+
+
+def test_lock_command_prints_figures(tmp_path, capsys):
+    waves = lock_run()
+    keep = slice(None, None, 4)
+    write_waves(tmp_path / "lock.dat", {name: values[keep] for name, values in waves.items()}, measure.LOCK_COLUMNS)
+    assert measure.main(["measure.py", "lock", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fout_mhz"]) == pytest.approx(480.0, abs=0.01)
+    assert float(printed["idd_ma"]) == pytest.approx(1.2, abs=0.01)
+
+
+def test_strike_command_ratio_in_order(tmp_path, capsys):
+    for mode, tau in (("hard", 0.1e-6), ("normal", 0.2e-6)):
+        write_waves(tmp_path / f"strike_{mode}.dat", strike_run(0.2e-6, 30e-3, tau), measure.STRIKE_COLUMNS)
+    assert measure.main(["measure.py", "strike", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    hard, normal = float(printed["recovery_hard_us"]), float(printed["recovery_normal_us"])
+    assert hard < normal
+    assert float(printed["recovery_ratio"]) == pytest.approx(hard / normal, rel=1e-4)
+    assert float(printed["peak_hard_mv"]) == pytest.approx(30.0, abs=0.2)
+
+
+def test_missing_figure_is_printed_as_missing(capsys):
+    measure.show("recovery_hard_us", None)
+    measure.show("recovery_ratio", float("nan"))
+    assert capsys.readouterr().out.splitlines() == ["recovery_hard_us = missing", "recovery_ratio = missing"]

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Waveform figures of the KULM-CLOCK benches.
+
+    measure.py lock DIR                     lock.dat in DIR
+    measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
+
+Figures are printed as `name = value`, and as `name = missing` where they
+cannot be found.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+REF_PERIOD = 50e-9
+PHASE_LIMIT = 100e-12
+BAND = 3e-3
+WINDOW_CYCLES = 10
+STRIKE_TIME = 0.2e-6
+PRESTRIKE_BAND = 1e-3
+
+LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
+STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveforms(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise WaveformError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: header lacks {', '.join(missing)} (has {' '.join(header) or 'nothing'})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a sample is not finite")
+    time = data[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+
+    # ngspice repeats a time point at breakpoints
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: data[keep, header.index(name)] for name in columns}
+
+
+def rising_edges(time, signal, threshold):
+    """Interpolated times at which signal rises through threshold."""
+    below = signal < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of a piecewise-linear signal over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def cycle_averages(time, signal, ref_edges, period=REF_PERIOD):
+    """Mean over one reference period centred on each reference edge that has a whole window."""
+    centres, values = [], []
+    for edge in ref_edges:
+        start, stop = edge - period / 2, edge + period / 2
+        if start >= time[0] and stop <= time[-1]:
+            centres.append(edge)
+            values.append(window_mean(time, signal, start, stop))
+    return np.array(centres), np.array(values)
+
+
+def phase_errors(ref_edges, div_edges):
+    """Signed time from each reference edge to the nearest feedback edge (positive: feedback late)."""
+    if len(div_edges) == 0:
+        return np.full(len(ref_edges), np.nan)
+    nearest = np.abs(div_edges[None, :] - np.asarray(ref_edges)[:, None]).argmin(axis=1)
+    return div_edges[nearest] - ref_edges
+
+
+def lock_value(averages, cycles=WINDOW_CYCLES):
+    if len(averages) < cycles:
+        return None
+    return float(np.mean(averages[-cycles:]))
+
+
+def lock_time(centres, averages, errors, value, cycles=WINDOW_CYCLES, phase_limit=PHASE_LIMIT, band=BAND):
+    """Reference edge that opens the first window of locked cycles, or None."""
+    good = (np.abs(errors) < phase_limit) & (np.abs(averages - value) < band)
+    for first in range(len(good) - cycles + 1):
+        if good[first:first + cycles].all():
+            return float(centres[first])
+    return None
+
+
+def recovery(centres, averages, value, strike_time, band=BAND):
+    """Time from the strike until the cycle average last leaves the band, or None if it never settles.
+
+    The crossing is interpolated between the last cycle outside the band and the next one.
+    """
+    after = centres > strike_time
+    times, deviation = centres[after], np.abs(averages[after] - value)
+    outside = np.nonzero(deviation >= band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        return None
+    d0, d1 = deviation[last], deviation[last + 1]
+    t0, t1 = times[last], times[last + 1]
+    crossing = t0 + (d0 - band) * (t1 - t0) / (d0 - d1)
+    return float(crossing - strike_time)
+
+
+def centred_on_reference(time, vref, vdiv, threshold):
+    ref_edges = rising_edges(time, vref, threshold)
+    div_edges = rising_edges(time, vdiv, threshold)
+    return ref_edges, div_edges
+
+
+def lock_figures(waves):
+    time = waves["time"]
+    swing = float(np.max(waves["vref"]))
+    threshold = swing / 2
+    ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
+    centres, averages = cycle_averages(time, waves["vctl"], ref_edges)
+    errors = phase_errors(centres, div_edges)
+    figures = dict.fromkeys(("lock_time_us", "phase_error_ps", "fout_mhz", "spo_ps", "idd_ma"))
+
+    value = lock_value(averages)
+    if value is not None:
+        found = lock_time(centres, averages, errors, value)
+        if found is not None:
+            figures["lock_time_us"] = found * 1e6
+        last = errors[-WINDOW_CYCLES:]
+        if np.all(np.isfinite(last)):
+            figures["phase_error_ps"] = float(np.max(np.abs(last))) * 1e12
+            figures["spo_ps"] = float(np.mean(last)) * 1e12
+
+    if len(ref_edges) > WINDOW_CYCLES:
+        start, stop = ref_edges[-WINDOW_CYCLES - 1], ref_edges[-1]
+        clock = rising_edges(time, waves["vclk"], threshold)
+        clock = clock[(clock >= start) & (clock <= stop)]
+        if len(clock) > 2:
+            figures["fout_mhz"] = (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6
+        figures["idd_ma"] = abs(window_mean(time, waves["idd"], start, stop)) * 1e3
+    return figures
+
+
+def strike_figures(waves, strike_time=STRIKE_TIME):
+    """Recovery, peak and the pre-strike state of one strike run."""
+    time = waves["time"]
+    threshold = float(np.max(waves["vref"])) / 2
+    ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
+    centres, averages = cycle_averages(time, waves["vctl"], ref_edges)
+    errors = phase_errors(centres, div_edges)
+    figures = dict.fromkeys(("recovery_us", "peak_mv", "prestrike_dev_mv", "prestrike_phase_ps"))
+
+    if time[0] < strike_time < time[-1]:
+        before = np.interp(strike_time, time, waves["vctl"])
+        after = time >= strike_time
+        figures["peak_mv"] = float(np.max(np.abs(waves["vctl"][after] - before))) * 1e3
+
+    value = lock_value(averages)
+    settled = np.nonzero(centres + REF_PERIOD / 2 <= strike_time)[0]
+    if value is None or len(settled) == 0:
+        return figures
+    last = settled[-1]
+    deviation = averages[last] - value
+    figures["prestrike_dev_mv"] = deviation * 1e3
+    if np.isfinite(errors[last]):
+        figures["prestrike_phase_ps"] = float(errors[last]) * 1e12
+    locked = abs(deviation) <= PRESTRIKE_BAND and abs(errors[last]) <= PHASE_LIMIT
+    found = recovery(centres, averages, value, strike_time)
+    if locked and found is not None:
+        figures["recovery_us"] = found * 1e6
+    return figures
+
+
+def show(name, value):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        print(f"{name} = missing")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in ("lock", "strike"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(argv[2])
+    try:
+        if argv[1] == "lock":
+            for name, value in lock_figures(read_waveforms(folder / "lock.dat", LOCK_COLUMNS)).items():
+                show(name, value)
+        else:
+            runs = {mode: strike_figures(read_waveforms(folder / f"strike_{mode}.dat", STRIKE_COLUMNS))
+                    for mode in ("hard", "normal")}
+            for mode, figures in runs.items():
+                for name, value in figures.items():
+                    stem, unit = name.rsplit("_", 1)
+                    show(f"{stem}_{mode}_{unit}", value)
+            hard, normal = runs["hard"]["recovery_us"], runs["normal"]["recovery_us"]
+            show("recovery_ratio", hard / normal if hard is not None and normal else None)
+    except WaveformError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
