@@ -140,6 +140,18 @@ def test_early_phase_glitch_restarts_window():
     assert glitch == pytest.approx((FIRST_EDGE + 18 * REF) * 1e6, abs=1e-6)
 
 
+def test_pass_through_band_is_not_lock():
+    # vc rings through the band for 15 cycles from edge 10, leaves it and settles from edge 40
+    waves = lock_run(offset_ps=0.0, excursion=0.0)
+    time = waves["time"]
+    swing = np.where(time < FIRST_EDGE + 9.5 * REF, 20e-3, 0.0)
+    swing = np.where((time > FIRST_EDGE + 24.5 * REF) & (time < FIRST_EDGE + 39.5 * REF), -10e-3, swing)
+    waves["vctl"] = 0.8 + swing
+    waves["vdiv"] = clock(time, REF, FIRST_EDGE)
+    figures = measure.lock_figures(waves)
+    assert figures["lock_time_us"] == pytest.approx((FIRST_EDGE + 40 * REF) * 1e6, abs=1e-6)
+
+
 @pytest.mark.parametrize("errors", [(10e-12, -80e-12), (-80e-12, 10e-12)])
 def test_worst_phase_error_in_both_orders(errors):
     waves = lock_run(offset_ps=0.0)

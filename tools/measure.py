@@ -109,12 +109,17 @@ def lock_value(averages, cycles=WINDOW_CYCLES):
 
 
 def lock_time(centres, averages, errors, value, cycles=WINDOW_CYCLES, phase_limit=PHASE_LIMIT, band=BAND):
-    """Reference edge that opens the first window of locked cycles, or None."""
+    """Reference edge that opens the locked tail of the run, or None.
+
+    Every cycle from that edge to the end must be locked, and the tail must hold at least
+    one whole window, so a trajectory that only passes through the band is not lock.
+    """
     good = (np.abs(errors) < phase_limit) & (np.abs(averages - value) < band)
-    for first in range(len(good) - cycles + 1):
-        if good[first:first + cycles].all():
-            return float(centres[first])
-    return None
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    if len(good) - first < cycles:
+        return None
+    return float(centres[first])
 
 
 def recovery(centres, averages, value, strike_time, band=BAND):
