@@ -1,0 +1,73 @@
+.subckt kulm_cp_slice vdd vss pgate pcas ngate ncas up upb dn dnb out dummy
+* up source, four units of wl 96 um2 for 0.3% sigma
+xpsrc1 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpsrc2 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpsrc3 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpsrc4 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* wide, low vsg for headroom
+xpcas pc pcas ps vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* up steering, about 2 ff each on the pfd
+xpout out upb pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpdum dummy up pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* down source, four units of wl 36 um2 for 0.36% sigma
+xnsrc1 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnsrc2 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnsrc3 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnsrc4 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xncas nc ncas ns vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* down steering
+xnout out dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndum dummy dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt kulm_cp vdd vss ibias hard up upb dn dnb out dummy bias_buf
+* reference, the unit of every nmos source
+xnref nr ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* same vds as the sources, so ip is exact
+xnrefc ibias ncas nr vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cascode biases
+xnpc pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascode vsg plus about 0.2 v
+xpcd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpnc ncas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode vgs plus about 0.2 v
+xncd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* up reference leg, matched to the down sources
+xnleg1 nl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnleg2 nl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnleg3 nl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnleg4 nl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnlegc pbias ncas nl vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpref1 pr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpref2 pr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpref3 pr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpref4 pr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xprefc pbias pcas pr vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* buffer bias
+xnbuf nbf ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xnbufc bias_buf ncas nbf vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* mode inverter
+xpinv hardb hard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xninv hardb hard vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* slice 2 to 4 gates, pulled to the rails when off
+xnpass_p pbias hard pgate_h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppass_p pbias hardb pgate_h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpoff pgate_h hard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpass_n ibias hard ngate_h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppass_n ibias hardb ngate_h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoff ngate_h hardb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slices
+xslice1 vdd vss pbias pcas ibias ncas up upb dn dnb out dummy kulm_cp_slice
+xslice2 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
+xslice3 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
+xslice4 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
+.ends
