@@ -35,7 +35,9 @@ xroot clk_out 0 0 vdd_bench vdd_bench clk_root sky130_fd_sc_hd__clkbuf_16
 croot clk_root 0 50f
 cdiv div_out 0 5f
 
+* a known start: the ring from one stage at ground, the detector cleared
 .ic v(xpll.vc)=0.8 v(xpll.x)=0 v(xpll.m)=0
+.ic v(xpll.xvco.r1)=0 v(xpll.xpfd.xfup.q)=0 v(xpll.xpfd.xfdn.q)=0
 
 .control
 set num_threads=1

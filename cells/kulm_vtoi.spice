@@ -10,7 +10,7 @@ xvc0 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xvc1 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc2 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc3 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=1 l=48  $ sets kvco, which then falls as the resistor rises
+xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=1 l=56  $ sets kvco, which then falls as the resistor rises
 
 * share that follows vdd, (vdd - vgs) / r
 xrref vdd nref vss sky130_fd_pr__res_high_po w=1 l=1100  $ about 3.4 uA at 1.8 V
@@ -33,18 +33,18 @@ xnf1 nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 
 * offset current into pbias
 xsv0 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsf0 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsf1 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsf0 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xsf1 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * clamp current ic, same vdd share as the offset
 xcv0 pbias nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvp0 pcl nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcf0 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
-xcfp0 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
-xcf1 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
-xcfp1 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
-xcf2 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
-xcfp2 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=4.67 l=1 nf=1 ad=1.354 as=1.354 pd=9.92 ps=9.92
+xcf0 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
+xcfp0 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
+xcf1 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
+xcfp1 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
+xcf2 pbias nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
+xcfp2 pcl nfix vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=1 nf=1 ad=1.114 as=1.114 pd=8.26 ps=8.26
 
 * pbias gets ic - max(0, ic - ivc), so the vc branch adds at most ic
 * nx takes the excess of ic over ivc; nx2, py and py2 return it into pbias.
