@@ -37,7 +37,7 @@ cdiv div_out 0 5f
 
 * a known start: the ring from one stage at ground, the detector cleared
 .ic v(xpll.vc)=0.8 v(xpll.x)=0 v(xpll.m)=0
-.ic v(xpll.xvco.r1)=0 v(xpll.xpfd.xfup.q)=0 v(xpll.xpfd.xfdn.q)=0
+.ic v(xpll.xvco.r1)=0 v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 
 .control
 set num_threads=1
