@@ -1,7 +1,7 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 
-.PHONY: all div test lock-tt signoff clean
+.PHONY: all div test lock-tt strike-tt signoff clean
 
 all: div
 
@@ -14,8 +14,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 lock-tt: div
-	signoff sim $(CONFIG) lock --corner tt --at hard=0
-	signoff sim $(CONFIG) lock --corner tt --at hard=1
+	signoff sim $(CONFIG) lock --corner tt --at hard=0,1
+
+strike-tt: div
+	signoff sim $(CONFIG) strike --corner tt
 
 signoff: div
 	signoff run $(CONFIG)

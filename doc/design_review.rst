@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit existed, by reviewers with no part in it, who worked failing cases through by hand and with an event-driven linear model of the loop. Each finding below is kept with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part stands in ``signoff/pending`` and the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Presetting both vc and x to the lock voltage empties C1, so vc collapses to tens of millivolts and the strike lands in acquisition.
+     - blocks every strike row
+     - The strike bench presets vc to V480 and x and m to 0 V.
+     - ``benches/strike.tcl`` (its ``.ic`` line) and the pre-strike figures it prints at every corner.
+   * - DR2
+     - Only four reference cycles precede the strike, too few for a ten-cycle lock value.
+     - blocks every strike row
+     - The lock value is the mean of the last ten cycles of the run; recovery is missing when the last cycle before the strike is off by more than 1 mV or 100 ps.
+     - ``strike_figures`` in ``tools/measure.py``; ``test_late_settling_leaves_recovery_missing``.
+   * - DR3
+     - The hardened sampled loop can limit-cycle with a fast Kvco although fn_hard passes.
+     - blocks ratio and lock at the slow corners
+     - zeta centred at 0.8; the V-to-I is degenerated in res_high_po so Kvco falls as Rp rises.
+     - Rows ``fn_hard`` and ``loop_stability`` (model bench, not built yet, pending); ``recovery_ratio``.
+   * - DR4
+     - A sliding cycle average puts hardened recovery on a cliff that moves 25 % with 0.25 ns of strike timing.
+     - blocks ``model_analytic``
+     - One cycle average per reference edge, centred on it; the band crossing is interpolated; reference edges at 5 ns + k x 50 ns in every bench.
+     - ``test_recovery_at_two_strike_phases``; row ``model_analytic`` (pending).
+   * - DR5
+     - The divider misses counts at ss_cold, loses feedback edges and pumps vc to the rail.
+     - blocks lock at ss_cold
+     - Terminal count registered one cycle ahead; the VCO's top frequency clamped under the divider's limit.
+     - Row ``divider_at_vco_top`` (vco bench) at every corner.
+   * - DR6
+     - At ss, -40 C, 1.62 V the buffer's two input pairs leave a gap from 0.53 to 0.82 V.
+     - blocks the buffer rows at ss_cold
+     - Forward body bias on both pairs and a low current density; the buffer bench is run at ss_cold first.
+     - Rows ``buffer_tracking`` and ``buffer_phase_margin`` at ss_cold.
+   * - DR7
+     - Current sources sized per device leave a 1.2 % sigma of the up/down difference, so one of 30 samples likely exceeds 3 %.
+     - likely fails ``cp_mismatch``
+     - Sources sized for a 0.75 % sigma of the difference.
+     - Row ``cp_mismatch``, 30 samples at every corner.
+   * - DR8
+     - The down-side source drops into triode at vc = 0.5 V at ss_hot, not ss_cold.
+     - costs a redesign
+     - Down-side compliance budgeted at ss_hot, up side at ss_cold.
+     - Row ``cp_mismatch`` at ss_hot, whose sweep reaches 0.5 V.
+   * - DR9
+     - Normal-mode lock at ss_hot takes 2.6 to 2.95 us and misses 3 us with 50 ps of offset.
+     - margin
+     - zeta at 0.8, the resistor tracking of DR3, and V480 within 0.65 to 0.95 V at every corner.
+     - Row ``lock_time`` at every corner.
+   * - DR10
+     - Sixteen whole-PLL runs do not fit the CI budget as planned.
+     - CI time
+     - The strike bench runs its modes in parallel; the cost of one run and of CI are measured and stated in the README.
+     - The README's run-time table.
+   * - DR11
+     - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
+     - PLL never locks from reset
+     - f_top bounded to 530 to 660 MHz; the routed divider with its extracted wiring is to replace the synthesised one in the benches.
+     - ``f_top_mhz`` and ``div_ratio_top`` of the vco bench; the routed divider and the lock run from reset are not built yet (pending).
+   * - DR12
+     - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
+     - lock fails at high supply
+     - A share of the V-to-I current and of its clamp flows from vdd through res_high_po; the ring's own supply dependence was measured first. The corner ss_cold_hv runs every row.
+     - Rows ``vco_high_end``, ``lock_time`` and ``fout`` at ss_cold_hv.
+   * - DR13
+     - The first divider closes at 365 MHz at ss_cold.
+     - PLL cannot lock at the slow corners
+     - A 2/3 prescaler and a half-rate counter (DR14).
+     - Not built yet: the divider keeps its first form until the corners are closed (pending).
+   * - DR14
+     - No full-rate counter closes at 1.45 ns at ss_n40C_1v60.
+     - divider limit under f_top
+     - Only a 2/3 prescaler runs at the VCO rate; a loadable counter at half rate sets its modulus.
+     - Not built yet (pending), then ``make div-timing`` and row ``divider_setup_slack``.
+   * - DR15
+     - Kvco taken from the range end points reads 458 instead of 800 MHz/V and misleads the model.
+     - model rows pass on wrong numbers
+     - Kvco is the slope between V480 - 30 mV and V480 + 30 mV.
+     - ``kvco_mhz_per_v`` of the vco bench; the model rows (pending).
+   * - DR16
+     - No clamp fits f_top into 530 to 620 MHz over the corners.
+     - VCO range
+     - The ceiling is 660 MHz once the prescaler sets the divider's limit; the clamp is centred near 592 MHz.
+     - ``f_top_mhz`` of the vco bench at every corner.
+   * - DR17
+     - A share from vdd makes V480 follow the resistor corner and leave the 0.65 to 0.95 V window.
+     - V480 out of window
+     - Vc branch with L = 1 um and V480 centred at 0.79 V.
+     - ``v480_v`` of the vco bench at every corner.
+   * - DR18
+     - The drawn blocks' DC rows repeat the schematic for any layout that passes LVS.
+     - layout matching unchecked
+     - A centroid script reads the matched groups from the layout.
+     - Not built yet: the core is not drawn (pending).

@@ -1,0 +1,14 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and its fix.
+
+PFD reset pulse of 1.1 ns
+-------------------------
+
+The first reset chain, four inverters with 0.5 um channels, gave a reset pulse of 1.11 ns at tt, twice the 600 ps ceiling. Most of the delay was not in the chain. The clear line drove eight gate inputs of the two flops from a minimum inverter, and the flop's output NAND was minimum size, so the flop alone took 240 ps to clear. The chain was cut to two inverters, the last one sized for the clear line, and the output NAND doubled. The pulse is now 339 ps at tt, 490 ps at ss_cold, 471 ps at ss_hot and 270 ps at ff_cold (pfd bench, ``signoff sim`` at each corner).
+
+Strike bench start phase
+------------------------
+
+The plan aligned the first feedback edge with the first reference edge by choosing when the divider's reset is released. The divider counts VCO edges, so a later release moves that edge only in whole VCO periods (2.08 ns), and a misalignment of up to 1 ns was left. In normal mode 1 ns of phase error moves the cycle-averaged Vc by about 4.5 mV (Ip Rp times the error over the reference period), which the loop has not removed by the last cycle before the strike, so the pre-strike gate of 1 mV would fail. The bench now also chooses the ring's starting state. One stage node is held at a rail for the operating point, and the ten choices (five stages, two levels) start the ring a tenth of a period apart. The bench simulates all ten with Vc held at V480, keeps the one whose first feedback edge lies nearest the reference edge, and releases the divider a whole number of periods earlier or later if needed, so the residual error is under a twentieth of a period (about 100 ps).
