@@ -172,6 +172,10 @@ lassign [crossing $points $target_mhz] v480 slope
 held held_v480 $v480 0
 simulate held_v480
 set f [figure held_v480 f_mhz]
+if {abs($f - $target_mhz) > 0.02 * $target_mhz} {
+    puts stderr "strike.tcl: no V480 at this corner, $f MHz at vc = $v480 V"
+    exit 1
+}
 set v480 [expr {$v480 + ($target_mhz - $f) / $slope}]
 set period [expr {1e-6 / $target_mhz}]
 

@@ -12,7 +12,7 @@ KULM-CLOCK VCO range, V480, Kvco and the divider at the top frequency
 vsup vdd 0 {vdd}
 
 * vc steps, 1 kohm and 2 pF at the pin
-vvc vc_src 0 pwl(0 {lev0} 50n {lev0} 50.1n {lev1} 100n {lev1} 100.1n {lev2} 150n {lev2} 150.1n {lev3} 200n {lev3} 200.1n {lev4} 250n {lev4} 250.1n {lev5} 300n {lev5} 300.1n {lev6} 350n {lev6} 350.1n {lev7} 550n {lev7})
+vvc vc_src 0 pwl(0 {lev0} 50n {lev0} 50.1n {lev1} 100n {lev1} 100.1n {lev2} 150n {lev2} 150.1n {lev3} 200n {lev3} 200.1n {lev4} 250n {lev4} 250.1n {lev5} 300n {lev5} 300.1n {lev6} 350n {lev6} 350.1n {lev7} 650n {lev7})
 rvc vc_src vc 1k
 cvc vc 0 2p
 
@@ -39,7 +39,7 @@ set num_threads=1
 save v(clk_out) v(clk_div) v(div_out) v(vdd)
 
 * range steps and the top
-tran 5p 550n 0 20p
+tran 5p 650n 0 20p
 let half = v(vdd)[0] / 2
 let ta0 = -1
 let tb0 = -1

@@ -165,6 +165,13 @@ def test_worst_phase_error_in_both_orders(errors):
     assert figures["phase_error_ps"] == pytest.approx(80.0, abs=0.5)
 
 
+def test_offset_is_a_magnitude_either_way():
+    early = measure.lock_figures(lock_run(offset_ps=-30.0))
+    late = measure.lock_figures(lock_run(offset_ps=30.0))
+    assert early["spo_ps"] == pytest.approx(30.0, abs=0.5)
+    assert late["spo_ps"] == pytest.approx(30.0, abs=0.5)
+
+
 def test_unlocked_run_has_no_lock_time():
     waves = lock_run()
     waves["vdiv"] = clock(waves["time"], REF * 1.01, FIRST_EDGE)

@@ -164,7 +164,7 @@ def lock_figures(waves):
         last = errors[-WINDOW_CYCLES:]
         if np.all(np.isfinite(last)):
             figures["phase_error_ps"] = float(np.max(np.abs(last))) * 1e12
-            figures["spo_ps"] = float(np.mean(last)) * 1e12
+            figures["spo_ps"] = abs(float(np.mean(last))) * 1e12
 
     if len(ref_edges) > WINDOW_CYCLES:
         start, stop = ref_edges[-WINDOW_CYCLES - 1], ref_edges[-1]
