@@ -52,7 +52,19 @@ cdiv div_out 0 5f
 proc ring_start {ring} {
     set stage r[expr {$ring % 5 + 1}]
     set level [expr {$ring < 5 ? 0 : {{vdd}}}]
-    return ".ic v(xpll.xvco.$stage)=$level v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0"
+    return ".ic v(xpll.xvco.$stage)=$level\n[detector_start]"
+}
+
+# both detector flops cleared and consistent with their clocks at the start: the reference low,
+# the feedback high (div_out is high while the divider is held in reset)
+proc detector_start {} {
+    set high $::vdd
+    set up [list s1 $high s2 $high s3 $high s4 0 qb $high]
+    set down [list s1 0 s2 $high s3 0 s4 $high qb $high]
+    set text ".ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0"
+    foreach {node level} $up {append text " v(xpll.xpfd.xfup.$node)=$level"}
+    foreach {node level} $down {append text " v(xpll.xpfd.xfdn.$node)=$level"}
+    return $text
 }
 
 # the clock-tree root comes from the kit when the cells' netlist lacks it

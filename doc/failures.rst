@@ -12,3 +12,8 @@ Strike bench start phase
 ------------------------
 
 The plan aligned the first feedback edge with the first reference edge by choosing when the divider's reset is released. The divider counts VCO edges, so a later release moves that edge only in whole VCO periods (2.08 ns), and a misalignment of up to 1 ns was left. In normal mode 1 ns of phase error moves the cycle-averaged Vc by about 4.5 mV (Ip Rp times the error over the reference period), which the loop has not removed by the last cycle before the strike, so the pre-strike gate of 1 mV would fail. The bench now also chooses the ring's starting state. One stage node is held at a rail for the operating point, and the ten choices (five stages, two levels) start the ring a tenth of a period apart. The bench simulates all ten with Vc held at V480, keeps the one whose first feedback edge lies nearest the reference edge, and releases the divider a whole number of periods earlier or later if needed, so the residual error is under a twentieth of a period (about 100 ps).
+
+Detector flops started against their clocks
+-------------------------------------------
+
+The first strike runs found vc falling by 0.35 V in the first 10 ns, before any reference edge. The benches cleared the detector's outputs with an initial condition, but the down flop's clock (div_out, high while the divider is held in reset) was already high, and its inner nodes were left in the state of a captured edge. Once released, the flop set itself, and the down current ran until the first reference edge 55 ns later. Every inner node of both flops is now given the state that a cleared flop has with its clock where the bench holds it.
