@@ -133,7 +133,7 @@ proc figure {name key} {
 # vc held by a source: output frequency and the first feedback edge
 proc held {name vc ring {frequency 1}} {
     set stop [expr {$frequency ? "150n" : "70n"}]
-    set count [expr {$frequency ? "meas tran span trig v(clk_out) val=\\$&half rise=20 targ v(clk_out) val=\\$&half rise=60\nlet f_mhz = 40/span/1e6\nprint f_mhz" : ""}]
+    set count [expr {$frequency ? "meas tran span trig v(clk_out) val=\\$&half rise=1 td=50n targ v(clk_out) val=\\$&half rise=21 td=50n\nlet f_mhz = 20/span/1e6\nprint f_mhz" : ""}]
     write_deck $name "[macro 1 $ring]
 vref ref 0 0
 vhold xpll.vc 0 $vc

@@ -70,8 +70,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply
-     - A share of the V-to-I current and of its clamp flows from vdd through res_high_po; the ring's own supply dependence was measured first. The corner ss_cold_hv runs every row.
-     - Rows ``vco_high_end``, ``lock_time`` and ``fout`` at ss_cold_hv.
+     - A share of the V-to-I current and of its clamp flows from vdd through res_high_po, sized after the first-cut ring was measured at a fixed Vc (flat to 1.8 V, 6 % slower at 1.98 V, so a share near 25 % rather than 60 %). The corner ss_cold_hv runs every row.
+     - Rows ``vco_high_end``, ``lock_time`` and ``fout`` at ss_cold_hv; the vco bench at tt with ``--at vdd=1.62`` and ``--at vdd=1.98`` (470.6, 483.6 and 458.1 MHz at Vc = 0.8 V for 1.62, 1.8 and 1.98 V).
    * - DR13
      - The first divider closes at 365 MHz at ss_cold.
      - PLL cannot lock at the slow corners
