@@ -17,3 +17,8 @@ Detector flops started against their clocks
 -------------------------------------------
 
 The first strike runs found vc falling by 0.35 V in the first 10 ns, before any reference edge. The benches cleared the detector's outputs with an initial condition, but the down flop's clock (div_out, high while the divider is held in reset) was already high, and its inner nodes were left in the state of a captured edge. Once released, the flop set itself, and the down current ran until the first reference edge 55 ns later. Every inner node of both flops is now given the state that a cleared flop has with its clock where the bench holds it.
+
+VCO short of 480 MHz at the slow, low-supply corners
+----------------------------------------------------
+
+The first-cut VCO tops out at 477 MHz at ss_hot and 380 MHz at ss_cold (vco bench in the CI run), so the PLL cannot lock there. At 1.62 V on slow devices the starving PMOS of each stage, 6 um by 0.5 um, needs most of the supply as gate-source voltage, so the stage runs in triode and the ring is limited by headroom, not by the V-to-I current. One attempt widened the starving devices and their bias masters three times. The ring then became current-starved at tt (f_top 1,486 MHz, the divider failed), and with the master widened further to bring tt back, f_top spread from 485 MHz at ss_cold to 1,156 MHz at tt, worse than before. The attempt was reverted. The ring and its clamp are to be redesigned with the corners, sized from the supply and device corners together, and the rows stay pending until then.

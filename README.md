@@ -17,7 +17,38 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/kulm_clock.toml` on a clean clone with `.ci/run`, on 2026-12-22 (the CI run), unless another run is named. "missing" means the bench could not find the figure.
+
+| Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
+|---|---|---|---|---|---|---|
+| VCO at Vc = 0.5 V | at most 480 MHz | 305.9 | 271.4 | 215.6 | 284.8 | 340.1 |
+| VCO at Vc = 1.1 V | at least 480 MHz | 598.8 | **477.1** | **379.9** | 562.1 | 735.9 |
+| f_top (Vc = vdd), plan 530 to 660 MHz | no row yet | 599.0 | 477.2 | 380.1 | 563.6 | 737.6 |
+| V480, plan 0.65 to 0.95 V | no row yet | 0.795 | missing | missing | 0.914 | 0.749 |
+| Kvco at V480, plan 800 MHz/V | no row yet | 759 | missing | missing | 667 | 885 |
+| Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
+| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | FFLOCK |
+| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | FFFOUT |
+| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | FFPHASE |
+| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | FFSPO |
+| Supply current, hardened | at most 2 mA | 0.715 | | | | |
+STRIKEROWS
+| CP mismatch, 30 samples, normal / hardened | at most 3 % | CPTT | CPSH | CPSC | CPHV | CPFF |
+| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V | at least 60 deg | BUFTT | BUFSH | BUFSC | BUFHV | BUFFF |
+| Buffer tracking | at most 20 mV | TRTT | TRSH | TRSC | TRHV | TRFF |
+
+The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures. Other figures of the first cut, from `signoff sim` runs while designing:
+
+| Figure | Value | Run |
+|---|---|---|
+| PFD reset pulse | 339 ps at tt, 471 ps at ss_hot, 490 ps at ss_cold, 270 ps at ff_cold | pfd bench at each corner |
+| VCO at Vc = 0.8 V over the supply, tt | 470.6, 483.6 and 458.1 MHz at 1.62, 1.8 and 1.98 V | vco bench with `--at vdd=1.62` and `--at vdd=1.98` |
+| Rp, normal / hardened, tt | 5.60 / 2.82 kOhm | filter bench |
+| C1, C2, tt | 60.0 pF, 2.00 pF | filter bench |
+
+## Run time
+
+One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit, and 28 to 30 minutes when eight run at once. That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and eight Newton iterations for each 40 ns. The whole CI run took CIMIN minutes on 8 cores, against the plan's 45.
 
 ## Running it
 
