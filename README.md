@@ -27,15 +27,20 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 | V480, plan 0.65 to 0.95 V | no row yet | 0.795 | missing | missing | 0.914 | 0.749 |
 | Kvco at V480, plan 800 MHz/V | no row yet | 759 | missing | missing | 667 | 885 |
 | Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
-| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | FFLOCK |
-| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | FFFOUT |
-| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | FFPHASE |
-| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | FFSPO |
+| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | FF0 / 0.955 |
+| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | FF1 / 480.00 |
+| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | FF2 / 49.7 |
+| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | FF3 / 45.9 |
 | Supply current, hardened | at most 2 mA | 0.715 | | | | |
-STRIKEROWS
-| CP mismatch, 30 samples, normal / hardened | at most 3 % | CPTT | CPSH | CPSC | CPHV | CPFF |
-| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V | at least 60 deg | BUFTT | BUFSH | BUFSC | BUFHV | BUFFF |
-| Buffer tracking | at most 20 mV | TRTT | TRSH | TRSC | TRHV | TRFF |
+| Hardened recovery after 0.2 pC | at most 1.2 us (stretch 0.8) | 0.108 | missing | missing | 0.118 (a) | 0.094 |
+| Normal recovery | | 0.204 | missing | missing | 0.228 (a) | 0.154 |
+| Recovery ratio, hardened over normal | at most 0.6 | 0.529 | missing | missing | 0.518 (a) | **0.612** |
+| Strike peak on Vc, hardened | at most 150 mV | 80.7 | missing | missing | 73.9 (a) | 87.8 |
+| CP mismatch, 30 samples, normal / hardened | at most 3 % | 1.92 / 1.35 | 1.65 / 1.19 | 2.00 / 1.65 | 2.33 / 1.60 | 2.28 / 1.62 |
+| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V | at least 60 deg | 86.9 / 82.8 / 82.4 | 87.8 / 83.0 / 78.0 | 87.7 / 83.5 / 82.9 | 87.8 / 83.0 / 82.9 | 87.4 / 82.1 / 81.5 |
+| Buffer tracking | at most 20 mV | 0.70 | 1.13 | 1.32 | 0.54 | 1.01 |
+
+(a) The CI run could not measure the strike at ss_cold_hv, because the bench counted periods in too short a window at 0.7 V. The figures are from `signoff sim signoff/kulm_clock.toml strike --corner ss_cold_hv` after the fix.
 
 The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures. Other figures of the first cut, from `signoff sim` runs while designing:
 
@@ -48,7 +53,7 @@ The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at 
 
 ## Run time
 
-One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit, and 28 to 30 minutes when eight run at once. That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and eight Newton iterations for each 40 ns. The whole CI run took CIMIN minutes on 8 cores, against the plan's 45.
+One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit, and 28 to 30 minutes when eight run at once. That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and about 8,000 Newton iterations for each 40 ns of simulated time. The whole CI run took 68 minutes from build to verdict on 8 cores, against the plan's 45. In that run the ff_cold lock run in normal mode was stopped by its 40-minute time-out, which is now 90 minutes, so a full run takes longer by the rest of that run.
 
 ## Running it
 
