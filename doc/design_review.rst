@@ -41,7 +41,7 @@ The plan was read against the specification before any circuit existed, by revie
      - At ss, -40 C, 1.62 V the buffer's two input pairs leave a gap from 0.53 to 0.82 V.
      - blocks the buffer rows at ss_cold
      - Forward body bias on both pairs and a low current density; the buffer bench is run at ss_cold first.
-     - Rows ``buffer_tracking`` and ``buffer_phase_margin`` at ss_cold.
+     - Rows ``buffer_tracking`` and ``buffer_phase_margin`` at ss_cold, run there first (83.5 degrees at 0.8 V and 1.3 mV; with the bodies tied to the sources the margin was about the same and tracking 3.0 mV, so the gap did not show with these wide, low-density pairs).
    * - DR7
      - Current sources sized per device leave a 1.2 % sigma of the up/down difference, so one of 30 samples likely exceeds 3 %.
      - likely fails ``cp_mismatch``
@@ -61,7 +61,7 @@ The plan was read against the specification before any circuit existed, by revie
      - Sixteen whole-PLL runs do not fit the CI budget as planned.
      - CI time
      - The strike bench runs its modes in parallel; the cost of one run and of CI are measured and stated in the README.
-     - The README's run-time table.
+     - The README's run-time section: 25.4 minutes for one lock run at tt, 68 minutes for CI, both over the plan.
    * - DR11
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
