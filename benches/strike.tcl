@@ -184,7 +184,9 @@ lassign [crossing $points $target_mhz] v480 slope
 held held_v480 $v480 0
 simulate held_v480
 set f [figure held_v480 f_mhz]
-if {abs($f - $target_mhz) > 0.02 * $target_mhz} {
+# past the levels, a frequency that no longer rises is the clamp: there is no V480
+set highest [tcl::mathfunc::max {*}[dict values $points]]
+if {abs($f - $target_mhz) > 0.02 * $target_mhz || ($target_mhz > $highest && $f <= $highest)} {
     puts stderr "strike.tcl: no V480 at this corner, $f MHz at vc = $v480 V"
     exit 1
 }
