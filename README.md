@@ -44,6 +44,8 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 
 The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures. Other figures of the first cut, from `signoff sim` runs while designing:
 
+The pfd and filter benches hold no row of the specification, so `signoff run` does not run them; their figures come from `signoff sim` alone.
+
 | Figure | Value | Run |
 |---|---|---|
 | PFD reset pulse | 339 ps at tt, 471 ps at ss_hot, 490 ps at ss_cold, 270 ps at ff_cold | pfd bench at each corner |
