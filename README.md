@@ -42,9 +42,9 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 
 (a) The CI run could not measure the strike at ss_cold_hv, because the bench counted periods in too short a window at 0.7 V. The figures are from `signoff sim signoff/kulm_clock.toml strike --corner ss_cold_hv` after the fix.
 
-The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures. Other figures of the first cut, from `signoff sim` runs while designing:
+The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures, with the recovery ratio at ff_cold.
 
-The pfd and filter benches hold no row of the specification, so `signoff run` does not run them; their figures come from `signoff sim` alone.
+The pfd and filter benches hold no row of the specification, so `signoff run` does not run them. Their figures, and others of the first cut, come from `signoff sim` runs while designing:
 
 | Figure | Value | Run |
 |---|---|---|
