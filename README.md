@@ -27,10 +27,10 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 | V480, plan 0.65 to 0.95 V | no row yet | 0.795 | missing | missing | 0.914 | 0.749 |
 | Kvco at V480, plan 800 MHz/V | no row yet | 759 | missing | missing | 667 | 885 |
 | Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
-| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | FF0 / 0.955 |
-| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | FF1 / 480.00 |
-| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | FF2 / 49.7 |
-| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | FF3 / 45.9 |
+| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | 2.005 (b) / 0.955 |
+| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | 480.00 (b) / 480.00 |
+| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | 48.4 (b) / 49.7 |
+| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | 46.2 (b) / 45.9 |
 | Supply current, hardened | at most 2 mA | 0.715 | | | | |
 | Hardened recovery after 0.2 pC | at most 1.2 us (stretch 0.8) | 0.108 | missing | missing | 0.118 (a) | 0.094 |
 | Normal recovery | | 0.204 | missing | missing | 0.228 (a) | 0.154 |
@@ -41,6 +41,8 @@ Every figure below is from the schematic (no block is drawn yet), from one `sign
 | Buffer tracking | at most 20 mV | 0.70 | 1.13 | 1.32 | 0.54 | 1.01 |
 
 (a) The CI run could not measure the strike at ss_cold_hv, because the bench counted periods in too short a window at 0.7 V. The figures are from `signoff sim signoff/kulm_clock.toml strike --corner ss_cold_hv` after the fix.
+
+(b) In the CI run this lock run was stopped by its 40-minute time-out. The figure is from `signoff sim signoff/kulm_clock.toml lock --corner ff_cold --at hard=0`, which took 32 minutes.
 
 The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures, with the recovery ratio at ff_cold.
 
