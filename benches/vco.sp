@@ -1,5 +1,4 @@
 KULM-CLOCK VCO range, V480, Kvco and the divider at the top frequency
-.param vdd=1.8
 .param lev0=0.5
 .param lev1=0.6
 .param lev2=0.7

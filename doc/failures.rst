@@ -22,3 +22,12 @@ VCO short of 480 MHz at the slow, low-supply corners
 ----------------------------------------------------
 
 The first-cut VCO tops out at 477 MHz at ss_hot and 380 MHz at ss_cold (vco bench in the CI run), so the PLL cannot lock there. At 1.62 V on slow devices the starving PMOS of each stage, 6 um by 0.5 um, needs most of the supply as gate-source voltage, so the stage runs in triode and the ring is limited by headroom, not by the V-to-I current. One attempt widened the starving devices and their bias masters three times. The ring then became current-starved at tt (f_top 1,486 MHz, the divider failed), and with the master widened further to bring tt back, f_top spread from 485 MHz at ss_cold to 1,156 MHz at tt, worse than before. The attempt was reverted. The ring and its clamp are to be redesigned with the corners, sized from the supply and device corners together, and the rows stay pending until then.
+
+Bench failures met on the way
+-----------------------------
+
+The first whole-PLL lock run gave no figures after 25 minutes. Its initial conditions named the detector flops' outputs by their names inside the flop (xfup.q), which do not exist in the flattened netlist, and signoff voids a run on ngspice's warning. The outputs are the detector's own nets (qup, qdn), and the decks now name those.
+
+In the first clean-clone CI run the strike bench measured nothing at ss_cold_hv. Its runs with vc held counted forty VCO periods from the twentieth rising edge in 150 ns, which a VCO near 340 MHz at vc = 0.7 V does not reach. The count is now twenty periods from 50 ns.
+
+In the same run the ff_cold lock run in normal mode was stopped by the bench's 40-minute time-out while eight whole-PLL runs shared the machine. Alone it takes 32 minutes. The lock bench now has 90 minutes and the strike bench 60.

@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/kulm_clock.toml` on a clean clone with `.ci/run`, on 2026-12-22 (the CI run), unless another run is named. "missing" means the bench could not find the figure.
+Every figure below is from the schematic (no block is drawn yet), from one `.ci/run` (which runs `signoff run signoff/kulm_clock.toml`) on a clean clone of commit 6c3777b with an empty HOME, on 2026-12-22 (the CI run), unless another run is named. Later commits changed the strike bench's counting window and early stop, the lock bench's time-out, the pending list, comments and the vco bench's own vdd default, and no circuit. "missing" means the bench could not find the figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
@@ -50,14 +50,14 @@ The pfd and filter benches hold no row of the specification, so `signoff run` do
 
 | Figure | Value | Run |
 |---|---|---|
-| PFD reset pulse | 339 ps at tt, 471 ps at ss_hot, 490 ps at ss_cold, 270 ps at ff_cold | pfd bench at each corner |
+| PFD reset pulse | 339 ps at tt, 471 ps at ss_hot, 490 ps at ss_cold, 270 ps at ff_cold | `signoff sim ... pfd --corner C` at each corner, on the final cells |
 | VCO at Vc = 0.8 V over the supply, tt | 470.6, 483.6 and 458.1 MHz at 1.62, 1.8 and 1.98 V | vco bench with `--at vdd=1.62` and `--at vdd=1.98` |
 | Rp, normal / hardened, tt | 5.60 / 2.82 kOhm | filter bench |
 | C1, C2, tt | 60.0 pF, 2.00 pF | filter bench |
 
 ## Run time
 
-One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit, and 28 to 30 minutes when eight run at once. That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and about 8,000 Newton iterations for each 40 ns of simulated time. The whole CI run took 68 minutes from build to verdict on 8 cores, against the plan's 45. In that run the ff_cold lock run in normal mode was stopped by its 40-minute time-out, which is now 90 minutes, so a full run takes longer by the rest of that run.
+One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit (`signoff sim ... lock --corner tt --at hard=1` under `/usr/bin/time`, with the machine otherwise lightly loaded), and 28 to 30 minutes when eight run at once (the CI run). That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and about 8,000 Newton iterations for each 40 ns of simulated time. The whole CI run took 68 minutes from build to verdict on 8 cores, against the plan's 45. In that run the ff_cold lock run in normal mode was stopped by its 40-minute time-out, which is now 90 minutes, so a full run takes longer by the rest of that run.
 
 ## Running it
 
