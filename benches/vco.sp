@@ -15,7 +15,11 @@ vvc vc_src 0 pwl(0 {lev0} 50n {lev0} 50.1n {lev1} 100n {lev1} 100.1n {lev2} 150n
 rvc vc_src vc 1k
 cvc vc 0 2p
 
-xvtoi vdd 0 vc pbias nbias kulm_vtoi
+* ibias and the charge pump's reference diode that the clamp mirrors
+ibias vdd ibias 10u
+xnref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+xvtoi vdd 0 vc ibias pbias nbias kulm_vtoi
 xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
 
 * clock-tree root
@@ -119,6 +123,21 @@ let fv[6] = f6
 let flow = f0
 let fhigh = f6
 
+* curve points for the post script
+let k = 0
+while k < 7
+  if fv[k] > 0
+    let vpt = 0.5 + 0.1 * k
+    let fpt = fv[k]
+    echo "vco_point $&vpt $&fpt"
+  end
+  let k = k + 1
+end
+if ftop > 0
+  let vpt = v(vdd)[0]
+  echo "vco_point $&vpt $&ftop"
+end
+
 * range figures
 if flow > 0
   echo "f_vc_low_mhz = $&flow"
@@ -155,6 +174,7 @@ if v480 > 0
   let vrp = vr + 0.03
   set vrms = "$&vrm"
   set vrs = "$&vr"
+  set vrps = "$&vrp"
   alterparam lev0 = $&vrm
   alterparam lev1 = $&vr
   alterparam lev2 = $&vrp
@@ -189,6 +209,9 @@ if v480 > 0
   let found = 0
   set founds = 0
   if fr0 > 0 & fr1 > 0 & fr2 > 0
+    echo "vco_point $vrms $&fr0"
+    echo "vco_point $vrs $&fr1"
+    echo "vco_point $vrps $&fr2"
     let found = 1
     set founds = 1
     if fr1 >= 480
@@ -205,6 +228,8 @@ let kvco = 0
 if $founds > 0
   let vkm = $v480s - 0.03
   let vkp = $v480s + 0.03
+  set vkms = "$&vkm"
+  set vkps = "$&vkp"
   alterparam lev0 = $&vkm
   alterparam lev1 = $&vkp
   alterparam lev2 = $&vkp
@@ -228,16 +253,30 @@ if $founds > 0
     let fk1 = 12 / (tbk1 - tak1) / 1e6
   end
   if fk0 > 0 & fk1 > 0
-    let kvco = (fk1 - fk0) / 0.06
+    echo "vco_point $vkms $&fk0"
+    echo "vco_point $vkps $&fk1"
   end
 end
 
-* figures, none printed when not measured
+* the lock point over the supply range, vc held at v480
 if $founds > 0
-  echo "v480_v = $v480s"
-end
-if kvco > 0
-  echo "kvco_mhz_per_v = $&kvco"
+  alterparam lev0 = $v480s
+  alterparam lev1 = $v480s
+  alterparam lev2 = $v480s
+  foreach supply 1.62 1.8 1.98
+    alterparam vdd = $supply
+    reset
+    tran 5p 60n 0 20p
+    let half = v(vdd)[0] / 2
+    let tas = -1
+    let tbs = -1
+    meas tran tas when v(clk_out)=half rise=1 td=15n
+    meas tran tbs when v(clk_out)=half rise=13 td=15n
+    if tas > 0 & tbs > tas
+      let fs = 12 / (tbs - tas) / 1e6
+      echo "vco_supply $supply $&fs"
+    end
+  end
 end
 .endc
 .end

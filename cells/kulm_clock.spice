@@ -6,7 +6,7 @@ xbuf vdd vss vc dummy bias_buf kulm_cpbuf
 xcap vc x vss kulm_lpfcap
 xrp x m vss kulm_rp
 xsw vdd vss m hard kulm_modesw
-xvtoi vdd vss vc pbias nbias kulm_vtoi
+xvtoi vdd vss vc ibias pbias nbias kulm_vtoi
 xvco vdd vss pbias nbias clk_out clk_div kulm_vco
 xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd vss kulm_div
 

@@ -282,3 +282,58 @@ def test_missing_figure_is_printed_as_missing(capsys):
     measure.show("recovery_hard_us", None)
     measure.show("recovery_ratio", float("nan"))
     assert capsys.readouterr().out.splitlines() == ["recovery_hard_us = missing", "recovery_ratio = missing"]
+
+
+def tuning_curve(step=0.01):
+    """Offset floor at 300 MHz, 800 MHz/V from 0.6 V, clamp at 600 MHz."""
+    points = []
+    for k in range(int(round(0.6 / step)) + 1):
+        vc = 0.5 + k * step
+        points.append((vc, min(600.0, max(300.0, 300.0 + 800.0 * (vc - 0.6)))))
+    return points
+
+
+def test_kvco_at_the_lock_point_not_the_end_points():
+    points = tuning_curve()
+    centre = measure.v480(points)
+    assert centre == pytest.approx(0.825)
+    assert measure.kvco(points, centre) == pytest.approx(800.0)
+    end_points = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+    assert end_points == pytest.approx(500.0)
+
+
+def test_kvco_from_sparse_points_round_the_centre():
+    points = [(0.5, 300.0), (0.795, 456.0), (0.855, 504.0), (1.1, 600.0)]
+    assert measure.v480(points) == pytest.approx(0.825)
+    assert measure.kvco(points, 0.825) == pytest.approx(800.0)
+
+
+def test_no_crossing_leaves_v480_and_kvco_missing():
+    points = [(0.5, 300.0), (1.1, 450.0)]
+    assert measure.v480(points) is None
+    assert measure.kvco(points, None) is None
+
+
+def test_kvco_outside_the_points_is_missing():
+    assert measure.kvco([(0.8, 470.0), (0.82, 490.0)], 0.81) is None
+
+
+def test_supply_shift_in_percent_of_480():
+    assert measure.supply_shift([(1.62, 470.0), (1.8, 480.0), (1.98, 494.0)]) == pytest.approx(5.0)
+    assert measure.supply_shift([(1.62, 470.0), (1.8, 480.0)]) is None
+
+
+def test_vco_command_reads_the_log(tmp_path, capsys):
+    lines = [f"vco_point {vc:.3f} {f:.3f}" for vc, f in tuning_curve(0.1)]
+    lines += ["vco_point 0.795 456", "vco_point 0.855 504", "vco_supply 1.62 470", "vco_supply 1.8 480", "vco_supply 1.98 494"]
+    (tmp_path / "run.log").write_text("noise line\n" + "\n".join(lines) + "\n")
+    assert measure.main(["measure.py", "vco", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "v480_v = 0.825" in out
+    assert "kvco_mhz_per_v = 800" in out
+    assert "supply_shift_pct = 5" in out
+
+
+def test_vco_command_fails_on_a_garbled_point(tmp_path):
+    (tmp_path / "run.log").write_text("vco_point 0.8 abc\n")
+    assert measure.main(["measure.py", "vco", str(tmp_path)]) == 1

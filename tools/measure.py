@@ -3,6 +3,7 @@
 
     measure.py lock DIR                     lock.dat in DIR
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
+    measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
 
 Figures are printed as `name = value`, and as `name = missing` where they
 cannot be found.
@@ -206,6 +207,75 @@ def strike_figures(waves, strike_time=STRIKE_TIME):
     return figures
 
 
+def curve(points):
+    """Tuning points (vc, f) sorted by vc, repeats averaged."""
+    merged = {}
+    for vc, f in points:
+        merged.setdefault(round(vc, 6), []).append(f)
+    return [(vc, float(np.mean(fs))) for vc, fs in sorted(merged.items())]
+
+
+def v480(points, target=480.0):
+    """First rising crossing of the target frequency, interpolated, or None."""
+    points = curve(points)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if f0 < target <= f1:
+            return v0 + (v1 - v0) * (target - f0) / (f1 - f0)
+    return None
+
+
+def frequency_at(points, vc):
+    points = curve(points)
+    if not points or vc < points[0][0] or vc > points[-1][0]:
+        return None
+    vcs = [p[0] for p in points]
+    return float(np.interp(vc, vcs, [p[1] for p in points]))
+
+
+def kvco(points, centre, step=0.03):
+    """Slope in MHz/V between centre - step and centre + step.
+
+    Taken at the lock point only, because the range end points sit on the offset's floor and
+    on the clamp, where the slope is not the loop's.
+    """
+    if centre is None:
+        return None
+    low, high = frequency_at(points, centre - step), frequency_at(points, centre + step)
+    if low is None or high is None:
+        return None
+    return (high - low) / (2 * step)
+
+
+def supply_shift(supplies, target=480.0):
+    """Spread of the frequency over the supply runs, in percent of the target."""
+    if len(supplies) < 3:
+        return None
+    fs = [f for _, f in supplies]
+    return 100 * (max(fs) - min(fs)) / target
+
+
+def read_vco_log(path):
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    points, supplies = [], []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if words and words[0] in ("vco_point", "vco_supply"):
+            try:
+                pair = (float(words[1]), float(words[2]))
+            except (IndexError, ValueError):
+                raise WaveformError(f"{path}: unreadable line: {line.strip()}")
+            (points if words[0] == "vco_point" else supplies).append(pair)
+    if not points:
+        raise WaveformError(f"{path}: no vco_point lines")
+    return points, supplies
+
+
+def vco_figures(points, supplies):
+    centre = v480(points)
+    return {"v480_v": centre, "kvco_mhz_per_v": kvco(points, centre), "supply_shift_pct": supply_shift(supplies)}
+
+
 def show(name, value):
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
         print(f"{name} = missing")
@@ -214,12 +284,15 @@ def show(name, value):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("lock", "strike"):
+    if len(argv) != 3 or argv[1] not in ("lock", "strike", "vco"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
     try:
-        if argv[1] == "lock":
+        if argv[1] == "vco":
+            for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
+                show(name, value)
+        elif argv[1] == "lock":
             for name, value in lock_figures(read_waveforms(folder / "lock.dat", LOCK_COLUMNS)).items():
                 show(name, value)
         else:
