@@ -1,9 +1,18 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 
-.PHONY: all div test lock-tt strike-tt signoff clean
+.PHONY: all div layout test lock-tt strike-tt signoff clean
 
-all: div
+DRAWN := kulm_cp kulm_rp kulm_modesw
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: div layout
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< </dev/null
 
 div: build/div/kulm_div.spice
 

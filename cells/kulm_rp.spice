@@ -1,5 +1,5 @@
 * KULM-CLOCK loop-filter resistor: Rseg1 from x to m, Rseg2 from m to vss
-* units of 1.4 kohm (w = 1 um, l = 3.14 um), two a segment, interleaved a b a b with a dummy at each end
+* units of 1.4 kohm (w = 1 um, l = 3.14 um), two a segment, drawn a b b a between dummies so both segments share one centre
 .subckt kulm_rp x m vss
 xdum1 vss vss vss sky130_fd_pr__res_high_po w=1 l=3.14
 xa1 x xa vss sky130_fd_pr__res_high_po w=1 l=3.14

@@ -1,0 +1,63 @@
+KULM-CLOCK charge pump alone, up/down matching over the output range
+.param hard=0
+
+vdd vdd 0 {vdd}
+
+* logic inputs, static through 1 kohm
+vup up_src 0 {vdd}
+rup up_src up 1k
+vupb upb_src 0 0
+rupb upb_src upb 1k
+vdn dn_src 0 0
+rdn dn_src dn 1k
+vdnb dnb_src 0 {vdd}
+rdnb dnb_src dnb 1k
+vhard hard_src 0 {hard*vdd}
+rhard hard_src hard 1k
+
+* bias current
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+cbias vdd ibias 1p
+
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+
+* buffer bias load
+xbufload bias_buf bias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dummy follows out through its own source, so i(vout) is the output current alone
+vout out 0 0.8
+edummy dummy 0 out 0 1
+
+.control
+set num_threads=1
+op
+let vsupply = v(vdd)
+set vsup = "$&vsupply"
+
+* up current alone
+dc vout 0.5 1.1 0.01
+let iup = i(vout)
+set upplot = $curplot
+meas dc iup_at find iup at=0.8
+let iup_ua = 1e6*iup_at
+set iup_text = "$&iup_ua"
+
+* down current alone
+alter vup dc = 0
+alter vupb dc = $vsup
+alter vdn dc = $vsup
+alter vdnb dc = 0
+dc vout 0.5 1.1 0.01
+let idn = -i(vout)
+meas dc idn_at find idn at=0.8
+let idn_ua = 1e6*idn_at
+
+let iup = {$upplot}.iup
+let mismatch = 100*abs(iup - idn)/((iup + idn)/2)
+let mismatch_pct = vecmax(mismatch)
+echo "iup_ua = $iup_text"
+print idn_ua
+print mismatch_pct
+.endc
+.end
