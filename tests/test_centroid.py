@@ -81,3 +81,28 @@ def test_netlist_agrees(tmp_path):
     refused = run("row_abba.mag", *groups, netlist=netlist)
     assert refused.returncode != 0
     assert "offset_pitch" not in refused.stdout
+
+
+def test_arrays_are_measured_about_their_own_centres():
+    values = figures(run("row_one_end.mag", "--array", "first", "a=xa1", "b=xb1",
+                         "--array", "second", "a=xa2", "b=xb2"))
+    assert set(values) == {"first_a_offset_pitch", "first_b_offset_pitch", "first_offset_pitch",
+                           "second_a_offset_pitch", "second_b_offset_pitch", "second_offset_pitch"}
+    assert values["first_offset_pitch"] == pytest.approx(max(values["first_a_offset_pitch"],
+                                                             values["first_b_offset_pitch"]))
+
+
+def test_worst_of_an_array():
+    values = figures(run("row_abab.mag", "--array", "rp", "rseg1=xa1,xa2", "rseg2=xb1,xb2"))
+    assert values["rp_offset_pitch"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("groups", [
+    ["--array"],
+    ["--array", "rp"],
+    ["rseg1=xa1,xa2", "--array", "rp", "rseg2=xb1,xb2"],
+])
+def test_bad_arrays_are_refused(groups):
+    result = run("row_abba.mag", *groups)
+    assert result.returncode != 0
+    assert "offset_pitch" not in result.stdout

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""usage: centroid.py [--netlist NETLIST] LAYOUT.mag GROUP=NAME[,NAME...] [GROUP=...]"""
+"""usage: centroid.py [--netlist NETLIST] LAYOUT.mag [--array NAME] GROUP=NAME[,NAME...] [GROUP=...] ...
+
+Each --array starts a matched array of its own, measured about its own centre; it prints
+each group's offset and the array's worst as NAME_offset_pitch."""
 
 import fnmatch
 import math
@@ -87,6 +90,32 @@ def parse_groups(arguments):
     return groups
 
 
+def split_arrays(arguments):
+    """(array name or None, group arguments) for each array on the command line."""
+    arrays, current = [], None
+    for position, argument in enumerate(arguments):
+        if argument == "--array":
+            if position + 1 >= len(arguments) or "=" in arguments[position + 1]:
+                raise LayoutError("--array needs a name")
+            continue
+        if position > 0 and arguments[position - 1] == "--array":
+            current = (argument, [])
+            arrays.append(current)
+        elif current is None and arrays:
+            raise LayoutError(f"group {argument!r} outside an array")
+        else:
+            if current is None:
+                current = (None, [])
+                arrays.append(current)
+            current[1].append(argument)
+    for name, groups in arrays:
+        if not groups:
+            raise LayoutError(f"array {name} has no group")
+    if sum(1 for name, _ in arrays if name is None) and len(arrays) > 1:
+        raise LayoutError("groups before the first --array")
+    return arrays
+
+
 def offsets(centres, groups):
     members = {}
     for group, patterns in groups.items():
@@ -125,18 +154,24 @@ def main(argv):
         return 2
     try:
         centres = read_instances(argv[1])
-        # one device per instance, so the positions belong to the extracted circuit
+        # at least one extracted device per instance, so the positions belong to the circuit
+        # that was signed off (a unit cell may hold more than one device)
         if netlist is not None:
             cell = Path(argv[1]).stem
             devices = count_devices(netlist, cell)
-            if devices != len(centres):
+            if devices < len(centres):
                 raise LayoutError(f"{cell} has {len(centres)} instances but {devices} devices in {netlist}")
-        result = offsets(centres, parse_groups(argv[2:]))
+        arrays = split_arrays(argv[2:])
+        results = [(array, offsets(centres, parse_groups(arguments))) for array, arguments in arrays]
     except LayoutError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 1
-    for group, value in result.items():
-        print(f"{group}_offset_pitch = {value:.4f}")
+    for array, result in results:
+        prefix = f"{array}_" if array else ""
+        for group, value in result.items():
+            print(f"{prefix}{group}_offset_pitch = {value:.4f}")
+        if array:
+            print(f"{array}_offset_pitch = {max(result.values()):.4f}")
     return 0
 
 
