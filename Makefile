@@ -1,7 +1,7 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 
-.PHONY: all div layout test lock-tt strike-tt signoff clean
+.PHONY: all div div-timing layout test lock-tt strike-tt signoff clean
 
 DRAWN := kulm_cp kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -18,6 +18,9 @@ div: build/div/kulm_div.spice
 
 build/div/kulm_div.spice: rtl/kulm_div.sv rtl/kulm_div.tcl
 	TMPDIR=/tmp yosys -q -c rtl/kulm_div.tcl
+
+div-timing: div
+	sta -no_init -exit rtl/kulm_div_timing.tcl
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,9 +38,9 @@ cdiv div_out 0 5f
 * a known start: the ring from one stage at ground, the detector cleared
 .ic v(xpll.vc)=0.8 v(xpll.x)=0 v(xpll.m)=0
 .ic v(xpll.xvco.r1)=0 v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
-* the flops' inner nodes agree with their clocks: ref low, div_out high in reset
+* the flops' inner nodes agree with their clocks: ref low, div_out low in reset
 .ic v(xpll.xpfd.xfup.s1)={vdd} v(xpll.xpfd.xfup.s2)={vdd} v(xpll.xpfd.xfup.s3)={vdd} v(xpll.xpfd.xfup.s4)=0 v(xpll.xpfd.xfup.qb)={vdd}
-.ic v(xpll.xpfd.xfdn.s1)=0 v(xpll.xpfd.xfdn.s2)={vdd} v(xpll.xpfd.xfdn.s3)=0 v(xpll.xpfd.xfdn.s4)={vdd} v(xpll.xpfd.xfdn.qb)={vdd}
+.ic v(xpll.xpfd.xfdn.s1)={vdd} v(xpll.xpfd.xfdn.s2)={vdd} v(xpll.xpfd.xfdn.s3)={vdd} v(xpll.xpfd.xfdn.s4)=0 v(xpll.xpfd.xfdn.qb)={vdd}
 
 .control
 set num_threads=1

@@ -55,12 +55,12 @@ proc ring_start {ring} {
     return ".ic v(xpll.xvco.$stage)=$level\n[detector_start]"
 }
 
-# both detector flops cleared and consistent with their clocks at the start: the reference low,
-# the feedback high (div_out is high while the divider is held in reset)
+# both detector flops cleared and consistent with their clocks at the start: the reference and
+# the feedback low (div_out is low while the divider is held in reset)
 proc detector_start {} {
     set high $::vdd
     set up [list s1 $high s2 $high s3 $high s4 0 qb $high]
-    set down [list s1 0 s2 $high s3 0 s4 $high qb $high]
+    set down $up
     set text ".ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0"
     foreach {node level} $up {append text " v(xpll.xpfd.xfup.$node)=$level"}
     foreach {node level} $down {append text " v(xpll.xpfd.xfdn.$node)=$level"}

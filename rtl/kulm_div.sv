@@ -5,29 +5,105 @@ module kulm_div (
   output logic       div_out
 );
 
-  // reset synchroniser
-  logic [1:0] sync;
+  // reset release at full rate
+  logic [1:0] run_sync;
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 2'b00;
-    else        sync <= {sync[0], 1'b1};
+    if (!rst_n) run_sync <= 2'b00;
+    else        run_sync <= {run_sync[0], 1'b1};
 
-  wire run_n = sync[1];
+  logic half_clk;
+  logic modulus;
 
-  // down-counter with terminal count one cycle ahead
-  // count runs n-1 down to 0; terminal is registered while count is 1, so
-  // the reload and div_out both come from a flop and not from a compare
-  logic [4:0] count;
+  kulm_div_prescaler prescaler (
+    .clk      (clk),
+    .run_n    (run_sync[1]),
+    .modulus  (modulus),
+    .half_clk (half_clk)
+  );
+
+  // reset release at half rate
+  // half_clk is held still while the prescaler is in reset, so the
+  // asynchronous release of rst_n cannot meet a half_clk edge
+  logic [1:0] count_sync;
+  always_ff @(posedge half_clk or negedge rst_n)
+    if (!rst_n) count_sync <= 2'b00;
+    else        count_sync <= {count_sync[0], 1'b1};
+
+  // cycle counter, P = n[4:1] half-rate cycles per output cycle
+  logic [3:0] count;
   logic       terminal;
 
-  always_ff @(posedge clk or negedge run_n)
-    if (!run_n) begin
-      count    <= 5'd0;
+  always_ff @(posedge half_clk or negedge count_sync[1])
+    if (!count_sync[1]) begin
+      count    <= 4'd0;
       terminal <= 1'b1;
+      modulus  <= 1'b0;
+      div_out  <= 1'b0;
     end else begin
-      count    <= terminal ? n - 5'd1 : count - 5'd1;
-      terminal <= (count == 5'd1);
+      count    <= terminal ? n[4:1] : count - 4'd1;
+      terminal <= count == 4'd2;
+      modulus  <= terminal & n[0];
+      div_out  <= terminal;
     end
 
-  assign div_out = terminal;
+endmodule
+
+// 2/3 prescaler, divides by 3 in each half-rate cycle that follows a cycle
+// with modulus high, and by 2 otherwise
+module kulm_div_prescaler (
+  input  logic clk,
+  input  logic run_n,
+  input  logic modulus,
+  output logic half_clk
+);
+
+  // The loop is built from kit cells because synthesis would take the
+  // complement of the toggle flop through an inverter, and at the slow corner
+  // the loop has room for one nand2 only. The toggle flop has no reset, to
+  // keep its clock-to-Q short, and hold_n low forces it to 1 on the next edge.
+  logic toggle, toggle_n, toggle_d;
+  logic hold_n, hold_d;
+
+  sky130_fd_sc_hd__dfxbp_1 toggle_reg (
+    .CLK (clk),
+    .D   (toggle_d),
+    .Q   (toggle),
+    .Q_N (toggle_n)
+  );
+
+  // the release of run_n is delayed so that it clears the flop's removal
+  // window, which at the slow corner is longer than the clock-to-Q of the
+  // synchroniser
+  logic run_late_n;
+
+  sky130_fd_sc_hd__dlygate4sd1_1 run_delay (
+    .A (run_n),
+    .X (run_late_n)
+  );
+
+  sky130_fd_sc_hd__dfrtp_1 hold_reg (
+    .CLK     (clk),
+    .D       (hold_d),
+    .RESET_B (run_late_n),
+    .Q       (hold_n)
+  );
+
+  sky130_fd_sc_hd__nand2_1 toggle_gate (
+    .A (toggle),
+    .B (hold_n),
+    .Y (toggle_d)
+  );
+
+  sky130_fd_sc_hd__nand2_1 hold_gate (
+    .A (toggle_n),
+    .B (modulus),
+    .Y (hold_d)
+  );
+
+  // half-rate clock root
+  sky130_fd_sc_hd__clkbuf_1 half_clk_buf (
+    .A (toggle),
+    .X (half_clk)
+  );
 
 endmodule

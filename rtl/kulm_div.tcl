@@ -9,10 +9,15 @@ set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir $out
 
 # synthesis
+# the prescaler instantiates kit cells, which stay black boxes here
+yosys read_liberty -lib $liberty
 yosys read_slang $root/rtl/kulm_div.sv --top kulm_div
 yosys synth -top kulm_div -flatten
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+# Gates are chosen at the slow corner, where three- and four-high stacks and
+# the _0 sizes are far slower than at tt. The isolation cells are not for logic.
+yosys abc -liberty $kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib \
+    -dont_use *lpflow* -dont_use *or3* -dont_use *or4* -dont_use *_0
 yosys opt_clean -purge
 yosys stat -liberty $liberty
 yosys write_verilog -noattr $out/kulm_div.v
