@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 .PHONY: all div div-timing layout test lock-tt strike-tt signoff clean
 
-DRAWN := kulm_cp kulm_rp kulm_modesw
+DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: div layout
