@@ -1,7 +1,7 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 
-.PHONY: all div div-timing layout test lock-tt strike-tt signoff clean
+.PHONY: all div div-timing layout crossings lock-from-reset test lock-tt strike-tt signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -22,16 +22,22 @@ build/div/kulm_div.spice: rtl/kulm_div.sv rtl/kulm_div.tcl
 div-timing: div
 	sta -no_init -exit rtl/kulm_div_timing.tcl
 
+lock-from-reset: div layout
+	signoff sim $(CONFIG) lock_reset --corner ss_cold --at hard=0,1 --out build/lock_reset
+
+crossings: div layout
+	bash tools/crossings.sh
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-lock-tt: div
+lock-tt: div layout
 	signoff sim $(CONFIG) lock --corner tt --at hard=0,1
 
-strike-tt: div
+strike-tt: div layout
 	signoff sim $(CONFIG) strike --corner tt
 
-signoff: div
+signoff: div layout
 	signoff run $(CONFIG)
 	cat signoff/pending
 

@@ -1,5 +1,5 @@
 KULM-CLOCK mode switch: on-resistance from the DC current at m
-.param vdd=1.8 vm=0.05
+.param vm=0.05
 
 vdd vdd 0 {vdd}
 vhard hard_src 0 {vdd}

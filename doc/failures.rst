@@ -21,7 +21,26 @@ The first strike runs found vc falling by 0.35 V in the first 10 ns, before any 
 VCO short of 480 MHz at the slow, low-supply corners
 ----------------------------------------------------
 
-The first-cut VCO tops out at 477 MHz at ss_hot and 380 MHz at ss_cold (vco bench in the CI run), so the PLL cannot lock there. At 1.62 V on slow devices the starving PMOS of each stage, 6 um by 0.5 um, needs most of the supply as gate-source voltage, so the stage runs in triode and the ring is limited by headroom, not by the V-to-I current. One attempt widened the starving devices and their bias masters three times. The ring then became current-starved at tt (f_top 1,486 MHz, the divider failed), and with the master widened further to bring tt back, f_top spread from 485 MHz at ss_cold to 1,156 MHz at tt, worse than before. The attempt was reverted. The ring and its clamp are to be redesigned with the corners, sized from the supply and device corners together, and the rows stay pending until then.
+The first-cut VCO topped out at 477 MHz at ss_hot and 380 MHz at ss_cold (vco bench in the CI run of 6c3777b), so the PLL could not lock there. One attempt widened the starving devices and their bias masters three times. The ring then ran far from the starved law at tt (f_top 1,486 MHz, the divider failed), and with the master widened further to bring tt back, f_top spread from 485 MHz at ss_cold to 1,156 MHz at tt. The attempt was reverted.
+
+The ring was then measured alone, fed with a fixed starving current. At 1.62 V and ss, -40 C it reached 600 MHz at 30 uA, so the ring itself was not short of speed. The V-to-I was: its clamp, built from vdd and resistor shares, gave far less current at ss_cold than at tt. At a given current the ring still ran 15 % slower at ss_cold than at tt and 3 % faster at ff, 125 C, 1.62 V, a spread of 1.20 against the 1.245 of the 530 to 660 MHz window. The pull-up of each stage is the cause. At ss, -40 C and 1.62 V the standard pfet's threshold takes most of what the starving pfet leaves. Each pull-up is now a standard pfet of 1.0 um beside a low-vt pfet of 0.6 by 0.35 um, and at a given current the ring's speed then stays within 9 % over the five corners at their own supplies (521 to 570 MHz at 30 uA), against 20 % before. The clamp is 3.3 times ibias, mirrored from the charge pump's reference diode, so f_top follows no resistor. f_top is now 567 to 609 MHz over the five corners (vco bench, see the README).
+
+Ring speed against supply
+-------------------------
+
+At a fixed starving current the ring slows with the supply at tt and ff (8 to 18 % from 1.62 to 1.98 V, close to the starved law) and speeds up at ss, -40 C (1 to 9 %), where the pull-up has little headroom at 1.62 V. A share of the V-to-I current from vdd corrects only one sign. Attempt 1 was the present V-to-I with its offset taken wholly from vdd through res_high_po: the frequency at the lock point moves by 5.1 % at tt, 5.4 % at ss_hot, 9.0 % at ss_cold, 7.4 % at ss_cold_hv and 6.5 % at ff_cold over 1.62 to 1.98 V (row ``vco_supply``, limit 5 %). Two other rings were measured at a fixed current on the way and are kept as data: a ring whose bias master saw the switch's drain voltage (replica bias), 5 % at tt and 8 % at ss_cold, and a ring with the pull-ups wholly low-vt, 10.5 % slower at 1.98 V at ss_cold but 21 % faster at ss_cold than at tt. The row stays pending.
+
+Divider timing at the slow corner
+---------------------------------
+
+The first divider, a down-counter that compared and reloaded in one VCO cycle, needed 2.74 ns at ss_n40C_1v60 against the 2.08 ns of 480 MHz. It was rebuilt as a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate with a registered terminal count. Synthesis took the complement of the toggle flop through an inverter, which left no room for the nand2 at the slow corner, so the prescaler's two flops and two nand2 gates are kit cells placed in the RTL. The first version of the prescaler then failed its removal check by 63 ps at ss_n40C_1v60, because the hold flop's reset was released by a synchroniser flop whose clock-to-Q (0.71 ns) is shorter than the removal time (0.77 ns). A delay gate on the release fixed it. Mapped at tt, abc chose or4 gates that took 1.40 ns at the slow corner; it now maps at ss_n40C_1v60 without three- and four-high stacks. The full-rate stage now needs 1.19 ns raw and 1.25 ns derated at ss_n40C_1v60 (``make div-timing``).
+
+OpenSTA also reports a minimum clock pulse width of 1.51 ns at ss_n40C_1v60 for a 50 % duty cycle, above the 1.36 ns target. The kit's pulse-width tables have three slew points, from 0.55 ns at 0.01 ns slew to 4.17 ns at 2.5 ns, and the figure is their interpolation at 0.15 ns. The gate netlist divides correctly up to 1 GHz in ngspice at ss_cold, so the table is taken as pessimistic here; the flow rows will judge it on the routed divider.
+
+Rp units drawn a b a b
+----------------------
+
+The plan drew Rseg1 and Rseg2 interleaved unit by unit as a b a b between dummies. Their centres then lie half a pitch either side of the common centre, so a linear gradient moves the tap ratio to first order, and the centroid row reads 0.5 pitch. The row is drawn a b b a, which puts both centres on the common one.
 
 Bench failures met on the way
 -----------------------------

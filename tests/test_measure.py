@@ -337,3 +337,12 @@ def test_vco_command_reads_the_log(tmp_path, capsys):
 def test_vco_command_fails_on_a_garbled_point(tmp_path):
     (tmp_path / "run.log").write_text("vco_point 0.8 abc\n")
     assert measure.main(["measure.py", "vco", str(tmp_path)]) == 1
+
+
+def test_lock_from_reset_counts_from_the_release():
+    waves = lock_run()
+    plain = measure.lock_figures(waves)
+    figures = measure.lock_reset_figures(waves, release=0.5e-6)
+    assert figures["lock_time_from_release_us"] == pytest.approx(plain["lock_time_us"] - 0.5)
+    assert figures["vc_at_release_v"] == pytest.approx(0.8 + 20e-3 * np.exp(-0.5e-6 / 0.3e-6), abs=1e-4)
+    assert "lock_time_us" not in figures

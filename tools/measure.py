@@ -4,6 +4,7 @@
     measure.py lock DIR                     lock.dat in DIR
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
+    measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
 
 Figures are printed as `name = value`, and as `name = missing` where they
 cannot be found.
@@ -20,6 +21,7 @@ PHASE_LIMIT = 100e-12
 BAND = 3e-3
 WINDOW_CYCLES = 10
 STRIKE_TIME = 0.2e-6
+RESET_RELEASE = 1e-6
 PRESTRIKE_BAND = 1e-3
 
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
@@ -177,6 +179,16 @@ def lock_figures(waves):
     return figures
 
 
+def lock_reset_figures(waves, release=RESET_RELEASE):
+    """Lock figures of a start from reset, the lock time counted from the release."""
+    figures = lock_figures(waves)
+    found = figures.pop("lock_time_us")
+    figures["lock_time_from_release_us"] = None if found is None else found - release * 1e6
+    time = waves["time"]
+    figures["vc_at_release_v"] = float(np.interp(release, time, waves["vctl"])) if time[-1] > release else None
+    return figures
+
+
 def strike_figures(waves, strike_time=STRIKE_TIME):
     """Recovery, peak and the pre-strike state of one strike run."""
     time = waves["time"]
@@ -284,7 +296,7 @@ def show(name, value):
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("lock", "strike", "vco"):
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_reset", "strike", "vco"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
@@ -292,8 +304,9 @@ def main(argv):
         if argv[1] == "vco":
             for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
                 show(name, value)
-        elif argv[1] == "lock":
-            for name, value in lock_figures(read_waveforms(folder / "lock.dat", LOCK_COLUMNS)).items():
+        elif argv[1] in ("lock", "lock_reset"):
+            figures = lock_figures if argv[1] == "lock" else lock_reset_figures
+            for name, value in figures(read_waveforms(folder / "lock.dat", LOCK_COLUMNS)).items():
                 show(name, value)
         else:
             runs = {mode: strike_figures(read_waveforms(folder / f"strike_{mode}.dat", STRIKE_COLUMNS))
