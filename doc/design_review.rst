@@ -65,40 +65,40 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR11
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
-     - f_top bounded to 530 to 660 MHz; the routed divider with its extracted wiring is to replace the synthesised one in the benches.
-     - ``f_top_mhz`` and ``div_ratio_top`` of the vco bench; the routed divider and the lock run from reset are not built yet (pending).
+     - f_top bounded to 530 to 660 MHz by a clamp mirrored from ibias; the divider's full-rate stage closes at 1.25 ns derated at ss_n40C_1v60, under the 1.52 ns of 660 MHz; a lock run from reset at ss_cold. The routed divider with its extracted wiring is to replace the synthesised one in the benches.
+     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner; ``make lock-from-reset`` (README); ``make div-timing``. The routed divider is not built yet (pending).
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply
-     - A share of the V-to-I current and of its clamp flows from vdd through res_high_po, sized after the first-cut ring was measured at a fixed Vc (flat to 1.8 V, 6 % slower at 1.98 V, so a share near 25 % rather than 60 %). The corner ss_cold_hv runs every row.
-     - Rows ``vco_high_end``, ``lock_time`` and ``fout`` at ss_cold_hv; the vco bench at tt with ``--at vdd=1.62`` and ``--at vdd=1.98`` (470.6, 483.6 and 458.1 MHz at Vc = 0.8 V for 1.62, 1.8 and 1.98 V).
+     - The ring was measured at a fixed current over the supply at each corner. At ss, -40 C it speeds up with the supply, so the failing case does not arise, while at tt and ff it slows close to the starved law. The V-to-I's offset is taken from vdd through res_high_po, and the corner ss_cold_hv runs every row.
+     - Rows ``vco_high_end``, ``vco_v480``, ``lock_time`` and ``fout`` at ss_cold_hv; row ``vco_supply`` at every corner, which is not met yet (pending, with the attempts in the design failures).
    * - DR13
      - The first divider closes at 365 MHz at ss_cold.
      - PLL cannot lock at the slow corners
      - A 2/3 prescaler and a half-rate counter (DR14).
-     - Not built yet: the divider keeps its first form until the corners are closed (pending).
+     - ``make div-timing`` (1.19 ns raw at ss_n40C_1v60); row ``divider_at_vco_top`` at ss_cold; row ``divider_setup_slack`` once the flow exists (pending).
    * - DR14
      - No full-rate counter closes at 1.45 ns at ss_n40C_1v60.
      - divider limit under f_top
-     - Only a 2/3 prescaler runs at the VCO rate; a loadable counter at half rate sets its modulus.
-     - Not built yet (pending), then ``make div-timing`` and row ``divider_setup_slack``.
+     - Only a 2/3 prescaler runs at the VCO rate, its two flops and two nand2 gates placed as kit cells; a loadable counter at half rate with a registered terminal count sets its modulus, so N = 2P + S.
+     - ``make div-timing``: 1.25 ns derated at ss_n40C_1v60 against 1.36 ns, the half-rate domain 2.30 ns against 2.72 ns. Rows ``divider_period`` and ``divider_setup_slack`` once the flow exists (pending).
    * - DR15
      - Kvco taken from the range end points reads 458 instead of 800 MHz/V and misleads the model.
      - model rows pass on wrong numbers
-     - Kvco is the slope between V480 - 30 mV and V480 + 30 mV.
-     - ``kvco_mhz_per_v`` of the vco bench; the model rows (pending).
+     - Kvco is the slope between V480 - 30 mV and V480 + 30 mV, computed in ``tools/measure.py`` from the points the vco bench prints.
+     - ``kvco_mhz_per_v`` of the vco bench; ``test_kvco_at_the_lock_point_not_the_end_points`` (floor, 800 MHz/V, clamp); the model rows (pending).
    * - DR16
      - No clamp fits f_top into 530 to 620 MHz over the corners.
      - VCO range
-     - The ceiling is 660 MHz once the prescaler sets the divider's limit; the clamp is centred near 592 MHz.
-     - ``f_top_mhz`` of the vco bench at every corner.
+     - The ceiling is 660 MHz once the prescaler sets the divider's limit. The clamp is 3.3 times ibias, so it follows no resistor, and the ring's pull-ups are half low-vt, so its speed at a given current varies little over the corners.
+     - Row ``vco_top`` at every corner; the crossing runs (Crossings).
    * - DR17
      - A share from vdd makes V480 follow the resistor corner and leave the 0.65 to 0.95 V window.
      - V480 out of window
-     - Vc branch with L = 1 um and V480 centred at 0.79 V.
-     - ``v480_v`` of the vco bench at every corner.
+     - Vc branch with L = 1 um and V480 centred at 0.79 V at tt.
+     - Row ``vco_v480`` at every corner and the crossing runs.
    * - DR18
      - The drawn blocks' DC rows repeat the schematic for any layout that passes LVS.
      - layout matching unchecked
-     - A centroid script reads the matched groups from the layout.
-     - Not built yet: the core is not drawn (pending).
+     - ``tools/centroid.py`` reads each matched group's unit positions from the drawn layout and prints the offset of its centroid from the array's centre in unit pitches.
+     - Rows ``cp_upsrc_centroid``, ``cp_dnsrc_centroid``, ``cp_upcas_centroid``, ``cp_dncas_centroid`` (kulm_cp), ``buffer_nmos_pair_centroid``, ``buffer_pmos_pair_centroid`` (kulm_cpbuf) and ``rp_centroid`` (kulm_rp); ``tests/test_centroid.py``; the planted fault ``rp_segments_at_one_end``, caught by ``rp_centroid``.
