@@ -6,11 +6,13 @@ xbuf vdd vss vc dummy bias_buf kulm_cpbuf
 xcap vc x vss kulm_lpfcap
 xrp x m vss kulm_rp
 xsw vdd vss m hard kulm_modesw
+* the v-to-i's clamp mirrors the charge pump's reference diode at the ibias pin
 xvtoi vdd vss vc ibias pbias nbias kulm_vtoi
 xvco vdd vss pbias nbias clk_out clk_div kulm_vco
 xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd vss kulm_div
 
-* wire loads, about 0.1 fF/um of met1-met2 over the planned floorplan
+* wire loads between blocks, about 0.1 fF/um of met1-met2 over the planned floorplan
+* the drawn blocks' own wiring is in their extracted netlists
 cw_up up vss 8f
 cw_upb upb vss 8f
 cw_dn dn vss 8f

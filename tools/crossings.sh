@@ -1,5 +1,5 @@
 #!/bin/bash
-# make crossings: each block's shortest bench once at each crossing corner, four at a time
+# make crossings: each block's shortest bench once at each crossing corner, CROSSING_JOBS (4) at a time
 set -u
 config=crossings/kulm_clock_crossings.toml
 out=build/crossings
@@ -17,7 +17,7 @@ for corner in $corners; do
         jobs+=("signoff sim $config $run --corner $corner --out $out/${bench}_$corner > $out/${bench}_$corner.log 2>&1; echo \$? > $out/${bench}_$corner.rc")
     done
 done
-printf '%s\n' "${jobs[@]}" | xargs -P 4 -I{} sh -c '{}'
+printf '%s\n' "${jobs[@]}" | xargs -P "${CROSSING_JOBS:-4}" -I{} sh -c '{}'
 
 status=0
 for corner in $corners; do
