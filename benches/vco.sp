@@ -37,6 +37,9 @@ rrst rst_src rst_n 1k
 xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd 0 kulm_div
 cdiv div_out 0 5f
 
+* the ring started from one stage at ground, so the first step is measured at low current too
+.ic v(xvco.r1)=0
+
 .control
 set num_threads=1
 save v(clk_out) v(clk_div) v(div_out) v(vdd)
