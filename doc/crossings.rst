@@ -1,0 +1,114 @@
+Crossings
+=========
+
+The corner ranges allow three crossings beyond the five corners of the specification. Each block's shortest bench was run once at each of them by ``make crossings``, which runs ``tools/crossings.sh`` on the configuration ``crossings/kulm_clock_crossings.toml``. The drawn blocks (charge pump, buffer, Rp, mode switch) ran on their extracted netlists, the others on their schematics. The figures below are from the run of 2026-12-23 on commit d7fa14c, except the vco bench at ff_cold_highrc, which was run again after its first step was lengthened (see below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10
+
+   * - Crossing
+     - Process
+     - Supply, temperature
+     - res, cap
+   * - ff_hot_lv
+     - ff
+     - 1.62 V, 125 C
+     - low
+   * - ss_cold_lowrc
+     - ss
+     - 1.62 V, -40 C
+     - low
+   * - ff_cold_highrc
+     - ff
+     - 1.98 V, -40 C
+     - high
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12
+
+   * - Figure
+     - Limit
+     - ff_hot_lv
+     - ss_cold_lowrc
+     - ff_cold_highrc
+   * - VCO at Vc = 0.5 V (MHz)
+     - at most 480
+     - 308
+     - 344
+     - 234
+   * - VCO at Vc = 1.1 V (MHz)
+     - at least 480
+     - 593
+     - 567
+     - 567
+   * - f_top (MHz)
+     - 530 to 660
+     - 593
+     - 567
+     - 569
+   * - V480 (V)
+     - 0.65 to 0.95
+     - 0.734
+     - 0.808
+     - 0.910
+   * - Kvco at V480 (MHz/V)
+     - near 800
+     - 832
+     - 697
+     - 816
+   * - Divider ratio at f_top
+     - 23.9 to 24.1
+     - 24.00
+     - 24.00
+     - 24.00
+   * - Frequency spread over 1.62 to 1.98 V at V480 (%)
+     - at most 5
+     - **13.4**
+     - **12.8**
+     - **10.3**
+   * - PFD reset pulse (ps)
+     - 150 to 600
+     - 358
+     - 481
+     - 270
+   * - CP mismatch, nominal, normal / hardened (%)
+     - at most 3
+     - 0.27 / 0.31
+     - 0.40 / 0.40
+     - 0.19 / 0.19
+   * - Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg)
+     - at least 60
+     - 84.2 / 78.6 / 74.3
+     - 86.7 / 78.8 / 78.3
+     - 86.5 / 81.0 / 80.3
+   * - Buffer tracking (mV)
+     - at most 20
+     - 1.93
+     - 1.44
+     - 0.79
+   * - Buffer alone, phase margin, Vc 0.5 / 0.8 / 1.1 V (deg)
+     - at least 60
+     - 84.4 / 81.8 / 83.0
+     - 87.4 / 82.2 / 81.7
+     - 87.5 / 82.5 / 83.0
+   * - Charge pump alone, mismatch, normal / hardened (%)
+     - at most 3
+     - 0.27 / 0.34
+     - 0.40 / 0.40
+     - 0.19 / 0.19
+   * - Rp tap ratio
+     - 0.475 to 0.525
+     - 0.500
+     - 0.500
+     - 0.500
+   * - Mode switch on-resistance, m at -50 / +50 mV (Ohm)
+     - at most 140
+     - 32.7 / 33.8
+     - 23.3 / 24.3
+     - 13.2 / 13.4
+
+Every figure is met but the spread of the VCO's frequency over the supply, which is also missed at the five corners of the specification and stands in ``signoff/pending`` (see the design failures, Ring speed against supply). At ff_hot_lv the frequency at the lock point falls from 480 to 416 MHz between 1.62 and 1.98 V, and at ss_cold_lowrc it rises from 480 to 542 MHz, the two signs of the ring's supply dependence.
+
+In the first run the vco bench printed no frequency at Vc = 0.5 V at ff_cold_highrc. The ring, left to start from its operating point, took 31 ns to build up at that current, so its sixth period ended after the 50 ns step. The bench now starts the ring from one stage at ground, as the lock bench does, and the rerun (``signoff sim crossings/kulm_clock_crossings.toml vco --corner ff_cold_highrc``) gave 234 MHz, with the other figures unchanged within 0.01 MHz. The mismatch figures here are nominal; the rows with 30 samples run only at the five corners.
