@@ -1,7 +1,7 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 
-.PHONY: all div div-timing layout crossings lock-from-reset test lock-tt strike-tt signoff clean
+.PHONY: all div div-timing layout layout-png crossings lock-from-reset test lock-tt strike-tt signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,6 +13,10 @@ layout: $(DRAWN:%=build/layout/%.mag)
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< </dev/null
+
+# the datasheet's layout pictures, committed
+layout-png: layout
+	for cell in $(DRAWN); do $${PYTHON_EXE:-python3} tools/layout_png.py build/layout/$$cell.gds doc/img/$$cell.png 600; done
 
 div: build/div/kulm_div.spice
 

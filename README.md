@@ -76,9 +76,13 @@ The tests of the measurement code:
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `kulm_clock.spice` |
-| `rtl/` | the divider in SystemVerilog and the Yosys script that writes its gate netlist |
-| `benches/` | ngspice decks and the strike bench (Tcl) |
-| `tools/measure.py` | waveform figures of the lock and strike benches |
-| `tests/` | pytest cases of the measurement code, and planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `layout/` | Magic Tcl scripts of the drawn blocks: charge pump, buffer, Rp segments, mode switch |
+| `rtl/` | the divider in SystemVerilog, the Yosys script that writes its gate netlist and the OpenSTA script of `make div-timing` |
+| `benches/` | ngspice decks, the block benches of the drawn blocks and the strike bench (Tcl) |
+| `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches |
+| `tools/centroid.py` | centroid offsets of matched groups, read from a drawn layout |
+| `tools/crossings.sh` | the crossing runs of `make crossings` |
+| `tests/` | pytest cases of both tools and their inputs, and planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, outside CI |
+| `doc/` | the design review table, the design failures and the crossing runs |
