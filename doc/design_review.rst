@@ -70,8 +70,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply
-     - The ring was measured at a fixed current over the supply at each corner. At ss, -40 C it speeds up with the supply, so the failing case does not arise, while at tt and ff it slows close to the starved law. The V-to-I's offset is taken from vdd through res_high_po, and the corner ss_cold_hv runs every row.
-     - Rows ``vco_high_end``, ``vco_v480``, ``lock_time`` and ``fout`` at ss_cold_hv; row ``vco_supply`` at every corner, which is not met yet (pending, with the attempts in the design failures).
+     - The ring was measured alone at a fixed current over the supply at each corner, and its starving devices were shortened to 0.18 um until its speed moved alike at every corner. A small share of the V-to-I current then flows from vdd through res_high_po, so the frequency at the lock point moves by at most 3.5 % over the supply at every corner. The corner ss_cold_hv runs every row.
+     - Row ``vco_supply`` (the vco bench holds Vc at V480 and runs 1.62, 1.8 and 1.98 V) at every corner and the crossing runs; rows ``vco_high_end``, ``vco_v480``, ``lock_time`` and ``fout`` at ss_cold_hv. The attempts are in the design failures (Ring speed against supply).
    * - DR13
      - The first divider closes at 365 MHz at ss_cold.
      - PLL cannot lock at the slow corners
@@ -90,7 +90,7 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR16
      - No clamp fits f_top into 530 to 620 MHz over the corners.
      - VCO range
-     - The ceiling is 660 MHz once the prescaler sets the divider's limit. The clamp is 3.3 times ibias, so it follows no resistor, and the ring's pull-ups are half low-vt, so its speed at a given current varies little over the corners.
+     - The ceiling is 660 MHz once the prescaler sets the divider's limit. The clamp is 5.4 times ibias, so it follows no resistor, and the ring's pull-ups are low-vt, so its speed at a given current varies little over the corners.
      - Row ``vco_top`` at every corner; the crossing runs (Crossings).
    * - DR17
      - A share from vdd makes V480 follow the resistor corner and leave the 0.65 to 0.95 V window.

@@ -23,12 +23,14 @@ VCO short of 480 MHz at the slow, low-supply corners
 
 The first-cut VCO topped out at 477 MHz at ss_hot and 380 MHz at ss_cold (vco bench in the CI run of 6c3777b), so the PLL could not lock there. One attempt widened the starving devices and their bias masters three times. The ring then ran far from the starved law at tt (f_top 1,486 MHz, the divider failed), and with the master widened further to bring tt back, f_top spread from 485 MHz at ss_cold to 1,156 MHz at tt. The attempt was reverted.
 
-The ring was then measured alone, fed with a fixed starving current. At 1.62 V and ss, -40 C it reached 600 MHz at 30 uA, so the ring itself was not short of speed. The V-to-I was: its clamp, built from vdd and resistor shares, gave far less current at ss_cold than at tt. At a given current the ring still ran 15 % slower at ss_cold than at tt and 3 % faster at ff, 125 C, 1.62 V, a spread of 1.20 against the 1.245 of the 530 to 660 MHz window. The pull-up of each stage is the cause. At ss, -40 C and 1.62 V the standard pfet's threshold takes most of what the starving pfet leaves. Each pull-up is now a standard pfet of 1.0 um beside a low-vt pfet of 0.6 by 0.35 um, and at a given current the ring's speed then stays within 9 % over the five corners at their own supplies (521 to 570 MHz at 30 uA), against 20 % before. The clamp is 3.3 times ibias, mirrored from the charge pump's reference diode, so f_top follows no resistor. f_top is now 567 to 609 MHz over the five corners (vco bench, see the README).
+The ring was then measured alone, fed with a fixed starving current. At 1.62 V and ss, -40 C it reached 600 MHz at 30 uA, so the ring itself was not short of speed. The V-to-I was: its clamp, built from vdd and resistor shares, gave far less current at ss_cold than at tt. At a given current the ring still ran 15 % slower at ss_cold than at tt and 3 % faster at ff, 125 C, 1.62 V, a spread of 1.20 against the 1.245 of the 530 to 660 MHz window. The pull-up of each stage is the cause. At ss, -40 C and 1.62 V the standard pfet's threshold takes most of what the starving pfet leaves. A standard pfet of 1.0 um beside a low-vt pfet of 0.6 by 0.35 um in each pull-up kept the ring's speed at a given current within 9 % over the five corners at their own supplies (521 to 570 MHz at 30 uA), against 20 % before. The clamp became a multiple of ibias, mirrored from the charge pump's reference diode, so f_top follows no resistor, and f_top was 567 to 609 MHz over the five corners. The ring was reworked once more for its supply dependence (next section), and its pull-ups are now wholly low-vt.
 
 Ring speed against supply
 -------------------------
 
-At a fixed starving current the ring slows with the supply at tt and ff (8 to 18 % from 1.62 to 1.98 V, close to the starved law) and speeds up at ss, -40 C (1 to 9 %), where the pull-up has little headroom at 1.62 V. A share of the V-to-I current from vdd corrects only one sign. Attempt 1 was the present V-to-I with its offset taken wholly from vdd through res_high_po: the frequency at the lock point moves by 5.1 % at tt, 5.4 % at ss_hot, 9.0 % at ss_cold, 7.4 % at ss_cold_hv and 6.5 % at ff_cold over 1.62 to 1.98 V (row ``vco_supply``, limit 5 %). Two other rings were measured at a fixed current on the way and are kept as data: a ring whose bias master saw the switch's drain voltage (replica bias), 5 % at tt and 8 % at ss_cold, and a ring with the pull-ups wholly low-vt, 10.5 % slower at 1.98 V at ss_cold but 21 % faster at ss_cold than at tt. The row stays pending.
+With the first corrected ring (standard and low-vt pull-ups side by side, starving devices 6 by 0.5 um) the frequency at the lock point moved by 5.1 % at tt, 5.4 % at ss_hot, 9.0 % at ss_cold, 7.4 % at ss_cold_hv and 6.5 % at ff_cold over 1.62 to 1.98 V, against a limit of 5 % (row ``vco_supply``). Measured alone at a fixed starving current, that ring slowed with the supply at tt and ff, close to the starved law (f(1.98 V) over f(1.62 V) of 0.80 to 0.90), but held its speed at ss, -40 C (0.99 to 1.04), where the pull-up has little headroom at 1.62 V. A share of the V-to-I current from vdd corrects one sign only, so no share could meet the row at every corner.
+
+Fourteen rings were then measured alone at a fixed current over the supply (pull-ups all low-vt, wider or narrower starving devices, a low-vt switch). Doubling the starving widths stored charge on their drain nodes and ran the ring far from the starved law. The channel length of the starving devices turned out to set the spread between corners: at 0.5 um ff slowed most with the supply, at 0.15 um ff sped up most through the devices' output conductance, and at 0.18 um the ratio stayed within 0.91 to 0.99 at every corner. The ring now has starving devices of 2.16 by 0.18 um and 1.08 by 0.18 um (1:1 with their masters) and single low-vt pull-ups of 1.2 by 0.35 um. The V-to-I was rescaled to suit in three steps: the vdd share halved, a fixed offset of 1.35 times ibias added to place V480, the Vc branch widened to eight 4/1 devices over 20 squares of degeneration for the Kvco, and the clamp raised to 5.4 times ibias. The spread is now 1.4 to 3.5 % over the five corners (vco bench, README). Kvco now spans 521 MHz/V at ss_hot to 1,010 MHz/V at ff_cold, and the small starving devices mirror with more mismatch than the long ones did; no mismatch run covers the VCO.
 
 Divider timing at the slow corner
 ---------------------------------
