@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The corner ranges allow three crossings beyond the five corners of the specification. Each block's shortest bench was run once at each of them by ``make crossings``, which runs ``tools/crossings.sh`` on the configuration ``crossings/kulm_clock_crossings.toml``. The drawn blocks (charge pump, buffer, Rp, mode switch) ran on their extracted netlists, the others on their schematics. The figures below are from the run of 2026-12-23 on commit d7fa14c, except the vco bench at ff_cold_highrc, which was run again after its first step was lengthened (see below).
+The corner ranges allow three crossings beyond the five corners of the specification. Each block's shortest bench was run once at each of them by ``make crossings``, which runs ``tools/crossings.sh`` on the configuration ``crossings/kulm_clock_crossings.toml``. The drawn blocks (charge pump, buffer, Rp, mode switch) ran on their extracted netlists, the others on their schematics. The figures below are from the run of 2026-12-23 on commit d7fa14c, except those of the vco bench, which are from a rerun on commit ee42fa8 (see below).
 
 .. list-table::
    :header-rows: 1
@@ -35,39 +35,39 @@ The corner ranges allow three crossings beyond the five corners of the specifica
      - ff_cold_highrc
    * - VCO at Vc = 0.5 V (MHz)
      - at most 480
-     - 308
-     - 344
-     - 234
+     - 326
+     - 329
+     - 245
    * - VCO at Vc = 1.1 V (MHz)
      - at least 480
-     - 593
-     - 567
-     - 567
+     - 573
+     - 576
+     - 563
    * - f_top (MHz)
      - 530 to 660
-     - 593
-     - 567
-     - 569
+     - 573
+     - 576
+     - 566
    * - V480 (V)
      - 0.65 to 0.95
-     - 0.734
-     - 0.808
-     - 0.910
+     - 0.731
+     - 0.805
+     - 0.897
    * - Kvco at V480 (MHz/V)
      - near 800
-     - 832
-     - 697
+     - 748
      - 816
+     - 822
    * - Divider ratio at f_top
      - 23.9 to 24.1
-     - 24.00
+     - 23.99
      - 24.00
      - 24.00
    * - Frequency spread over 1.62 to 1.98 V at V480 (%)
      - at most 5
-     - **13.4**
-     - **12.8**
-     - **10.3**
+     - 2.73
+     - 2.30
+     - 2.41
    * - PFD reset pulse (ps)
      - 150 to 600
      - 358
@@ -109,6 +109,6 @@ The corner ranges allow three crossings beyond the five corners of the specifica
      - 23.3 / 24.3
      - 13.2 / 13.4
 
-Every figure is met but the spread of the VCO's frequency over the supply, which is also missed at the five corners of the specification and stands in ``signoff/pending`` (see the design failures, Ring speed against supply). At ff_hot_lv the frequency at the lock point falls from 480 to 416 MHz between 1.62 and 1.98 V, and at ss_cold_lowrc it rises from 480 to 542 MHz, the two signs of the ring's supply dependence.
+Every figure is met. The VCO's rows were first run on the previous ring, whose frequency at the lock point moved by 10 to 13 % over the supply at these crossings, as it did by up to 9 % at the five corners (see the design failures, Ring speed against supply). The VCO figures above are from the rerun on the present ring and V-to-I, commit ee42fa8 (``signoff sim crossings/kulm_clock_crossings.toml vco --corner ff_hot_lv,ss_cold_lowrc,ff_cold_highrc``). At ff_hot_lv the frequency at the lock point is 480, 476 and 467 MHz at 1.62, 1.8 and 1.98 V, and at ss_cold_lowrc 480, 491 and 489 MHz.
 
-In the first run the vco bench printed no frequency at Vc = 0.5 V at ff_cold_highrc. The ring, left to start from its operating point, took 31 ns to build up at that current, so its sixth period ended after the 50 ns step. The bench now starts the ring from one stage at ground, as the lock bench does, and the rerun (``signoff sim crossings/kulm_clock_crossings.toml vco --corner ff_cold_highrc``) gave 234 MHz, with the other figures unchanged within 0.01 MHz. The mismatch figures here are nominal; the rows with 30 samples run only at the five corners.
+In the first run the vco bench printed no frequency at Vc = 0.5 V at ff_cold_highrc. The ring, left to start from its operating point, took 31 ns to build up at that current, so its sixth period ended after the 50 ns step. The bench now starts the ring from one stage at ground, as the lock bench does. The mismatch figures here are nominal; the rows with 30 samples run only at the five corners.
