@@ -52,3 +52,8 @@ The first whole-PLL lock run gave no figures after 25 minutes. Its initial condi
 In the first clean-clone CI run the strike bench measured nothing at ss_cold_hv. Its runs with vc held counted forty VCO periods from the twentieth rising edge in 150 ns, which a VCO near 340 MHz at vc = 0.7 V does not reach. The count is now twenty periods from 50 ns.
 
 In the same run the ff_cold lock run in normal mode was stopped by the bench's 40-minute time-out while eight whole-PLL runs shared the machine. Alone it takes 32 minutes. The lock bench now has 90 minutes and the strike bench 60.
+
+Phase offset at ss_cold from a slow feedback edge
+-------------------------------------------------
+
+In the first run of every corner on the rebuilt divider, the PLL locked at ss_cold to 480.00 MHz but with a static phase error of 118 ps in normal mode and 148 ps in hardened mode, over the 100 ps of the lock criterion, so its lock time was missing (CI run on commit ee42fa8, stopped once the lock runs had ended). The charge pump with the detector, driven with aligned edges at ss_cold, pumps a net charge of 0.3 to 0.8 fC a cycle, under 7 ps of offset, so the loop was not the cause. The divider's last flop drove the div_out pin, its wire and the detector's input itself, and its edge took 808 ps from 10 to 90 % at ss_cold against the reference's 80 ps. The detector fires at its own threshold on that slow edge, 117 ps from the pin's mid-point, where the bench measures the phase. div_out is now driven by a clkbuf_4 behind the flop.

@@ -32,19 +32,28 @@ module kulm_div (
   // cycle counter, P = n[4:1] half-rate cycles per output cycle
   logic [3:0] count;
   logic       terminal;
+  logic       div_q;
 
   always_ff @(posedge half_clk or negedge count_sync[1])
     if (!count_sync[1]) begin
       count    <= 4'd0;
       terminal <= 1'b1;
       modulus  <= 1'b0;
-      div_out  <= 1'b0;
+      div_q    <= 1'b0;
     end else begin
       count    <= terminal ? n[4:1] : count - 4'd1;
       terminal <= count == 4'd2;
       modulus  <= terminal & n[0];
-      div_out  <= terminal;
+      div_q    <= terminal;
     end
+
+  // A flop's own output drives the pin, its wire and the detector's input with an edge of
+  // 0.8 ns at ss, -40 C, 1.62 V, and the detector then fires about 120 ps from the pin's
+  // mid-point. The buffer gives div_out an edge as sharp as the reference's.
+  sky130_fd_sc_hd__clkbuf_4 div_out_buf (
+    .A (div_q),
+    .X (div_out)
+  );
 
 endmodule
 
