@@ -1,5 +1,6 @@
 CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
+HARD ?= 0,1
 
 .PHONY: all div div-timing layout layout-png crossings lock-from-reset test lock-tt strike-tt signoff clean
 
@@ -27,7 +28,7 @@ div-timing: div
 	sta -no_init -exit rtl/kulm_div_timing.tcl
 
 lock-from-reset: div layout
-	signoff sim $(CONFIG) lock_reset --corner ss_cold --at hard=0,1 --out build/lock_reset
+	signoff sim $(CONFIG) lock_reset --corner ss_cold --at hard=$(HARD) --out build/lock_reset
 
 crossings: div layout
 	bash tools/crossings.sh
