@@ -17,47 +17,57 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `.ci/run` (which runs `signoff run signoff/kulm_clock.toml`) on a clean clone of commit 6c3777b with an empty HOME, on 2026-12-22 (the CI run), unless another run is named. Later commits changed the strike bench's counting window and early stop, the lock bench's time-out, the pending list, comments and the vco bench's own vdd default, and no circuit. "missing" means the bench could not find the figure.
+Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae8e5a6 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted and the other blocks as schematics. "missing" means the bench could not find the figure.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| VCO at Vc = 0.5 V | at most 480 MHz | 305.9 | 271.4 | 215.6 | 284.8 | 340.1 |
-| VCO at Vc = 1.1 V | at least 480 MHz | 598.8 | **477.1** | **379.9** | 562.1 | 735.9 |
-| f_top (Vc = vdd), plan 530 to 660 MHz | no row yet | 599.0 | 477.2 | 380.1 | 563.6 | 737.6 |
-| V480, plan 0.65 to 0.95 V | no row yet | 0.795 | missing | missing | 0.914 | 0.749 |
-| Kvco at V480, plan 800 MHz/V | no row yet | 759 | missing | missing | 667 | 885 |
-| Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
-| Lock time, normal / hardened | at most 3 us | 1.705 / 1.055 | missing | missing | 1.855 / 1.005 | 2.005 (b) / 0.955 |
-| Output frequency, normal / hardened | 479.52 to 480.48 MHz | 480.00 / 480.00 | **477.2** | **380.0** | 480.00 / 480.00 | 480.00 (b) / 480.00 |
-| Phase error, last ten cycles, normal / hardened | at most 100 ps | 85.7 / 86.8 | missing | missing | 81.7 / 84.6 | 48.4 (b) / 49.7 |
-| Static phase offset (stretch) | at most 50 ps | 84.3 / 86.7 | | | 81.6 / 84.6 | 46.2 (b) / 45.9 |
-| Supply current, hardened | at most 2 mA | 0.715 | | | | |
-| Hardened recovery after 0.2 pC | at most 1.2 us (stretch 0.8) | 0.108 | missing | missing | 0.118 (a) | 0.094 |
-| Normal recovery | | 0.204 | missing | missing | 0.228 (a) | 0.154 |
-| Recovery ratio, hardened over normal | at most 0.6 | 0.529 | missing | missing | 0.518 (a) | **0.612** |
-| Strike peak on Vc, hardened | at most 150 mV | 80.7 | missing | missing | 73.9 (a) | 87.8 |
-| CP mismatch, 30 samples, normal / hardened | at most 3 % | 1.92 / 1.35 | 1.65 / 1.19 | 2.00 / 1.65 | 2.33 / 1.60 | 2.28 / 1.62 |
-| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V | at least 60 deg | 86.9 / 82.8 / 82.4 | 87.8 / 83.0 / 78.0 | 87.7 / 83.5 / 82.9 | 87.8 / 83.0 / 82.9 | 87.4 / 82.1 / 81.5 |
-| Buffer tracking | at most 20 mV | 0.70 | 1.13 | 1.32 | 0.54 | 1.01 |
+| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | @LT_FF@ |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | @FO_FF@ |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 52.4 / 8.1 | 9.5 / 15.5 | 6.8 / 23.5 | 59.9 / 4.0 | @PE_FF@ |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | **51.5** / 5.0 | 8.3 / 15.5 | 6.7 / 23.4 | **58.2** / 0.3 | @SP_FF@ |
+| Supply current, hardened (mA) | at most 2 | 0.859 | 0.835 | 0.773 | 0.870 | @ID_FF@ |
+@STRIKE@
+@VCO@
+@CPBUF@
 
-(a) The CI run could not measure the strike at ss_cold_hv, because the bench counted periods in too short a window at 0.7 V. The figures are from `signoff sim signoff/kulm_clock.toml strike --corner ss_cold_hv` after the fix.
+The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps at tt and 58.2 ps at ss_cold_hv in normal mode.
 
-(b) In the CI run this lock run was stopped by its 40-minute time-out. The figure is from `signoff sim signoff/kulm_clock.toml lock --corner ff_cold --at hard=0`, which took 32 minutes.
+## Drawn core
 
-The VCO does not reach 480 MHz at ss_hot and ss_cold, so the PLL cannot lock at the two slow, low-supply corners. Those rows stand in `signoff/pending` with their figures, with the recovery ratio at ff_cold.
+The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI:
 
-The pfd and filter benches hold no row of the specification, so `signoff run` does not run them. Their figures, and others of the first cut, come from `signoff sim` runs while designing:
+| Block | Area | Row | Worst over the five corners | Centroid rows |
+|---|---|---|---|---|
+| kulm_cp | @CP_AREA@ um2 | mismatch, 30 samples, both modes, out 0.5 to 1.1 V, at most 3 % | @CP_ROW@ | up and down sources and cascodes, 0.000 pitch |
+| kulm_cpbuf | @BUF_AREA@ um2 | phase margin alone, Vc 0.5, 0.8, 1.1 V, at least 60 deg | @BUF_ROW@ | NMOS and PMOS input pairs, 0.000 pitch |
+| kulm_rp | @RP_AREA@ um2 | tap ratio, 0.475 to 0.525 | @RP_ROW@ | Rseg1 about the common centre, 0.000 pitch |
+| kulm_modesw | @SW_AREA@ um2 | on-resistance at m within 50 mV of vss, at most 140 Ohm | @SW_ROW@ | |
 
-| Figure | Value | Run |
-|---|---|---|
-| PFD reset pulse | 339 ps at tt, 471 ps at ss_hot, 490 ps at ss_cold, 270 ps at ff_cold | `signoff sim ... pfd --corner C` at each corner, on the final cells |
-| VCO at Vc = 0.8 V over the supply, tt | 470.6, 483.6 and 458.1 MHz at 1.62, 1.8 and 1.98 V | vco bench with `--at vdd=1.62` and `--at vdd=1.98` |
-| Rp, normal / hardened, tt | 5.60 / 2.82 kOhm | filter bench |
-| C1, C2, tt | 60.0 pF, 2.00 pF | filter bench |
+The centroid rows read each matched group's unit positions from the layout with `tools/centroid.py`, because the extracted netlist and ngspice's mismatch draw do not depend on position. The planted fault `tests/faults/rp_segments_at_one_end.patch` (Rseg1's units all at one end of the row) passes DRC, LVS and the tap ratio, and is caught by the centroid row. Pictures of the four layouts are in `doc/img/`, drawn by `make layout-png` with `tools/layout_png.py`.
+
+## Divider
+
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. `make div-timing` runs OpenSTA on the synthesised netlist, unplaced:
+
+| Corner | Full rate, raw / derated 5 % (ns) | Half rate, raw / derated (ns) | Hold slack (ns) | Clock pulse width (ns) |
+|---|---|---|---|---|
+| ss_n40C_1v60 | 1.194 / 1.254 | 2.190 / 2.300 | 0.070 | 1.507 |
+| ss_100C_1v60 | 1.064 / 1.117 | 1.943 / 2.040 | 0.139 | 1.345 |
+| ff_n40C_1v95 | 0.344 / 0.361 | 0.621 / 0.652 | 0.080 | 0.617 |
+
+The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock pulse width, 1.51 ns at ss_n40C_1v60 for a 50 % duty cycle, is above 1.36 ns; the design failures explain why it is taken as the tables' pessimism until the flow judges the routed divider.
+
+## Lock from reset
+
+`make lock-from-reset` holds rst_n low for 1 us, so the detector pumps vc up to the clamp (f_top) while div_out is still, then releases the divider. At ss_cold in normal mode (`make lock-from-reset HARD=0`, commit ae8e5a6) vc stood at 1.489 V at the release, and the loop locked 2.805 us after it: phase error 6.2 ps, fout 480.00 MHz, static phase offset 5.7 ps. The hardened mode, whose loop is twice as fast, was not run from reset for lack of time.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the three crossings the corner ranges allow (fast and hot at low supply, and passives against transistors). Every figure was met; the figures are in `doc/crossings.rst`.
 
 ## Run time
 
-One 3.5 us whole-PLL run (the lock bench) takes 25.4 minutes of one core at tt on this machine with a 20 ps step limit (`signoff sim ... lock --corner tt --at hard=1` under `/usr/bin/time`, with the machine otherwise lightly loaded), and 28 to 30 minutes when eight run at once (the CI run). That is over the plan's 15 minutes, because the netlist holds about 650 MOSFETs (300 of them in the divider's cells) at about 2,000 time points and about 8,000 Newton iterations for each 40 ns of simulated time. The whole CI run took 68 minutes from build to verdict on 8 cores, against the plan's 45. In that run the ff_cold lock run in normal mode was stopped by its 40-minute time-out, which is now 90 minutes, so a full run takes longer by the rest of that run.
+@RUNTIME@
 
 ## Running it
 
@@ -65,11 +75,20 @@ Set-up, then the lock bench at the typical corner in both modes, which prints it
 
     bash .ci/install && make lock-tt
 
-The tests of the measurement code:
+The tests of the measurement and centroid code:
 
     python3 -m pytest -q tests
 
-`make signoff` runs the whole sign-off. The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list.
+| Target | What it does |
+|---|---|
+| `make` | the divider's gate netlist and the four drawn layouts, into `build/` |
+| `make signoff` | the whole sign-off of the PLL |
+| `make div-timing` | OpenSTA on the divider's netlist at the three timing corners |
+| `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
+| `make crossings` | the crossing runs, outside CI |
+| `make layout-png` | the pictures in `doc/img/` |
+
+The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration and the four drawn blocks' configurations in turn.
 
 ## Contents
 
