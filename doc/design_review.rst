@@ -61,7 +61,7 @@ The plan was read against the specification before any circuit existed, by revie
      - Sixteen whole-PLL runs do not fit the CI budget as planned.
      - CI time
      - The strike bench runs its modes in parallel; the cost of one run and of CI are measured and stated in the README.
-     - The README's run-time section: 25.4 minutes for one lock run at tt, 68 minutes for CI, both over the plan.
+     - The README's run-time section. One lock run takes 35 to 45 minutes when the machine is full, and CI takes over 2 hours, both far over the plan (not met).
    * - DR11
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
