@@ -27,7 +27,13 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae
 | Static phase offset, normal / hardened (ps, stretch) | at most 50 | **51.5** / 5.0 | 8.3 / 15.5 | 6.7 / 23.4 | **58.2** / 0.3 | @SP_FF@ |
 | Supply current, hardened (mA) | at most 2 | 0.859 | 0.835 | 0.773 | 0.870 | @ID_FF@ |
 @STRIKE@
-@VCO@
+| VCO at Vc = 0.5 V (MHz) | at most 480 | 293.4 | 315.9 | 312.8 | 284.1 | 267.3 |
+| VCO at Vc = 1.1 V (MHz) | at least 480 | 595.5 | 553.5 | 573.4 | 607.5 | 565.5 |
+| f_top, Vc = vdd (MHz), project row | 530 to 660 | 596.2 | 554.6 | 576.2 | 610.8 | 566.1 |
+| V480 (V), project row | 0.65 to 0.95 | 0.797 | 0.831 | 0.865 | 0.861 | 0.819 |
+| Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 3.52 | 1.85 | 1.74 | 1.67 | 1.38 |
+| Kvco at V480 (MHz/V) | | 811 | 521 | 671 | 817 | 1012 |
+| Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 23.99 | 23.99 | 23.99 | 23.99 |
 @CPBUF@
 
 The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps at tt and 58.2 ps at ss_cold_hv in normal mode.
