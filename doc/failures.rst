@@ -57,3 +57,8 @@ Phase offset at ss_cold from a slow feedback edge
 -------------------------------------------------
 
 In the first run of every corner on the rebuilt divider, the PLL locked at ss_cold to 480.00 MHz but with a static phase error of 118 ps in normal mode and 148 ps in hardened mode, over the 100 ps of the lock criterion, so its lock time was missing (CI run on commit ee42fa8, stopped once the lock runs had ended). The charge pump with the detector, driven with aligned edges at ss_cold, pumps a net charge of 0.3 to 0.8 fC a cycle, under 7 ps of offset, so the loop was not the cause. The divider's last flop drove the div_out pin, its wire and the detector's input itself, and its edge took 808 ps from 10 to 90 % at ss_cold against the reference's 80 ps. The detector fires at its own threshold on that slow edge, 117 ps from the pin's mid-point, where the bench measures the phase. div_out is now driven by a clkbuf_4 behind the flop.
+
+Planted buffer fault missed once the buffer was drawn
+-----------------------------------------------------
+
+The planted fault that leaves out the buffer's compensation capacitor patched the schematic only. Once the buffer was drawn, every whole-PLL and buffer row ran on its extracted layout, so the patch changed nothing that was simulated, and the CI run of ae8e5a6 reported the fault as not caught. The patch now leaves the capacitor out of the schematic and of the layout script together, and the fault rebuilds the layouts; on the extracted netlist the phase margin then falls to 47.8 degrees at tt (``signoff sim ... buffer --corner tt`` on a patched copy).
