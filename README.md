@@ -21,12 +21,12 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | @LT_FF@ |
-| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | @FO_FF@ |
-| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 52.4 / 8.1 | 9.5 / 15.5 | 6.8 / 23.5 | 59.9 / 4.0 | @PE_FF@ |
-| Static phase offset, normal / hardened (ps, stretch) | at most 50 | **51.5** / 5.0 | 8.3 / 15.5 | 6.7 / 23.4 | **58.2** / 0.3 | @SP_FF@ |
-| Supply current, hardened (mA) | at most 2 | 0.859 | 0.835 | 0.773 | 0.870 | @ID_FF@ |
-@STRIKE@
+| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | 1.555 / 0.605 |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 52.4 / 8.1 | 9.5 / 15.5 | 6.8 / 23.5 | 59.9 / 4.0 | 75.1 / 16.5 |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | **51.5** / 5.0 | 8.3 / 15.5 | 6.7 / 23.4 | **58.2** / 0.3 | **72.9** / 16.5 |
+| Supply current, hardened (mA) | at most 2 (row at tt) | 0.859 | 0.835 | 0.773 | 0.870 | 0.895 |
+| Hardened recovery, normal recovery, ratio, hardened peak | at most 1.2 us, -, 0.6, 150 mV | not measured (a) | not measured (a) | not measured (a) | not measured (a) | not measured (a) |
 | VCO at Vc = 0.5 V (MHz) | at most 480 | 293.4 | 315.9 | 312.8 | 284.1 | 267.3 |
 | VCO at Vc = 1.1 V (MHz) | at least 480 | 595.5 | 553.5 | 573.4 | 607.5 | 565.5 |
 | f_top, Vc = vdd (MHz), project row | 530 to 660 | 596.2 | 554.6 | 576.2 | 610.8 | 566.1 |
@@ -34,20 +34,24 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae
 | Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 3.52 | 1.85 | 1.74 | 1.67 | 1.38 |
 | Kvco at V480 (MHz/V) | | 811 | 521 | 671 | 817 | 1012 |
 | Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 23.99 | 23.99 | 23.99 | 23.99 |
-@CPBUF@
+| CP mismatch, 30 samples, normal / hardened (%) | at most 3 | 1.61 / 1.42 | 1.44 / 1.23 | 2.11 / 1.88 | 1.89 / 1.64 | 1.91 / 1.68 |
+| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.5 / 79.5 | 86.1 / 79.6 / 76.5 | 86.8 / 80.7 / 80.1 | 86.9 / 79.7 / 79.8 | 86.4 / 78.9 / 78.5 |
+| Buffer tracking (mV) | at most 20 | 0.70 | 1.16 | 1.33 | 0.55 | 1.01 |
 
-The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps at tt and 58.2 ps at ss_cold_hv in normal mode.
+(a) In the CI run every strike bench was stopped by its 60-minute time-out while twelve whole-PLL runs shared the eight cores (the strike at tt had reached 1.95 us of its 2.5 us). The time-outs are now 150 minutes for the strike bench and 180 for the lock bench. On the ring before the supply rework (commit 57815b2, `signoff sim ... strike --corner tt`), the strike at tt gave a hardened recovery of 0.109 us, a normal recovery of 0.210 us, a ratio of 0.519 and a hardened peak of 78.9 mV. The ratio at ff_cold stays in `signoff/pending` until it is measured on the present design.
+
+The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps at tt, 58.2 ps at ss_cold_hv and 72.9 ps at ff_cold in normal mode. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt.
 
 ## Drawn core
 
-The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI:
+The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba, each passing DRC, LVS and its rows:
 
 | Block | Area | Row | Worst over the five corners | Centroid rows |
 |---|---|---|---|---|
-| kulm_cp | @CP_AREA@ um2 | mismatch, 30 samples, both modes, out 0.5 to 1.1 V, at most 3 % | @CP_ROW@ | up and down sources and cascodes, 0.000 pitch |
-| kulm_cpbuf | @BUF_AREA@ um2 | phase margin alone, Vc 0.5, 0.8, 1.1 V, at least 60 deg | @BUF_ROW@ | NMOS and PMOS input pairs, 0.000 pitch |
-| kulm_rp | @RP_AREA@ um2 | tap ratio, 0.475 to 0.525 | @RP_ROW@ | Rseg1 about the common centre, 0.000 pitch |
-| kulm_modesw | @SW_AREA@ um2 | on-resistance at m within 50 mV of vss, at most 140 Ohm | @SW_ROW@ | |
+| kulm_cp | 31,851 um2 | mismatch, 30 samples, both modes, out 0.5 to 1.1 V, at most 3 % | 2.11 % (ss_cold, normal) | up and down sources and cascodes, 0.000 pitch |
+| kulm_cpbuf | 21,760 um2 | phase margin alone, Vc 0.5, 0.8, 1.1 V, at least 60 deg | 81.0 deg (ff_cold, 0.8 V) | NMOS and PMOS input pairs, 0.000 pitch |
+| kulm_rp | 175 um2 | tap ratio, 0.475 to 0.525 | 0.500 | Rseg1 about the common centre, 0.000 pitch |
+| kulm_modesw | 185 um2 | on-resistance at m within 50 mV of vss, at most 140 Ohm | 37.9 Ohm (ss_hot) | |
 
 The centroid rows read each matched group's unit positions from the layout with `tools/centroid.py`, because the extracted netlist and ngspice's mismatch draw do not depend on position. The planted fault `tests/faults/rp_segments_at_one_end.patch` (Rseg1's units all at one end of the row) passes DRC, LVS and the tap ratio, and is caught by the centroid row. Pictures of the four layouts are in `doc/img/`, drawn by `make layout-png` with `tools/layout_png.py`.
 
@@ -73,7 +77,7 @@ The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock p
 
 ## Run time
 
-@RUNTIME@
+A 3.5 us whole-PLL lock run at tt took 40 minutes with six runs sharing the machine (`signoff sim ... lock --corner tt --at hard=0,1`, commit 77d7352), against 25 minutes for the first cut alone; the plan's budget is 15 minutes. In the CI run of ae8e5a6 the lock runs took 44 to 80 minutes each with up to twelve whole-PLL simulations on eight cores, the slowest at ff_cold, and the PLL's configuration alone ran for 3 hours before its verdict. That is far over the plan's 45 minutes for all of CI. The cost is the netlist, about 700 MOSFETs of the kit's models and the extracted blocks' 3,300 fF of wiring at a 20 ps step limit, and the strike bench's twelve preparatory runs at each corner.
 
 ## Running it
 
