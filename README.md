@@ -77,7 +77,7 @@ The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock p
 
 ## Run time
 
-A 3.5 us whole-PLL lock run at tt took 40 minutes with six runs sharing the machine (`signoff sim ... lock --corner tt --at hard=0,1`, commit 77d7352), against 25 minutes for the first cut alone; the plan's budget is 15 minutes. In the CI run of ae8e5a6 the lock runs took 44 to 80 minutes each with up to twelve whole-PLL simulations on eight cores, the slowest at ff_cold, and the PLL's configuration alone ran for 3 hours before its verdict. That is far over the plan's 45 minutes for all of CI. The cost is the netlist, about 700 MOSFETs of the kit's models and the extracted blocks' 3,300 fF of wiring at a 20 ps step limit, and the strike bench's twelve preparatory runs at each corner.
+A 3.5 us whole-PLL lock run at tt took 40 minutes with six runs sharing the machine (`signoff sim ... lock --corner tt --at hard=0,1`, commit 77d7352), against 25 minutes for the first cut alone; the plan's budget is 15 minutes. In the CI run of ae8e5a6 the lock runs took 44 to 80 minutes each with up to twelve whole-PLL simulations on eight cores, the slowest at ff_cold, and the PLL's configuration alone ran for almost two hours before its verdict. That is far over the plan's 45 minutes for all of CI. The cost is the netlist, about 700 MOSFETs of the kit's models and the extracted blocks' 3,300 fF of wiring at a 20 ps step limit, and the strike bench's twelve preparatory runs at each corner.
 
 ## Running it
 
