@@ -44,7 +44,7 @@ The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps a
 
 ## Drawn core
 
-The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba, each passing DRC, LVS and its rows:
+The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba; in the CI run of ae8e5a6 all four configurations ended SIGNOFF PASS (DRC, LVS, extraction and every row):
 
 | Block | Area | Row | Worst over the five corners | Centroid rows |
 |---|---|---|---|---|
