@@ -5,7 +5,7 @@
 * the ring held its speed at ss, -40 C but slowed 17% from 1.62 to 1.98 V at ff.
 * each pull-up is a single low-vt pfet for headroom at ss, -40 C and 1.62 V.
 xps1 p1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9  $ 1:1 with the pbias master; small, so p1 stores little charge
-xpw1 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpw1 r1 r5 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 0.35 um is the shortest low-vt pfet
 xnw1 r1 r5 n1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ minimum length for the least load on the previous stage
 xns1 n1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.18 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74  $ 1:1 with the nbias master
 xps2 p2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9

@@ -1,12 +1,12 @@
 .subckt kulm_vtoi vdd vss vc ibias pbias nbias
 * starving bias, 1:1 with the ring
-xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9  $ same size as the ring's starving pfets, so their supply dependence is copied
 xpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
-xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.18 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74
+xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.18 nf=1 ad=0.3132 as=0.3132 pd=2.74 ps=2.74  $ same size as the ring's starving nfets
 
 * vc branch
 * l = 1 um holds the gate-source voltage to about 0.12 V over the corners.
-xvc0 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvc0 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units, wide enough that 1/gm stays small beside the 20-square degeneration
 xvc1 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc2 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc3 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,7 +18,7 @@ xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=1 l=20  $ sets kvco, which then f
 
 * offset from vdd, (vdd - vgs) / r
 * a small share, because the ring itself now holds its speed within a few percent over the supply
-xrref vdd nref vss sky130_fd_pr__res_high_po w=1 l=2200
+xrref vdd nref vss sky130_fd_pr__res_high_po w=1 l=2200  $ about 1.7 uA a unit at 1.8 V
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsv0 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsv1 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,18 +26,18 @@ xsv2 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xsv3 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4.64 l=1 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86
 
 * fixed offset, 1.35 x ibias
-xof0 xa ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xof0 xa ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
 xof1 xa ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ trims v480 to 0.79 V at tt
 
 * clamp itop, 5.4 x ibias
 * gates on the charge pump's reference diode (12/3 at 10 uA), so f_top follows no resistor
-xtp0 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp0 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5.4 units put f_top near 596 MHz at tt, inside 530 to 660 at every corner
 xtp1 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp2 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp3 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp4 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp5 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xtb0 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb0 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 5.4 units, sunk straight from pbias
 xtb1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb3 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -46,9 +46,9 @@ xtb5 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.39
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
-xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 54 uA at about 2 uA/sq
 xpa xa pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xnx xa xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnx xa xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries up to itop
 xnx2 py xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpy py py vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpy2 pbias py vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
