@@ -1,7 +1,6 @@
 KULM-CLOCK loop-filter resistor: tap ratio from DC currents
-.param vdd=1.8
 
-* x at 0.18 V, about the pump current times Rp
+* x at a tenth of vdd, about the pump current times Rp
 vx xs 0 {0.1*vdd}
 vopen xs xo 0
 vshort xs xh 0
