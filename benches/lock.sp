@@ -42,12 +42,16 @@ cdiv div_out 0 5f
 .ic v(xpll.xpfd.xfup.s1)={vdd} v(xpll.xpfd.xfup.s2)={vdd} v(xpll.xpfd.xfup.s3)={vdd} v(xpll.xpfd.xfup.s4)=0 v(xpll.xpfd.xfup.qb)={vdd}
 .ic v(xpll.xpfd.xfdn.s1)={vdd} v(xpll.xpfd.xfdn.s2)={vdd} v(xpll.xpfd.xfdn.s3)={vdd} v(xpll.xpfd.xfdn.s4)=0 v(xpll.xpfd.xfdn.qb)={vdd}
 
+* run length: the slowest lock of each mode (1.7 us normal, 0.8 us hardened) plus a
+* ten-cycle window and 0.3 us more, so the locked tail is seen before the end
+.csparam tstop={2.5u - 0.7u*hard}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div_out) v(xpll.vc) v(clk_out) i(vmacro)
-tran 5p 3.5u 0 20p
+tran 5p $&tstop 0 20p
 let vref = v(ref)
 let vdiv = v(div_out)
 let vctl = v(xpll.vc)
