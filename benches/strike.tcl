@@ -1,9 +1,13 @@
 # KULM-CLOCK strike bench: both modes from the locked state, strike at 0.2 us, 2.5 us each
 #
 # Started by signoff in the project's root at one corner. Steps:
-#   1. V480 from the macro with vc held by a source (three levels, then one Newton step)
-#   2. the ring's start phase, so that the first feedback edge meets the first reference edge
-#   3. the two modes in parallel from vc = V480, x = m = 0, then tools/measure.py
+#   1. V480 from the macro with vc held by a source at two levels and the detector's reference
+#      input tied to div_out, so the detector and pump do what they do in lock; each run is
+#      long enough (420 ns) for the start-up to settle
+#   2. in each mode, such a run with vc held at the estimate; every node of the macro is read
+#      5 ns before a div_out edge after 345 ns (tools/snapshot.py)
+#   3. the two modes in parallel from their snapshots, with vc at V480 after one Newton step,
+#      x = m = 0 and the reference edges at 5 ns + k x 50 ns, then tools/measure.py
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
@@ -12,7 +16,6 @@ set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
 set target_mhz 480.0
-set first_edge 55e-9
 set release 2e-9
 
 # ngspice's own settings, as signoff gives them to its decks
@@ -21,7 +24,7 @@ puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 close $init
 
 # the macro and its bench surroundings, shared by every deck
-proc macro {hard ring} {
+proc macro {hard {snapshot ""}} {
     global root release
     set text ".include $root/cells/kulm_clock.spice\n"
     append text {
@@ -41,18 +44,19 @@ croot clk_root 0 50f
 cdiv div_out 0 5f
 }
     append text "vhard hard_src 0 [expr {$hard ? {{vdd}} : 0}]\nrhard hard_src hard 1k\n"
-    append text "vrst rst_src 0 pwl(0 0 [format %.4gn [expr {$release * 1e9}]] 0 [format %.4gn [expr {$release * 1e9 + 0.1}]] {vdd})\n"
+    if {$snapshot eq ""} {
+        append text "vrst rst_src 0 pwl(0 0 [format %.4gn [expr {$release * 1e9}]] 0 [format %.4gn [expr {$release * 1e9 + 0.1}]] {vdd})\n"
+        append text "[ring_start]\n"
+    } else {
+        append text "vrst rst_src 0 {vdd}\n.include $snapshot\n"
+    }
     append text "rrst rst_src rst_n 1k\n"
-    append text "[ring_start $ring]\n"
     return $text
 }
 
-# a deterministic start of the ring: one stage node held at a rail for the operating point,
-# ten choices (five stages, two levels) a tenth of a period apart
-proc ring_start {ring} {
-    set stage r[expr {$ring % 5 + 1}]
-    set level [expr {$ring < 5 ? 0 : {{vdd}}}]
-    return ".ic v(xpll.xvco.$stage)=$level\n[detector_start]"
+# a deterministic start of the ring: its first stage held at ground for the operating point
+proc ring_start {} {
+    return ".ic v(xpll.xvco.r1)=0\n[detector_start]"
 }
 
 # both detector flops cleared and consistent with their clocks at the start: the reference and
@@ -130,28 +134,41 @@ proc figure {name key} {
     return $value
 }
 
-# vc held by a source: output frequency and the first feedback edge
-proc held {name vc ring {frequency 1}} {
-    set stop [expr {$frequency ? "150n" : "70n"}]
-    set count [expr {$frequency ? "meas tran span trig v(clk_out) val=\\$&half rise=1 td=50n targ v(clk_out) val=\\$&half rise=21 td=50n\nlet f_mhz = 20/span/1e6\nprint f_mhz" : ""}]
-    write_deck $name "[macro 1 $ring]
-vref ref 0 0
+# vc held by a source: the output frequency over one whole divider period after 290 ns, where
+# the start-up has settled to within 0.02 %. The detector's reference input is tied to div_out,
+# so the pump gives only its reset pulses, as in lock. With the reference held low, the down
+# current stays on from the first div_out edge, the pump's dummy branch slews to the rail, and
+# ibias, the reference that the pump and the V-to-I share, moved by up to 4 mV for 300 ns (tt),
+# the VCO by up to 2 %. With a raw file named, every node is written from 280 ns on.
+proc held {name vc hard {raw ""}} {
+    set half [expr {$::vdd / 2}]
+    if {$raw eq ""} {
+        set save "save v(div_out)"
+        set write ""
+    } else {
+        set save ""
+        set write "write $raw"
+    }
+    write_deck $name "[macro $hard]
+rtie div_out ref 100
 vhold xpll.vc 0 $vc
 .control
-tran 5p $stop 0 20p
-let half = v(vdd_bench)\[0\]/2
-meas tran first when v(div_out)=\$&half rise=1
-print first
-$count
+$save
+tran 5p 420n 280n 20p
+meas tran ta when v(div_out)=$half rise=1 td=290n
+meas tran tb when v(div_out)=$half rise=2 td=290n
+let f_mhz = 24/(tb - ta)/1e6
+print f_mhz
+$write
 .endc"
 }
 
-# 1. V480
-set levels {0.70 0.80 0.90}
+# 1. V480 between two levels
+set levels {0.75 0.90}
 set names {}
 foreach vc $levels {
     set name held_[string map {. p} $vc]
-    held $name $vc 0
+    held $name $vc 1
     lappend names $name
 }
 simulate $names
@@ -178,56 +195,38 @@ proc crossing {points target} {
     }
     return $best
 }
-lassign [crossing $points $target_mhz] v480 slope
+lassign [crossing $points $target_mhz] estimate slope
 
-# one Newton step from a run at the estimate
-held held_v480 $v480 0
-simulate held_v480
-set f [figure held_v480 f_mhz]
-# past the levels, a frequency that no longer rises is the clamp: there is no V480
+# 2. a snapshot of each mode at the estimate, and one Newton step from its own frequency
 set highest [tcl::mathfunc::max {*}[dict values $points]]
-if {abs($f - $target_mhz) > 0.02 * $target_mhz || ($target_mhz > $highest && $f <= $highest)} {
-    puts stderr "strike.tcl: no V480 at this corner, $f MHz at vc = $v480 V"
-    exit 1
+foreach mode {hard normal} hard {1 0} {
+    held snap_$mode $estimate $hard snap_$mode.raw
 }
-set v480 [expr {$v480 + ($target_mhz - $f) / $slope}]
-set period [expr {1e-6 / $target_mhz}]
-
-# 2. ring start: each of the ten, and the one whose first feedback edge lies nearest the
-# first reference edge; a whole period more or less comes from the release
-set names {}
-for {set ring 0} {$ring < 10} {incr ring} {
-    held start_$ring $v480 $ring 0
-    lappend names start_$ring
-}
-simulate $names
-set best {}
-for {set ring 0} {$ring < 10} {incr ring} {
-    set first [figure start_$ring first]
-    set shift [expr {round(($first_edge - $first) / $period)}]
-    set error [expr {$first + $shift * $period - $first_edge}]
-    if {$best eq "" || abs($error) < abs([lindex $best 2])} {
-        set best [list $ring $shift $error]
+simulate {snap_hard snap_normal}
+foreach mode {hard normal} {
+    set f [figure snap_$mode f_mhz]
+    # past the levels, a frequency that no longer rises is the clamp: there is no V480
+    if {abs($f - $target_mhz) > 0.02 * $target_mhz || ($target_mhz > $highest && $f <= $highest)} {
+        puts stderr "strike.tcl: no V480 at this corner, $f MHz at vc = $estimate V"
+        exit 1
     }
+    set v480($mode) [expr {$estimate + ($target_mhz - $f) / $slope}]
+    set taken [exec python3 [file join $root tools snapshot.py] [file join $dir snap_$mode.raw] \
+        [file join $dir snap_$mode.ic] --after 345e-9 --before 5e-9 --threshold [expr {$vdd / 2}]]
+    # every node for 140 ns is about 170 MB: only the .ic lines are kept
+    file delete [file join $dir snap_$mode.raw]
+    puts "v480_${mode}_v = [format %.5f $v480($mode)]"
+    puts "snapshot_${mode}_ns = [format %.3f [expr {$taken * 1e9}]]"
 }
-lassign $best ring shift error
-set release [expr {$release + $shift * $period}]
-if {$release < 0.5e-9} {
-    set release [expr {$release + 24 * $period}]
-    set first_edge [expr {$first_edge + 50e-9}]
-}
-
-puts "v480_v = [format %.5f $v480]"
-puts "start_error_ps = [format %.1f [expr {$error * 1e12}]]"
 
 # 3. both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain
 foreach mode {hard normal} hard {1 0} {
-    write_deck strike_$mode "[macro $hard $ring]
-vref ref_src 0 pulse(0 {vdd} [format %.6gn [expr {$first_edge * 1e9 - 0.05}]] 100p 100p 24.9n 50n)
+    write_deck strike_$mode "[macro $hard [file join $dir snap_$mode.ic]]
+vref ref_src 0 pulse(0 {vdd} 4.95n 100p 100p 24.9n 50n)
 rref ref_src ref 100
 * 0.2 pc: 1.333 ma x (200 ps - 50 ps)
 istrike xpll.vc 0 exp(0 1.3333m 200n 50p 200n 200p)
-.ic v(xpll.vc)=$v480 v(xpll.x)=0 v(xpll.m)=0
+.ic v(xpll.vc)=$v480($mode) v(xpll.x)=0 v(xpll.m)=0
 .control
 save v(ref) v(div_out) v(xpll.vc)
 tran 5p 2.5u 0 20p

@@ -15,8 +15,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR1
      - Presetting both vc and x to the lock voltage empties C1, so vc collapses to tens of millivolts and the strike lands in acquisition.
      - blocks every strike row
-     - The strike bench presets vc to V480 and x and m to 0 V.
-     - ``benches/strike.tcl`` (its ``.ic`` line) and the pre-strike figures it prints at every corner.
+     - The strike bench presets vc to V480 and x and m to 0 V; every other node starts from a snapshot of a run with vc held at V480 and the detector's reference input tied to div_out.
+     - ``benches/strike.tcl`` (its ``.ic`` lines), ``tools/snapshot.py`` with ``tests/test_snapshot.py``, and the pre-strike figures that the bench prints at every corner.
    * - DR2
      - Only four reference cycles precede the strike, too few for a ten-cycle lock value.
      - blocks every strike row
