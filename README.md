@@ -98,7 +98,7 @@ The tests of the measurement and centroid code:
 | `make crossings` | the crossing runs, outside CI |
 | `make layout-png` | the pictures in `doc/img/` |
 
-The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration and the four drawn blocks' configurations in turn.
+The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration with the four drawn blocks' configurations beside it, and prints theirs after its own.
 
 ## Contents
 
