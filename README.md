@@ -69,7 +69,14 @@ The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock p
 
 ## Lock from reset
 
-`make lock-from-reset` holds rst_n low for 1 us, so the detector pumps vc up to the clamp (f_top) while div_out is still, then releases the divider. At ss_cold in normal mode (`make lock-from-reset HARD=0`, commit ae8e5a6) vc stood at 1.489 V at the release, and the loop locked 2.805 us after it: phase error 6.2 ps, fout 480.00 MHz, static phase offset 5.7 ps. The hardened mode, whose loop is twice as fast, was not run from reset for lack of time.
+`make lock-from-reset` holds rst_n low for 1 us, so the detector pumps vc up to the clamp (f_top) while div_out is still, then releases the divider. At ss_cold (`signoff sim ... lock_reset --corner ss_cold`):
+
+| Mode | vc at the release | Lock after the release | Phase error | fout | Run |
+|---|---|---|---|---|---|
+| normal | 1.489 V | 2.805 us | 6.2 ps | 480.00 MHz | commit ae8e5a6 |
+| hardened | 1.614 V | 1.205 us | 23.5 ps | 480.00 MHz | commit 700e7a2 |
+
+In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both divide correctly from f_top and lock.
 
 ## Crossings
 
@@ -85,7 +92,7 @@ Set-up, then the lock bench at the typical corner in both modes, which prints it
 
     bash .ci/install && make lock-tt
 
-The tests of the measurement and centroid code:
+The tests of the measurement, centroid and snapshot code:
 
     python3 -m pytest -q tests
 
@@ -110,8 +117,9 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 | `benches/` | ngspice decks, the block benches of the drawn blocks and the strike bench (Tcl) |
 | `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches |
 | `tools/centroid.py` | centroid offsets of matched groups, read from a drawn layout |
+| `tools/snapshot.py` | every node voltage of the macro at one instant of a run, as `.ic` lines for the strike bench |
 | `tools/crossings.sh` | the crossing runs of `make crossings` |
-| `tests/` | pytest cases of both tools and their inputs, and planted faults |
+| `tests/` | pytest cases of the three tools and their inputs, and planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `doc/` | the design review table, the design failures and the crossing runs |
