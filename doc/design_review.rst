@@ -60,13 +60,13 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR10
      - Sixteen whole-PLL runs do not fit the CI budget as planned.
      - CI time
-     - The strike bench runs its modes in parallel; the cost of one run and of CI are measured and stated in the README.
-     - The README's run-time section. One lock run takes 35 to 45 minutes when the machine is full, and CI takes over 2 hours, both far over the plan (not met).
+     - The strike bench runs its modes in parallel and prepares each corner in four 420 ns runs; every PLL simulation uses KLU; the lock bench runs 2.5 us in normal mode and 1.8 us hardened; the drawn blocks' configurations run beside the PLL's.
+     - The README's run-time section: CI took 71 minutes on a clean clone (commit 700e7a2), one lock run 16 to 32 minutes with the machine full, both over the plan's 45 and 15 minutes (not met).
    * - DR11
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
      - f_top bounded to 530 to 660 MHz by a clamp mirrored from ibias; the divider's full-rate stage closes at 1.25 ns derated at ss_n40C_1v60, under the 1.52 ns of 660 MHz; a lock run from reset at ss_cold. The routed divider with its extracted wiring is to replace the synthesised one in the benches.
-     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner; ``make lock-from-reset`` (README); ``make div-timing``. The routed divider is not built yet (pending).
+     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner; ``make lock-from-reset`` at ss_cold in both modes (README: 2.805 us normal, 1.205 us hardened after the release); ``make div-timing``. The routed divider is not built yet (pending).
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply

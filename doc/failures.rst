@@ -64,3 +64,9 @@ Planted buffer fault missed once the buffer was drawn
 -----------------------------------------------------
 
 The planted fault that leaves out the buffer's compensation capacitor patched the schematic only. Once the buffer was drawn, every whole-PLL and buffer row ran on its extracted layout, so the patch changed nothing that was simulated, and the CI run of ae8e5a6 reported the fault as not caught. The patch now leaves the capacitor out of the schematic and of the layout script together, and the fault rebuilds the layouts; on the extracted netlist the phase margin then falls to 47.8 degrees at tt (``signoff sim ... buffer --corner tt`` on a patched copy).
+
+CI past its two-hour limit
+--------------------------
+
+The CI run of ae8e5a6 did not finish within the two hours that CI allows. Its whole-PLL work was ten lock runs of 3.5 us, and at each corner ten ring-start runs, four runs with Vc held and two strike runs of 2.5 us; the five strike benches started up to ten simulations each at once, on eight cores already full. Each whole-PLL run costs 0.6 to 0.7 s of a core per simulated nanosecond when the machine is full, so that work alone needed about 100 minutes of the whole machine. The ring-start runs are gone (see the strike bench's start above), the lock runs are 2.5 us in normal mode and 1.8 us hardened, and KLU takes a fifth off each run; the CI run of 700e7a2 took 71 minutes.
+

@@ -17,20 +17,25 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae8e5a6 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted and the other blocks as schematics. "missing" means the bench could not find the figure.
+Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit 700e7a2 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted and the other blocks as schematics. The PLL's configuration ended SIGNOFF OPEN: every row that exists is met at every corner, and what fails is on the pending list (the loop model and the divider's bench and flow, not built yet). The four drawn blocks' configurations ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | 1.555 / 0.605 |
-| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 |
-| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 52.4 / 8.1 | 9.5 / 15.5 | 6.8 / 23.5 | 59.9 / 4.0 | 75.1 / 16.5 |
-| Static phase offset, normal / hardened (ps, stretch) | at most 50 | **51.5** / 5.0 | 8.3 / 15.5 | 6.7 / 23.4 | **58.2** / 0.3 | **72.9** / 16.5 |
+| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | 1.555 / 0.655 |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.01 / 480.00 | 480.02 / 480.00 | 479.99 / 480.00 | 480.00 / 480.00 | 480.00 / 480.00 |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 58.8 / 8.1 | 37.1 / 15.6 | 7.2 / 23.9 | 58.9 / 3.7 | 73.1 / 25.2 |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | **52.7** / 5.2 | 29.4 / 14.8 | 5.7 / 23.4 | **57.7** / 0.4 | **70.2** / 16.7 |
 | Supply current, hardened (mA) | at most 2 (row at tt) | 0.859 | 0.835 | 0.773 | 0.870 | 0.895 |
-| Hardened recovery, normal recovery, ratio, hardened peak | at most 1.2 us, -, 0.6, 150 mV | not measured (a) | not measured (a) | not measured (a) | not measured (a) | not measured (a) |
+| Hardened recovery (us) | at most 1.2 | 0.102 | 0.132 | 0.116 | 0.102 | 0.089 |
+| Normal recovery (us) | | 0.200 | 0.239 | 0.220 | 0.208 | 0.161 |
+| Recovery ratio | at most 0.6 | 0.509 | 0.550 | 0.527 | 0.492 | 0.554 |
+| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.8 / 80.0 | 71.0 / 73.3 | 70.3 / 72.7 | 70.6 / 73.2 | 83.1 / 87.5 |
+| Last cycle before the strike, hardened / normal (mV, ps) | 1 mV, 100 ps | 0.01, 12 / -0.14, 46 | 0.00, -12 / -0.11, -1 | -0.02, -17 / -0.14, -2 | 0.01, 7 / -0.16, 46 | -0.04, 21 / -0.19, 59 |
 | VCO at Vc = 0.5 V (MHz) | at most 480 | 293.4 | 315.9 | 312.8 | 284.1 | 267.3 |
 | VCO at Vc = 1.1 V (MHz) | at least 480 | 595.5 | 553.5 | 573.4 | 607.5 | 565.5 |
 | f_top, Vc = vdd (MHz), project row | 530 to 660 | 596.2 | 554.6 | 576.2 | 610.8 | 566.1 |
-| V480 (V), project row | 0.65 to 0.95 | 0.797 | 0.831 | 0.865 | 0.861 | 0.819 |
+| V480, vco bench (V), project row | 0.65 to 0.95 | 0.797 | 0.831 | 0.865 | 0.861 | 0.819 |
+| V480 in the macro, strike bench (V) | | 0.782 | 0.815 | 0.845 | 0.845 | 0.804 |
 | Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 3.52 | 1.85 | 1.74 | 1.67 | 1.38 |
 | Kvco at V480 (MHz/V) | | 811 | 521 | 671 | 817 | 1012 |
 | Divider ratio at f_top | 23.9 to 24.1 | 24.00 | 23.99 | 23.99 | 23.99 | 23.99 |
@@ -38,13 +43,13 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit ae
 | Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.5 / 79.5 | 86.1 / 79.6 / 76.5 | 86.8 / 80.7 / 80.1 | 86.9 / 79.7 / 79.8 | 86.4 / 78.9 / 78.5 |
 | Buffer tracking (mV) | at most 20 | 0.70 | 1.16 | 1.33 | 0.55 | 1.01 |
 
-(a) In the CI run every strike bench was stopped by its 60-minute time-out while twelve whole-PLL runs shared the eight cores (the strike at tt had reached 1.95 us of its 2.5 us). The time-outs are now 150 minutes for the strike bench and 180 for the lock bench. On the ring before the supply rework (commit 57815b2, `signoff sim ... strike --corner tt`), the strike at tt gave a hardened recovery of 0.109 us, a normal recovery of 0.210 us, a ratio of 0.519 and a hardened peak of 78.9 mV. The ratio at ff_cold stays in `signoff/pending` until it is measured on the present design.
+The static phase offset is a stretch row and gates nothing; it reaches 52.7 ps at tt, 57.7 ps at ss_cold_hv and 70.2 ps at ff_cold in normal mode. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the pre-strike state are printed by the strike bench and judged by no row but the ratio and its pre-strike gate.
 
-The static phase offset is a stretch row and gates nothing; it reaches 51.5 ps at tt, 58.2 ps at ss_cold_hv and 72.9 ps at ff_cold in normal mode. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt.
+Two readings of V480 differ by 15 to 20 mV at every corner: the vco bench feeds the V-to-I from its own copy of the charge pump's reference diode and reads each frequency within 150 ns of a fresh start or a step, while the strike bench reads it inside the whole macro after 290 ns, and its value is where the loop itself settles (0.78213 against 0.78211 V at tt). The cause of the difference is not isolated; both lie well inside the row's 0.65 to 0.95 V.
 
 ## Drawn core
 
-The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba; in the CI run of ae8e5a6 all four configurations ended SIGNOFF PASS (DRC, LVS, extraction and every row):
+The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba; in the CI runs of ae8e5a6 and 700e7a2 all four configurations ended SIGNOFF PASS (DRC, LVS, extraction and every row):
 
 | Block | Area | Row | Worst over the five corners | Centroid rows |
 |---|---|---|---|---|
@@ -84,7 +89,9 @@ In hardened mode the four slices pump vc to the rail before the release; in norm
 
 ## Run time
 
-A 3.5 us whole-PLL lock run at tt took 40 minutes with six runs sharing the machine (`signoff sim ... lock --corner tt --at hard=0,1`, commit 77d7352), against 25 minutes for the first cut alone; the plan's budget is 15 minutes. In the CI run of ae8e5a6 the lock runs took 44 to 80 minutes each with up to twelve whole-PLL simulations on eight cores, the slowest at ff_cold, and the PLL's configuration alone ran for almost two hours before its verdict. That is far over the plan's 45 minutes for all of CI. The cost is the netlist, about 700 MOSFETs of the kit's models and the extracted blocks' 3,300 fF of wiring at a 20 ps step limit, and the strike bench's twelve preparatory runs at each corner.
+A whole-PLL run costs 0.6 to 0.7 s of one core per simulated nanosecond when the eight cores are full (KLU, 20 ps step limit). In the CI run of 700e7a2 the lock runs took 20 to 32 minutes in normal mode (2.5 us) and 16 to 21 minutes hardened (1.8 us), the slowest at ff_cold, against the plan's 15 minutes for a 3.5 us run. The netlist holds about 810 MOSFETs of the kit's models, 500 of them in the divider's 34 standard cells, and every one is evaluated at every time step. KLU took a fifth off a run against ngspice's default solver. Device bypass took off another quarter, but it gave the cp bench's DC sweep a mismatch of 169 % where 0.78 % is right, so it is not used.
+
+To fit CI, the lock bench runs 2.5 us in normal mode and 1.8 us hardened, not the plan's 3.5 us. A lock time is then found only up to 2.0 us and 1.3 us, under the specification's 3 us; the slowest lock measured is 1.705 us (tt, normal). The strike bench runs its 2.5 us in each mode, as the specification asks, after four preparatory runs of 420 ns at each corner. CI took 71 minutes on a clean clone with an empty HOME (commit 700e7a2, 70 of them from build to verdict), over the plan's 45 minutes; the PLL's configuration alone ran its rows for 70 minutes, with the drawn blocks' configurations beside it.
 
 ## Running it
 
