@@ -135,11 +135,12 @@ proc figure {name key} {
 }
 
 # vc held by a source: the output frequency over one whole divider period after 290 ns, where
-# the start-up has settled to within 0.02 %. The detector's reference input is tied to div_out,
+# the start-up has settled to within about 0.05 % (tt, reference held low; tied, as here, V480
+# lands within 0.05 mV of where the loop settles). The detector's reference input is tied to div_out,
 # so the pump gives only its reset pulses, as in lock. With the reference held low, the down
 # current stays on from the first div_out edge, the pump's dummy branch slews to the rail, and
 # ibias, the reference that the pump and the V-to-I share, moved by up to 4 mV for 300 ns (tt),
-# the VCO by up to 2 %. With a raw file named, every node is written from 280 ns on.
+# the VCO by up to 1.3 % from its settled frequency. With a raw file named, every node is written from 280 ns on.
 proc held {name vc hard {raw ""}} {
     set half [expr {$::vdd / 2}]
     if {$raw eq ""} {

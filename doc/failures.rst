@@ -13,7 +13,7 @@ Strike bench start phase
 
 The plan aligned the first feedback edge with the first reference edge by choosing when the divider's reset is released. The divider counts VCO edges, so a later release moves that edge only in whole VCO periods (2.08 ns), and a misalignment of up to 1 ns was left. In normal mode 1 ns of phase error moves the cycle-averaged Vc by about 4.5 mV (Ip Rp times the error over the reference period), which the loop has not removed by the last cycle before the strike, so the pre-strike gate of 1 mV would fail. The bench then chose among ten starting states of the ring, a tenth of a period apart, by simulating all ten with Vc held at V480; those ten runs, at five corners at once, were a large part of why every strike bench ran past its time-out in the CI run of ae8e5a6.
 
-Started from V480 with the ten starts removed, the present design still did not start locked at any corner: the phase error of the last cycle before the strike was 240 to 680 ps (``signoff sim ... strike`` at tt, ss_hot, ss_cold and ff_cold, 1.3 us runs, 2026-12-23). V480 had been read from 20 VCO periods at 50 to 92 ns of runs with Vc held, and the VCO is not settled then. With the reference held low, the down current comes on at the first div_out edge and the pump's dummy branch slews to the rail; ibias, which the pump and the V-to-I share, moves by up to 4 mV over the first 300 ns, and the VCO's frequency with it by up to 2 % (478.6 to 489.4 to 483.2 MHz over successive divider periods at fixed Vc, tt). V480 was 4.7 mV too high at tt and 5 mV too low at ss_cold against the Vc at which the loop itself settles. The bench now ties the detector's reference input to div_out in its held runs, so the pump gives only its reset pulses as in lock, reads the frequency over one whole divider period after 290 ns, and starts each mode from a snapshot: every node voltage of the macro, read 5 ns before a div_out edge of a held run in that mode (``tools/snapshot.py``), so the reference edges stay at 5 ns + k x 50 ns. V480 then reads 0.78211 V at tt and 0.80446 V at ff_cold, against 0.78213 and 0.80442 V for the Vc at which the loop settled.
+Started from V480 with the ten starts removed, the present design still did not start locked at any corner: the phase error of the last cycle before the strike was 240 to 680 ps (``signoff sim ... strike`` at tt, ss_hot, ss_cold and ff_cold, 1.3 us runs, 2026-12-23). V480 had been read from 20 VCO periods at 50 to 92 ns of runs with Vc held, and the VCO is not settled then. With the reference held low, the down current comes on at the first div_out edge and the pump's dummy branch slews to the rail; ibias, which the pump and the V-to-I share, moves by up to 4 mV over the first 300 ns, and the VCO's frequency with it by up to 1.3 % from its settled value (478.6, then 489.4, settling at 483.2 MHz over successive divider periods at fixed Vc, tt, an 800 ns run with the reference held low). V480 was 4.7 mV too high at tt and 5 mV too low at ss_cold against the Vc at which the loop itself settles. The bench now ties the detector's reference input to div_out in its held runs, so the pump gives only its reset pulses as in lock, reads the frequency over one whole divider period after 290 ns, and starts each mode from a snapshot: every node voltage of the macro, read 5 ns before a div_out edge of a held run in that mode (``tools/snapshot.py``), so the reference edges stay at 5 ns + k x 50 ns. V480 then reads 0.78211 V at tt and 0.80446 V at ff_cold (``signoff sim ... strike`` on the new bench), against 0.78213 and 0.80442 V for the cycle-averaged Vc at which the loop settled in the last ten cycles of the earlier 1.3 us strike runs.
 
 Detector flops started against their clocks
 -------------------------------------------

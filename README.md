@@ -45,7 +45,7 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit 70
 
 The static phase offset is a stretch row and gates nothing; it reaches 52.7 ps at tt, 57.7 ps at ss_cold_hv and 70.2 ps at ff_cold in normal mode. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the pre-strike state are printed by the strike bench and judged by no row but the ratio and its pre-strike gate.
 
-Two readings of V480 differ by 15 to 20 mV at every corner: the vco bench feeds the V-to-I from its own copy of the charge pump's reference diode and reads each frequency within 150 ns of a fresh start or a step, while the strike bench reads it inside the whole macro after 290 ns, and its value is where the loop itself settles (0.78213 against 0.78211 V at tt). The cause of the difference is not isolated; both lie well inside the row's 0.65 to 0.95 V.
+Two readings of V480 differ by 15 to 20 mV at every corner: the vco bench feeds the V-to-I from its own copy of the charge pump's reference diode and reads each frequency within 150 ns of a fresh start or a step, while the strike bench reads it inside the whole macro after 290 ns, and its value is where the loop itself settles: 0.78213 V at tt in the CI run, against a cycle-averaged Vc of 0.78213 V over the last ten cycles of the normal-mode lock run at tt (`signoff sim ... lock --corner tt` on 4f87900). The cause of the difference is not isolated; both lie well inside the row's 0.65 to 0.95 V.
 
 ## Drawn core
 
@@ -81,7 +81,7 @@ The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock p
 | normal | 1.489 V | 2.805 us | 6.2 ps | 480.00 MHz | commit ae8e5a6 |
 | hardened | 1.614 V | 1.205 us | 23.5 ps | 480.00 MHz | commit 700e7a2 |
 
-In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both divide correctly from f_top and lock.
+In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top.
 
 ## Crossings
 
@@ -89,7 +89,7 @@ In hardened mode the four slices pump vc to the rail before the release; in norm
 
 ## Run time
 
-A whole-PLL run costs 0.6 to 0.7 s of one core per simulated nanosecond when the eight cores are full (KLU, 20 ps step limit). In the CI run of 700e7a2 the lock runs took 20 to 32 minutes in normal mode (2.5 us) and 16 to 21 minutes hardened (1.8 us), the slowest at ff_cold, against the plan's 15 minutes for a 3.5 us run. The netlist holds about 810 MOSFETs of the kit's models, 500 of them in the divider's 34 standard cells, and every one is evaluated at every time step. KLU took a fifth off a run against ngspice's default solver. Device bypass took off another quarter, but it gave the cp bench's DC sweep a mismatch of 169 % where 0.78 % is right, so it is not used.
+In the CI run of 700e7a2 the lock runs took 20 to 32 minutes in normal mode (2.5 us) and 16 to 21 minutes hardened (1.8 us), the slowest at ff_cold, that is 0.5 to 0.8 s of one core per simulated nanosecond with the eight cores full (KLU, 20 ps step limit), against the plan's 15 minutes for a 3.5 us run. The netlist of the lock run at tt holds about 810 MOSFETs of the kit's models, 500 of them in the divider's 34 standard cells (counted in that netlist), and every one is evaluated at every time step. On 200 ns of the lock deck at tt, four runs at once (2026-12-23), KLU took a fifth off a run against ngspice's default solver and device bypass another quarter; but bypass gave one cp bench sample (tt, hardened, seed 8) a mismatch of 169 % where 0.78 % is right, so it is not used.
 
 To fit CI, the lock bench runs 2.5 us in normal mode and 1.8 us hardened, not the plan's 3.5 us. A lock time is then found only up to 2.0 us and 1.3 us, under the specification's 3 us; the slowest lock measured is 1.705 us (tt, normal). The strike bench runs its 2.5 us in each mode, as the specification asks, after four preparatory runs of 420 ns at each corner. CI took 71 minutes on a clean clone with an empty HOME (commit 700e7a2, 70 of them from build to verdict), over the plan's 45 minutes; the PLL's configuration alone ran its rows for 70 minutes, with the drawn blocks' configurations beside it.
 
