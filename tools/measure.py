@@ -194,6 +194,12 @@ def strike_figures(waves, strike_time=STRIKE_TIME):
     time = waves["time"]
     threshold = float(np.max(waves["vref"])) / 2
     ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
+    return strike_figures_at(time, waves["vctl"], ref_edges, div_edges, strike_time)
+
+
+def strike_figures_at(time, vctl, ref_edges, div_edges, strike_time=STRIKE_TIME):
+    """The same figures from vc and the rising edges (the loop model writes edges, not waveforms)."""
+    waves = {"time": time, "vctl": vctl}
     centres, averages = cycle_averages(time, waves["vctl"], ref_edges)
     errors = phase_errors(centres, div_edges)
     figures = dict.fromkeys(("recovery_us", "peak_mv", "prestrike_dev_mv", "prestrike_phase_ps"))
