@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-timing layout layout-png crossings lock-from-reset test lock-tt strike-tt signoff clean
+.PHONY: all div div-timing layout layout-png crossings lock-from-reset test lock-tt strike-tt divider-bench signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -41,6 +41,10 @@ lock-tt: div layout
 
 strike-tt: div layout
 	signoff sim $(CONFIG) strike --corner tt
+
+# the divider's logic testbenches in Icarus, on the RTL
+divider-bench:
+	tclsh benches/divider.tcl
 
 signoff: div layout
 	signoff run $(CONFIG)

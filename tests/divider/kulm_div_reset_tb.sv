@@ -1,0 +1,77 @@
+`timescale 1ps/1fs
+
+module kulm_div_reset_tb;
+
+  localparam real HALF_PERIOD = 1e6 / 660.0 / 2.0;
+  localparam int RESET_EDGES = 16;
+  localparam int RUN_EDGES = 600;
+
+  // rst_n and n hold their values from time zero without an edge, so the
+  // asynchronous resets see no falling edge and the first VCO edge clears them
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [4:0] n_low = 5'd16;
+  logic [4:0] n_lock = 5'd24;
+  logic [4:0] n_high = 5'd31;
+  logic [2:0] div_out;
+
+  kulm_div low  (.clk(clk), .rst_n(rst_n), .n(n_low),  .div_out(div_out[0]));
+  kulm_div lock (.clk(clk), .rst_n(rst_n), .n(n_lock), .div_out(div_out[1]));
+  kulm_div high (.clk(clk), .rst_n(rst_n), .n(n_high), .div_out(div_out[2]));
+
+  always #(HALF_PERIOD) clk = ~clk;
+
+  int unknowns = 0;
+
+  task automatic expect_known(input logic [7:0] value, input string what, input string phase);
+    if ($isunknown(value)) begin
+      unknowns++;
+      $display("FAIL at %0.3f ns: %s is %b %s", $realtime / 1000.0, what, value, phase);
+    end
+  endtask
+
+  // The prescaler's toggle flop has no reset. The first VCO edge clears
+  // run_sync, hold_n follows through the delay gate, and the second edge sets
+  // the toggle flop to 1 through its nand. Every node, the toggle flop and
+  // half_clk included, is checked from just after that second edge on, and a
+  // reset shorter than two VCO edges is not supported.
+  task automatic sample_all(input string phase);
+    expect_known(div_out, "div_out", phase);
+    expect_known({low.count, low.terminal, low.modulus, low.div_q}, "N = 16 counter state", phase);
+    expect_known({lock.count, lock.terminal, lock.modulus, lock.div_q}, "N = 24 counter state", phase);
+    expect_known({high.count, high.terminal, high.modulus, high.div_q}, "N = 31 counter state", phase);
+    expect_known({low.run_sync, low.count_sync, lock.run_sync, lock.count_sync}, "synchronisers", phase);
+    expect_known({high.run_sync, high.count_sync}, "N = 31 synchronisers", phase);
+    expect_known({low.prescaler.toggle, low.prescaler.hold_n, low.half_clk,
+                  lock.prescaler.toggle, lock.prescaler.hold_n, lock.half_clk},
+                 "prescalers", phase);
+    expect_known({high.prescaler.toggle, high.prescaler.hold_n, high.half_clk}, "N = 31 prescaler", phase);
+  endtask
+
+  initial begin
+    // in reset, sampled between edges
+    @(posedge clk);
+    repeat (RESET_EDGES - 1) begin
+      @(posedge clk);
+      @(negedge clk);
+      sample_all("in reset");
+      if (div_out !== 3'b000) begin
+        unknowns++;
+        $display("FAIL at %0.3f ns: div_out is %b in reset, not low", $realtime / 1000.0, div_out);
+      end
+    end
+
+    // release away from a clock edge
+    #(HALF_PERIOD * 0.37);
+    rst_n = 1'b1;
+
+    repeat (RUN_EDGES) begin
+      @(negedge clk);
+      sample_all("after release");
+    end
+
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule
