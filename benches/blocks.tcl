@@ -180,8 +180,8 @@ vbuf bias_buf 0 1.0
 .control
 tran 2p 110n 0 10p
 let half = v(vdd)\[0\] / 2
-meas tran up_width trig v(up) val=\$&half rise=2 targ v(up) val=\$&half fall=2
-meas tran dn_width trig v(dn) val=\$&half rise=2 targ v(dn) val=\$&half fall=2
+meas tran up_width trig v(up) val=\$&half rise=1 td=50n targ v(up) val=\$&half fall=1 td=50n
+meas tran dn_width trig v(dn) val=\$&half rise=1 td=50n targ v(dn) val=\$&half fall=1 td=50n
 let t_reset = (up_width + dn_width) / 2
 print t_reset
 .endc"
@@ -244,9 +244,8 @@ proc crossing {points target} {
 
 # Every block parameter of the model at this corner: Ip up and down at V480 in both modes,
 # Rp in both modes, C1, C2, the reset pulse, V480, Kvco from V480 +/- 30 mV and f_top.
-# The other decks run beside the first VCO run, and the second VCO run beside the given
-# extra decks, so a bench can fill the machine's idle cores.
-proc block_parameters {{extra {}}} {
+# A bench's own decks, written beforehand, can run beside the first or the second VCO run.
+proc block_parameters {{first {}} {second {}}} {
     set target 480e6
     set coarse [list 0.7 0.8 0.9 1.0 $::vdd]
     pump_deck blk_pump_hard 1
@@ -255,7 +254,7 @@ proc block_parameters {{extra {}}} {
     capacitor_deck blk_cap
     detector_deck blk_pfd
     vco_deck blk_vco_coarse $coarse
-    simulate {blk_vco_coarse blk_pump_hard blk_pump_normal blk_rp blk_cap blk_pfd}
+    simulate [concat blk_vco_coarse blk_pump_hard blk_pump_normal blk_rp blk_cap blk_pfd $first]
 
     set points {}
     set k 0
@@ -267,7 +266,7 @@ proc block_parameters {{extra {}}} {
 
     set fine [list [expr {$estimate - 0.03}] $estimate [expr {$estimate + 0.03}]]
     vco_deck blk_vco_fine $fine
-    simulate [concat blk_vco_fine $extra]
+    simulate [concat blk_vco_fine $second]
     set fine_points {}
     set k 0
     foreach level $fine {
@@ -288,6 +287,9 @@ proc block_parameters {{extra {}}} {
     dict set p c1 [figure blk_cap c1]
     dict set p c2 [figure blk_cap c2]
     dict set p t_reset [figure blk_pfd t_reset]
+    dict for {name value} $p {
+        if {$value <= 0} {fail "block parameter $name = $value is not positive"}
+    }
     return $p
 }
 

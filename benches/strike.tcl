@@ -8,6 +8,8 @@
 #      5 ns before a div_out edge after 345 ns (tools/snapshot.py)
 #   3. the two modes in parallel from their snapshots, with vc at V480 after one Newton step,
 #      x = m = 0 and the reference edges at 5 ns + k x 50 ns, then tools/measure.py
+#   4. the loop model with block parameters simulated beside step 1 (benches/blocks.tcl),
+#      and its recovery against the transistors'
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
@@ -17,11 +19,8 @@ set vdd $env(SIGNOFF_VDD)
 
 set target_mhz 480.0
 set release 2e-9
-
-# ngspice's own settings, as signoff gives them to its decks
-set init [open [file join $dir .spiceinit] w]
-puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $init
+source [file join $root benches blocks.tcl]
+spice_init
 
 # the macro and its bench surroundings, shared by every deck
 proc macro {hard {snapshot ""}} {
@@ -71,69 +70,6 @@ proc detector_start {} {
     return $text
 }
 
-# the clock-tree root comes from the kit when the cells' netlist lacks it
-proc kit_cell {cell} {
-    global netlist
-    if {[regexp -nocase "\\.subckt\\s+$cell\\s" [read_file $netlist]]} {return ""}
-    set text [read_file $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
-    set start [string first ".subckt $cell " $text]
-    set stop [string first ".ends" $text $start]
-    if {$start < 0 || $stop < 0} {
-        puts stderr "strike.tcl: the kit has no $cell"
-        exit 1
-    }
-    return [string range $text $start [expr {$stop + 4}]]
-}
-
-proc write_deck {name body} {
-    global dir header netlist
-    set handle [open [file join $dir $name.sp] w]
-    puts $handle "KULM-CLOCK strike bench, $name"
-    puts $handle ".include $header"
-    puts $handle ".include $netlist"
-    puts $handle [kit_cell sky130_fd_sc_hd__clkbuf_16]
-    puts $handle $body
-    puts $handle ".end"
-    close $handle
-}
-
-# run decks in parallel, one ngspice thread each; any failure ends the bench
-proc simulate {names} {
-    global dir
-    set script ""
-    foreach name $names {
-        append script "(ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.rc) & "
-    }
-    append script wait
-    exec sh -c "cd [list $dir]; $script"
-    foreach name $names {
-        set rc [string trim [read_file [file join $dir $name.rc]]]
-        set log [read_file [file join $dir $name.log]]
-        if {$rc ne "0" || [regexp -line {^Error|simulation interrupted|Transient op failed|timestep too small} $log]} {
-            puts stderr "strike.tcl: $name failed (exit $rc), see $dir/$name.log"
-            exit 1
-        }
-    }
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# a figure printed as "name = value" by a deck
-proc figure {name key} {
-    global dir
-    set log [read_file [file join $dir $name.log]]
-    if {![regexp -line "^$key\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        puts stderr "strike.tcl: $name printed no $key"
-        exit 1
-    }
-    return $value
-}
-
 # vc held by a source: the output frequency over one whole divider period after 290 ns, where
 # the start-up has settled to within about 0.05 % (tt, reference held low; tied, as here, V480
 # lands within 0.05 mV of where the loop settles). The detector's reference input is tied to div_out,
@@ -150,7 +86,7 @@ proc held {name vc hard {raw ""}} {
         set save ""
         set write "write $raw"
     }
-    write_deck $name "[macro $hard]
+    write_deck $name "strike bench" "[macro $hard]
 rtie div_out ref 100
 vhold xpll.vc 0 $vc
 .control
@@ -172,14 +108,15 @@ foreach vc $levels {
     held $name $vc 1
     lappend names $name
 }
-simulate $names
+# the model's block simulations run beside them
+set blocks [block_parameters $names]
 set points {}
 foreach vc $levels name $names {
     lappend points $vc [figure $name f_mhz]
 }
 
 # through the nearest pair, extended at the ends
-proc crossing {points target} {
+proc level_crossing {points target} {
     set best {}
     foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
         if {$v1 eq ""} break
@@ -196,7 +133,7 @@ proc crossing {points target} {
     }
     return $best
 }
-lassign [crossing $points $target_mhz] estimate slope
+lassign [level_crossing $points $target_mhz] estimate slope
 
 # 2. a snapshot of each mode at the estimate, and one Newton step from its own frequency
 set highest [tcl::mathfunc::max {*}[dict values $points]]
@@ -222,7 +159,7 @@ foreach mode {hard normal} {
 
 # 3. both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain
 foreach mode {hard normal} hard {1 0} {
-    write_deck strike_$mode "[macro $hard [file join $dir snap_$mode.ic]]
+    write_deck strike_$mode "strike bench" "[macro $hard [file join $dir snap_$mode.ic]]
 vref ref_src 0 pulse(0 {vdd} 4.95n 100p 100p 24.9n 50n)
 rref ref_src ref 100
 * 0.2 pc: 1.333 ma x (200 ps - 50 ps)
@@ -241,4 +178,29 @@ wrdata strike_$mode.dat vref vdiv vctl
 }
 simulate {strike_hard strike_normal}
 
-exec python3 [file join $root tools measure.py] strike $dir >@ stdout 2>@ stderr
+if {[catch {exec python3 [file join $root tools measure.py] strike $dir 2>@ stderr} measured]} {
+    fail "measure.py: $measured"
+}
+puts $measured
+
+# 4. the loop model with this bench's own block parameters, V480 and Ip at the macro's V480
+dict set blocks v480 $v480(hard)
+foreach mode {hard normal} {
+    dict set blocks ip_up_$mode [at_level [file join $dir blk_pump_$mode.up] $v480(hard)]
+    dict set blocks ip_down_$mode [at_level [file join $dir blk_pump_$mode.down] $v480(hard)]
+}
+model_build
+set strike "+strike_q=-0.2e-12 +strike_time=200e-9 +stop=2.5e-6"
+model_runs [list "model_hard [model_args $blocks hard $strike]" "model_normal [model_args $blocks normal $strike]"]
+foreach mode {hard normal} {
+    set model [dict get [loop_figures model [file join $dir model_$mode]] recovery_us]
+    set transistors missing
+    regexp -line "^recovery_${mode}_us = (\\S+)$" $measured -> transistors
+    puts "recovery_model_${mode}_us = $model"
+    if {[string is double -strict $model] && [string is double -strict $transistors] && $transistors > 0} {
+        set error [format %.6g [expr {100.0 * abs($model - $transistors) / $transistors}]]
+    } else {
+        set error missing
+    }
+    puts [expr {$mode eq "hard" ? "model_error_pct = $error" : "model_error_normal_pct = $error"}]
+}

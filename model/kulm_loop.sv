@@ -18,9 +18,9 @@ module kulm_loop (
   real vc_start, phase_start;
   real strike_q, strike_time;
   real tau_rise, tau_fall;
+  real step;
 
   localparam real F_LOCK = 480e6;
-  localparam real STEP = 5e-12;
 
   string mode;
 
@@ -48,6 +48,7 @@ module kulm_loop (
     strike_time = 200e-9;
     tau_rise    = 50e-12;
     tau_fall    = 200e-12;
+    step        = 5e-12;
 
     void'($value$plusargs("ip_up=%f", ip_up));
     void'($value$plusargs("ip_down=%f", ip_down));
@@ -65,6 +66,7 @@ module kulm_loop (
     void'($value$plusargs("strike_time=%f", strike_time));
     void'($value$plusargs("tau_rise=%f", tau_rise));
     void'($value$plusargs("tau_fall=%f", tau_fall));
+    void'($value$plusargs("step=%f", step));
   end
 
   // phase-frequency detector, reset once both outputs are high
@@ -132,27 +134,27 @@ module kulm_loop (
     phase = phase_start;
     vco_clk = (phase - $floor(phase)) < 0.5;
 
-    forever begin : step
+    forever begin : advance
       real q, f, next, crossing;
 
       // a rising edge at each whole cycle of phase, a falling one half way
       f = vco_frequency(vc);
-      next = phase + f * STEP;
+      next = phase + f * step;
       if ($floor(2.0 * next) > $floor(2.0 * phase)) begin
         crossing = $floor(2.0 * next) / 2.0;
         vco_clk <= #(((crossing - phase) / f) / 1e-12) (crossing == $floor(crossing));
       end
       phase = next;
 
-      #(STEP / 1e-12);
+      #(step / 1e-12);
       t_now = $realtime * 1e-12;
-      q = q_pump + i_pump * (t_now - t_mark) + strike_charge(t_now - STEP, t_now);
+      q = q_pump + i_pump * (t_now - t_mark) + strike_charge(t_now - step, t_now);
       q_pump = 0.0;
       t_mark = t_now;
 
       vx = vc - q1 / c1;
-      q1 = q1 + vx / rp * STEP;
-      vc = vc + (q - vx / rp * STEP) / c2;
+      q1 = q1 + vx / rp * step;
+      vc = vc + (q - vx / rp * step) / c2;
     end
   end
 

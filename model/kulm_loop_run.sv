@@ -6,9 +6,9 @@ module kulm_loop_run;
 
   localparam real REF_PERIOD = 50e-9;
   localparam real REF_FIRST = 5e-9;
-  localparam real SAMPLE = 20e-12;
 
   real stop;
+  real sample;
   integer n;
   string out;
   integer vc_file, edge_file;
@@ -25,6 +25,7 @@ module kulm_loop_run;
 
   initial begin
     if (!$value$plusargs("stop=%f", stop)) stop = 2.5e-6;
+    if (!$value$plusargs("sample=%f", sample)) sample = 20e-12;
     if (!$value$plusargs("n=%d", n)) n = 24;
     if (!$value$plusargs("out=%s", out)) out = "loop";
     vc_file = $fopen({out, "_vc.dat"}, "w");
@@ -67,7 +68,7 @@ module kulm_loop_run;
   always @(posedge fb_clk) $fdisplay(edge_file, "fb %.6e", $realtime * 1e-12);
 
   initial begin
-    #(SAMPLE / 1e-12);
+    #(sample / 1e-12);
     forever begin
       $fdisplay(vc_file, "%.6e %.9e", $realtime * 1e-12, loop.vc);
       if ($realtime * 1e-12 >= stop) begin
@@ -75,7 +76,7 @@ module kulm_loop_run;
         $fclose(edge_file);
         $finish;
       end
-      #(SAMPLE / 1e-12);
+      #(sample / 1e-12);
     end
   end
 
