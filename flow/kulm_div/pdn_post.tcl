@@ -1,0 +1,1 @@
+keep_prescaler 1
