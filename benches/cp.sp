@@ -51,6 +51,9 @@ let idn_ua = 1e6*idn_at
 let iup = {$upplot}.iup
 let mismatch = 100*abs(iup - idn)/((iup + idn)/2)
 let mismatch_pct = vecmax(mismatch)
+set wr_singlescale
+set wr_vecnames
+wrdata cp_mismatch.dat mismatch
 echo "iup_ua = $iup_text"
 print idn_ua
 print mismatch_pct
