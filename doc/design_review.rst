@@ -26,17 +26,17 @@ The plan was read against the specification before any circuit existed, by revie
      - The hardened sampled loop can limit-cycle with a fast Kvco although fn_hard passes.
      - blocks ratio and lock at the slow corners
      - zeta centred at 0.8; the V-to-I is degenerated in res_high_po so Kvco falls as Rp rises.
-     - Rows ``fn_hard`` and ``loop_stability`` (model bench, not built yet, pending); ``recovery_ratio``.
+     - Rows ``fn_hard`` and ``loop_stability`` at every corner (model bench, ``benches/model.tcl``, with Ip, Rp, C1, C2, V480, Kvco and f_top from block simulations at the corner; it also prints the Gardner ratio at N = 16); ``recovery_ratio``; ``tests/test_loop.py`` for Gardner's limit and fn.
    * - DR4
      - A sliding cycle average puts hardened recovery on a cliff that moves 25 % with 0.25 ns of strike timing.
      - blocks ``model_analytic``
      - One cycle average per reference edge, centred on it; the band crossing is interpolated; reference edges at 5 ns + k x 50 ns in every bench.
-     - ``test_recovery_at_two_strike_phases``; row ``model_analytic`` (pending).
+     - ``test_recovery_at_two_strike_phases``; row ``model_analytic`` at every corner, met at four and missed at ss_hot by the same cliff (15.2 %, pending, design failures); row ``model_agreement`` at tt; ``make strike-sweep`` over strike charge and phase.
    * - DR5
      - The divider misses counts at ss_cold, loses feedback edges and pumps vc to the rail.
      - blocks lock at ss_cold
      - Terminal count registered one cycle ahead; the VCO's top frequency clamped under the divider's limit.
-     - Row ``divider_at_vco_top`` (vco bench) at every corner.
+     - Row ``divider_at_vco_top`` (vco bench, routed divider) at every corner; row ``divider_setup_slack`` (``benches/divider_flow.tcl``) at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95; the divider testbench at 660 and 735 MHz.
    * - DR6
      - At ss, -40 C, 1.62 V the buffer's two input pairs leave a gap from 0.53 to 0.82 V.
      - blocks the buffer rows at ss_cold
@@ -65,8 +65,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR11
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
-     - f_top bounded to 530 to 660 MHz by a clamp mirrored from ibias; the divider's full-rate stage closes at 1.25 ns derated at ss_n40C_1v60, under the 1.52 ns of 660 MHz; a lock run from reset at ss_cold. The routed divider with its extracted wiring is to replace the synthesised one in the benches.
-     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner; ``make lock-from-reset`` at ss_cold in both modes (README: 2.805 us normal, 1.205 us hardened after the release); ``make div-timing``. The routed divider is not built yet (pending).
+     - f_top bounded to 530 to 660 MHz by a clamp mirrored from ibias; the divider is routed by the kit's stock OpenROAD flow, closed at 1.36 ns with a 5 % derate, and its routed netlist, with each net's extracted capacitance to ground (``tools/div_routed.tcl``), replaces the synthesised one in the vco, lock and strike benches; a lock run from reset at ss_cold.
+     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner on the routed netlist; rows ``divider_period`` and ``divider_setup_slack``; ``make lock-from-reset`` at ss_cold in both modes (README: 2.805 us normal, 1.205 us hardened after the release, on the synthesised netlist).
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply
@@ -76,17 +76,17 @@ The plan was read against the specification before any circuit existed, by revie
      - The first divider closes at 365 MHz at ss_cold.
      - PLL cannot lock at the slow corners
      - A 2/3 prescaler and a half-rate counter (DR14).
-     - ``make div-timing`` (1.19 ns raw at ss_n40C_1v60); row ``divider_at_vco_top`` at ss_cold; row ``divider_setup_slack`` once the flow exists (pending).
+     - Row ``divider_setup_slack`` (+0.011 ns at 1.36 ns and ss_n40C_1v60, routed); row ``divider_at_vco_top`` at ss_cold.
    * - DR14
      - No full-rate counter closes at 1.45 ns at ss_n40C_1v60.
      - divider limit under f_top
      - Only a 2/3 prescaler runs at the VCO rate, its two flops and two nand2 gates placed as kit cells; a loadable counter at half rate with a registered terminal count sets its modulus, so N = 2P + S.
-     - ``make div-timing``: 1.25 ns derated at ss_n40C_1v60 against 1.36 ns, the half-rate domain 2.30 ns against 2.72 ns. Rows ``divider_period`` and ``divider_setup_slack`` once the flow exists (pending).
+     - Rows ``divider_period`` (1.36 ns), ``divider_derate`` (5 %), ``divider_setup_slack``, ``divider_hold_slack`` and ``divider_route`` from the stock flow (``make div-flow``, ``benches/divider_flow.tcl``). Its minimum pulse width misses by 0.068 ns at 1.36 ns and ss_n40C_1v60 and has no violator at 660 MHz (pending, design failures).
    * - DR15
      - Kvco taken from the range end points reads 458 instead of 800 MHz/V and misleads the model.
      - model rows pass on wrong numbers
      - Kvco is the slope between V480 - 30 mV and V480 + 30 mV, computed in ``tools/measure.py`` from the points the vco bench prints.
-     - ``kvco_mhz_per_v`` of the vco bench; ``test_kvco_at_the_lock_point_not_the_end_points`` (floor, 800 MHz/V, clamp); the model rows (pending).
+     - ``kvco_mhz_per_v`` of the vco bench; ``test_kvco_at_the_lock_point_not_the_end_points`` (floor, 800 MHz/V, clamp); the model and strike benches take Kvco from their own runs at V480 - 30 mV and V480 + 30 mV (``benches/blocks.tcl``), which feed rows ``fn_hard``, ``loop_stability`` and ``model_agreement``.
    * - DR16
      - No clamp fits f_top into 530 to 620 MHz over the corners.
      - VCO range

@@ -37,9 +37,9 @@ Fourteen rings were then measured alone at a fixed current over the supply (pull
 Divider timing at the slow corner
 ---------------------------------
 
-The first divider, a down-counter that compared and reloaded in one VCO cycle, needed 2.74 ns at ss_n40C_1v60 against the 2.08 ns of 480 MHz. It was rebuilt as a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate with a registered terminal count. Synthesis took the complement of the toggle flop through an inverter, which left no room for the nand2 at the slow corner, so the prescaler's two flops and two nand2 gates are kit cells placed in the RTL. The first version of the prescaler then failed its removal check by 63 ps at ss_n40C_1v60, because the hold flop's reset was released by a synchroniser flop whose clock-to-Q (0.71 ns) is shorter than the removal time (0.77 ns). A delay gate on the release fixed it. Mapped at tt, abc chose or4 gates that took 1.40 ns at the slow corner; it now maps at ss_n40C_1v60 without three- and four-high stacks. The full-rate stage now needs 1.19 ns raw and 1.25 ns derated at ss_n40C_1v60 (``make div-timing``).
+The first divider, a down-counter that compared and reloaded in one VCO cycle, needed 2.74 ns at ss_n40C_1v60 against the 2.08 ns of 480 MHz. It was rebuilt as a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate with a registered terminal count. Synthesis took the complement of the toggle flop through an inverter, which left no room for the nand2 at the slow corner, so the prescaler's two flops and two nand2 gates are kit cells placed in the RTL. The first version of the prescaler then failed its removal check by 63 ps at ss_n40C_1v60, because the hold flop's reset was released by a synchroniser flop whose clock-to-Q (0.71 ns) is shorter than the removal time (0.77 ns). A delay gate on the release fixed it. Mapped at tt, abc chose or4 gates that took 1.40 ns at the slow corner; it now maps at ss_n40C_1v60 without three- and four-high stacks. Unplaced, the full-rate stage then needed 1.19 ns raw and 1.25 ns derated at ss_n40C_1v60 (OpenSTA on the synthesised netlist, before the flow existed).
 
-OpenSTA also reports a minimum clock pulse width of 1.51 ns at ss_n40C_1v60 for a 50 % duty cycle, above the 1.36 ns target. The kit's pulse-width tables have three slew points, from 0.55 ns at 0.01 ns slew to 4.17 ns at 2.5 ns, and the figure is their interpolation at 0.15 ns. The gate netlist divides correctly up to 1 GHz in ngspice at ss_cold, so the table is taken as pessimistic here; the flow rows will judge it on the routed divider.
+OpenSTA also reports a minimum clock pulse width of 1.51 ns at ss_n40C_1v60 for a 50 % duty cycle, above the 1.36 ns target. The kit's pulse-width tables have three slew points, from 0.55 ns at 0.01 ns slew to 4.17 ns at 2.5 ns, and the figure is their interpolation at 0.15 ns. The gate netlist divides correctly up to 1 GHz in ngspice at ss_cold, so the table was taken as pessimistic. On the routed divider (``make div-flow``, the flow's SPEF, 5 % derate) the check still fails at 1.36 ns and ss_n40C_1v60: the low pulse at the full-rate flops is 0.536 ns against 0.604 ns, because the clock loses 0.14 ns of its low phase in the tree. At 1.515 ns, the period of the highest f_top allowed (660 MHz), OpenSTA finds no violator, and the routed netlist divides by 24 at f_top in ngspice at every corner (row ``divider_at_vco_top``). No row prints the pulse width, so the miss at 1.36 ns stands in the pending list.
 
 Rp units drawn a b a b
 ----------------------
@@ -70,3 +70,19 @@ CI past its two-hour limit
 
 The CI run of ae8e5a6 did not finish within the two hours that CI allows. Its whole-PLL work was ten lock runs of 3.5 us, and at each corner ten ring-start runs, four runs with Vc held and two strike runs of 2.5 us; the five strike benches started up to ten simulations each at once, on eight cores already full. Each whole-PLL run costs 0.6 to 0.7 s of a core per simulated nanosecond when the machine is full, so that work alone needed about 100 minutes of the whole machine. The ring-start runs are gone (see the strike bench's start above), the lock runs are 2.5 us in normal mode and 1.8 us hardened, and KLU takes a fifth off each run; the CI run of 700e7a2 took 71 minutes.
 
+Stock flow on the divider
+-------------------------
+
+Three traps of the stock flow were met on the first routed divider. The two slow Liberty files (ss_n40C_1v60 and ss_100C_1v60) share their cell names, and read into one corner OpenSTA kept only the last, so the slack changed with the order of reading. Each slow library now has a corner of its own (``CORNERS = slow hot fast``). The prescaler's cells are kept as drawn with ``set_dont_touch``, but ``global_connect`` then left them unpowered (ODB-0383) and the tree builder stopped on a dont_touch flop (ODB-0370). The flag is lifted around the power grid and the tree and set again after them, and the supply pins of those cells were checked in the final database. With three corners loaded at once, the flow's own last report gives -0.04 ns on the path from ``modulus`` to the prescaler's hold flop, while the bench, one corner at a time, gives +0.011 ns at ss_n40C_1v60. The half-rate clock's latency then mixes the corners, as the sign-off notes on a stock flow warn, and the bench's figure stands.
+
+Detector reset pulse read from the wrong edge
+---------------------------------------------
+
+The first model bench read the detector's reset pulse from the second rising and the second falling edge of each output. At ss_cold the first down pulse did not reach half the supply, so the second falling edge belonged to the next cycle and the pulse read -24.5 ns. The model then ran with a negative reset delay and measured nothing (``signoff sim ... model`` at five corners). Both edges are now taken after 50 ns, and the bench stops on any block parameter that is not positive. The pulse reads 482 ps at ss_cold.
+
+Model against the analytic response at ss_hot
+----------------------------------------------
+
+The model's hardened recovery meets the analytic second-order response within 0.2 to 7.1 % at tt, ss_cold, ss_cold_hv and ff_cold, and misses by 15.2 % at ss_hot (0.1045 us against 0.0907 us, ``signoff sim ... model`` at five corners, 2026-12-23). The analytic response has no sampling. The sampled loop corrects the phase once a reference period, and its cycle-averaged deviation decays a little later than the continuous one. At ss_hot the cycle averages 105 ns after the strike are 2.987 mV (model) and 2.73 mV (analytic), on either side of the 3 mV band only by a small margin, so the interpolated crossing falls in a different cycle for each. Delaying the analytic response by half a reference period gives 0.1156 us, so the model lies between the two.
+
+Two attempts were recorded. A step of 1 ps in place of 5 ps and a vc sample every 5 ps in place of 20 ps gave 0.104518 us against 0.104519 us, so the figure is not a numerical error of the model. An ideal detector (reset pulse 20 ps, equal up and down currents) gave 0.104516 us, so it is not the detector's reset pulse or the pump mismatch either. A change to the loop that moves the crossing into the other cycle was not tried, because it would tune the loop to the measurement rather than to a requirement. The row stays in the pending list with its best figure, 15.2 %.
