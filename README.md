@@ -62,15 +62,21 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 ## Divider
 
-The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. `make div-timing` runs OpenSTA on the synthesised netlist, unplaced:
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and that netlist is the divider in every whole-PLL bench and the vco bench. The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics:
 
-| Corner | Full rate, raw / derated 5 % (ns) | Half rate, raw / derated (ns) | Hold slack (ns) | Clock pulse width (ns) |
-|---|---|---|---|---|
-| ss_n40C_1v60 | 1.194 / 1.254 | 2.190 / 2.300 | 0.070 | 1.507 |
-| ss_100C_1v60 | 1.064 / 1.117 | 1.943 / 2.040 | 0.139 | 1.345 |
-| ff_n40C_1v95 | 0.344 / 0.361 | 0.621 / 0.652 | 0.080 | 0.617 |
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| ss_n40C_1v60 | 0.011 | 0.232 |
+| ss_100C_1v60 | 0.225 | 0.274 |
+| ff_n40C_1v95 | 1.018 | 0.099 |
 
-The full-rate stage closes at 1.25 ns against 1.36 ns. OpenSTA's minimum clock pulse width, 1.51 ns at ss_n40C_1v60 for a 50 % duty cycle, is above 1.36 ns; the design failures explain why it is taken as the tables' pessimism until the flow judges the routed divider.
+The detailed route has no violation. The minimum pulse width at the full-rate flops misses by 0.068 ns at 1.36 ns and ss_n40C_1v60, and has no violator at 1.515 ns, the period of the highest f_top allowed (pending list, design failures). The figures are from `make div-flow` and `signoff sim ... divider_flow` on the flow of commit 8e6e824.
+
+The divider's testbenches run in Icarus on the RTL with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. The planted fault `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) is caught by the testbench.
+
+## Loop model
+
+`model/kulm_loop.sv` is a real-number model of the loop in SystemVerilog (detector with its reset pulse, up and down currents, Rp, C1 and C2, the VCO as V480 and Kvco with its clamp), run in Icarus with an ideal divider (`model/kulm_loop_run.sv`) or with the RTL divider. The strike is the transistor benches' double-exponential current. The model bench (`benches/model.tcl`) simulates the blocks at the corner (`benches/blocks.tcl`: pump currents at V480 in both modes, Rp in both modes, C1 and C2, the reset pulse, V480, Kvco between V480 - 30 mV and V480 + 30 mV, f_top), runs the model with a 0.2 pC strike in each mode, and compares its recovery with the analytic second-order response of Investigation of Single-event Transients in Charge Pumps (section 1.3), measured by the same functions of `tools/measure.py` (`tools/loop.py`). The strike bench runs the model with its own block parameters and prints its error against its own transistor recovery. `make strike-sweep` sweeps the model over strike charge and strike time, in both modes and both polarities, into `doc/strike_sweep.csv` and `doc/img/strike_sweep.png`; it gates nothing. The planted fault `tests/faults/c1_units_half_size.patch` (C1's units drawn at half size) is caught by row `fn_hard`.
 
 ## Lock from reset
 
@@ -99,20 +105,23 @@ Set-up, then the lock bench at the typical corner in both modes, which prints it
 
     bash .ci/install && make lock-tt
 
-The tests of the measurement, centroid and snapshot code:
+The tests of the measurement, loop, centroid and snapshot code:
 
     python3 -m pytest -q tests
 
 | Target | What it does |
 |---|---|
-| `make` | the divider's gate netlist and the four drawn layouts, into `build/` |
+| `make` | the divider's gate netlist, its routed netlist and the four drawn layouts, into `build/` |
 | `make signoff` | the whole sign-off of the PLL |
-| `make div-timing` | OpenSTA on the divider's netlist at the three timing corners |
+| `make div-flow` | the divider's stock OpenROAD flow, into `build/div/flow` (also run by `make`) |
+| `make divider-bench` | the divider's testbenches and reset test in Icarus |
+| `make strike-sweep` | the loop model over strike charge and timing at tt, for the datasheet |
+| `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/` |
 | `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
 | `make crossings` | the crossing runs, outside CI |
 | `make layout-png` | the pictures in `doc/img/` |
 
-The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration with the four drawn blocks' configurations beside it, and prints theirs after its own.
+The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration with the four drawn blocks' configurations beside it, and prints theirs after its own.
 
 ## Contents
 
@@ -120,13 +129,18 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `kulm_clock.spice` |
 | `layout/` | Magic Tcl scripts of the drawn blocks: charge pump, buffer, Rp segments, mode switch |
-| `rtl/` | the divider in SystemVerilog, the Yosys script that writes its gate netlist and the OpenSTA script of `make div-timing` |
-| `benches/` | ngspice decks, the block benches of the drawn blocks and the strike bench (Tcl) |
+| `rtl/` | the divider in SystemVerilog and the Yosys script that writes its synthesised gate netlist |
+| `flow/kulm_div/` | the divider's configuration and constraints for the stock OpenROAD flow |
+| `model/` | the real-number loop model and its run with an ideal divider |
+| `benches/` | ngspice decks, the block benches of the drawn blocks, and the strike, model, divider and divider-flow benches (Tcl) |
+| `tools/loop.py` | loop parameters, the analytic strike response and the model's figures |
+| `tools/strike_sweep.py`, `tools/plots.py` | the strike sweep and the datasheet's plots |
+| `tools/div_flow.sh`, `tools/div_routed.tcl` | the divider's flow and its routed netlist for ngspice |
 | `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches |
 | `tools/centroid.py` | centroid offsets of matched groups, read from a drawn layout |
 | `tools/snapshot.py` | every node voltage of the macro at one instant of a run, as `.ic` lines for the strike bench |
 | `tools/crossings.sh` | the crossing runs of `make crossings` |
-| `tests/` | pytest cases of the three tools and their inputs, and planted faults |
+| `tests/` | pytest cases of the Python tools and their inputs, the divider's testbenches, and planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
-| `doc/` | the design review table, the design failures and the crossing runs |
+| `doc/` | the datasheet, the design review table, the design failures, the crossing runs and the strike sweep |
