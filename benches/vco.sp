@@ -34,7 +34,9 @@ rn1 n1 0 1k
 rn0 n0 0 1k
 vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
 rrst rst_src rst_n 1k
-xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd 0 kulm_div
+* the routed divider with its net capacitances (make div), which counts at f_top here
+.include $ROOT/build/div/kulm_div_routed.spice
+xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd 0 kulm_div_routed
 cdiv div_out 0 5f
 
 * the ring started from one stage at ground, so the first step is measured at low current too

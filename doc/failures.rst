@@ -86,3 +86,8 @@ Model against the analytic response at ss_hot
 The model's hardened recovery meets the analytic second-order response within 0.2 to 7.1 % at tt, ss_cold, ss_cold_hv and ff_cold, and misses by 15.2 % at ss_hot (0.1045 us against 0.0907 us, ``signoff sim ... model`` at five corners, 2026-12-23). The analytic response has no sampling. The sampled loop corrects the phase once a reference period, and its cycle-averaged deviation decays a little later than the continuous one. At ss_hot the cycle averages 105 ns after the strike are 2.987 mV (model) and 2.73 mV (analytic), on either side of the 3 mV band only by a small margin, so the interpolated crossing falls in a different cycle for each. Delaying the analytic response by half a reference period gives 0.1156 us, so the model lies between the two.
 
 Two attempts were recorded. A step of 1 ps in place of 5 ps and a vc sample every 5 ps in place of 20 ps gave 0.104518 us against 0.104519 us, so the figure is not a numerical error of the model. An ideal detector (reset pulse 20 ps, equal up and down currents) gave 0.104516 us, so it is not the detector's reset pulse or the pump mismatch either. A change to the loop that moves the crossing into the other cycle was not tried, because it would tune the loop to the measurement rather than to a requirement. The row stays in the pending list with its best figure, 15.2 %.
+
+CI past two hours with the routed divider
+-----------------------------------------
+
+With the routed divider in every whole-PLL bench, the clean-clone CI run of 530e8f7 ran past the two hours that CI allows. The routed netlist holds 54 cells against the synthesised 34: a clock tree of six clkbuf_8 and two load cells, six port buffers and upsized half adders, about 280 more MOSFETs, which raised the macro's count from about 810 to about 1,090. A hardened lock run at tt took 19.7 minutes against 15.2 in the CI run of ce565fe, a normal one 27 against 21, and the 2.5 us strike runs about 60 minutes with fourteen processes on the eight cores. A trial of the flow with no port buffers and one cluster for the clock tree gave nine clkbuf_4 and a setup slack of -0.017 ns, and was dropped. The routed netlist now stands in the vco bench, where row ``divider_at_vco_top`` judges it at f_top at every corner, and the lock and strike benches run the synthesised netlist. The lock and strike figures of that run, on the routed divider at every corner, are kept in the datasheet.

@@ -96,7 +96,7 @@ puts $spice "* of the divider's flow; do not edit"
 puts $spice "* every logic cell of the routed netlist, clock-tree and hold buffers"
 puts $spice "* included, and each net's total extracted capacitance to vss; tap, fill,"
 puts $spice "* decap and diode cells are left out"
-puts $spice ".subckt kulm_div clk rst_n n4 n3 n2 n1 n0 div_out vdd vss"
+puts $spice ".subckt kulm_div_routed clk rst_n n4 n3 n2 n1 n0 div_out vdd vss"
 set count 0
 set skipped 0
 dict for {name cell} [dict get $module cells] {
@@ -133,6 +133,6 @@ dict for {bit total} $capacitance {
     if {![string is integer -strict $bit] || $bit < 2} continue
     puts $spice [format "cw%d %s vss %.4gf" [incr wires] [dict get $names $bit] [expr {$total * $unit * 1e15}]]
 }
-puts $spice ".ends kulm_div"
+puts $spice ".ends kulm_div_routed"
 close $spice
 puts "kulm_div_routed.spice: $count cells, $wires net capacitors, $skipped physical cells left out"
