@@ -90,4 +90,4 @@ Two attempts were recorded. A step of 1 ps in place of 5 ps and a vc sample ever
 CI past two hours with the routed divider
 -----------------------------------------
 
-With the routed divider in every whole-PLL bench, the clean-clone CI run of 530e8f7 ran past the two hours that CI allows. The routed netlist holds 54 cells against the synthesised 34: a clock tree of six clkbuf_8 and two load cells, six port buffers and upsized half adders, about 280 more MOSFETs, which raised the macro's count from about 810 to about 1,090. A hardened lock run at tt took 19.7 minutes against 15.2 in the CI run of ce565fe, a normal one 27 against 21, and the 2.5 us strike runs about 60 minutes with fourteen processes on the eight cores. A trial of the flow with no port buffers and one cluster for the clock tree gave nine clkbuf_4 and a setup slack of -0.017 ns, and was dropped. The routed netlist now stands in the vco bench, where row ``divider_at_vco_top`` judges it at f_top at every corner, and the lock and strike benches run the synthesised netlist. The lock and strike figures of that run, on the routed divider at every corner, are kept in the datasheet.
+With the routed divider in every whole-PLL bench, the clean-clone CI run of 530e8f7 could not finish within the two hours that CI allows. After 114 minutes its last strike run (ff_cold) was at 2.0 of its 2.5 us, and the model bench, most of the charge-pump samples and the faults had not run, so the run was stopped there. The routed netlist holds 54 cells against the synthesised 34: a clock tree of six clkbuf_8 and two load cells, six port buffers and upsized half adders, about 280 more MOSFETs, which raised the macro's count from about 810 to about 1,090. A hardened lock run at tt took 19.7 minutes against 15.2 in the CI run of ce565fe, a normal one 27 against 21, and the 2.5 us strike runs about 60 minutes with fourteen processes on the eight cores. A trial of the flow with no port buffers and one cluster for the clock tree gave nine clkbuf_4 and a setup slack of -0.017 ns, and was dropped. The routed netlist now stands in the vco bench, where row ``divider_at_vco_top`` judges it at f_top at every corner, and the lock and strike benches run the synthesised netlist. The lock and strike figures of that run, on the routed divider at every corner, are kept in the datasheet.

@@ -1,0 +1,242 @@
+KULM-CLOCK datasheet
+====================
+
+KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz reference by N to the processor's core clock, 480 MHz at N = 24. It runs from 1.62 to 1.98 V and -40 to 125 C with no trim. A NAND phase-frequency detector drives a charge pump of four cascoded current-steering slices, whose dummy branch is held at the control voltage by a complementary-input folded-cascode buffer. The loop filter is C1 (60 pF) in series with Rp from vc to ground, and C2 (2 pF) from vc to ground. A current-starved five-stage ring runs from a V-to-I converter, and a synthesised divider closes the loop.
+
+The ``hard`` pin selects the strike-hardened loop. Four pump slices then run in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time.
+
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit COMMIT (the CI run). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is its routed netlist with each net's extracted capacitance, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - ref
+     - in
+     - reference clock, 20 MHz, full swing
+   * - n4 to n0
+     - in
+     - divide ratio N, 16 to 31, held while the loop runs
+   * - hard
+     - in
+     - 1 selects the hardened loop
+   * - rst_n
+     - in
+     - divider reset, asserted low, released asynchronously and synchronised inside
+   * - ibias
+     - in
+     - 10 uA bias current into the macro
+   * - clk_out
+     - out
+     - VCO clock, to drive a clock-tree root (a clkbuf_16 in every bench)
+   * - div_out
+     - out
+     - feedback clock, for test
+
+Operation
+---------
+
+In lock the detector compares the rising edges of ``ref`` and ``div_out`` and gives an up and a down pulse of 0.27 to 0.49 ns every reference cycle (the reset pulse over the corners), so the pump has no dead zone. The divider divides by N = 2P + S, with P = n[4:1] from 8 to 15 and S = n[0]: a 2/3 prescaler runs at the VCO rate and a loadable 4-bit counter at half rate sets its modulus once an output cycle.
+
+While ``rst_n`` is low, ``div_out`` is still and the detector pumps vc up to the V-to-I's clamp, so every start from reset begins at the VCO's top frequency f_top, which is held within 530 to 660 MHz, under the divider's limit. After the release the loop pulls the VCO down to N times the reference. A strike on an NMOS drain at vc pulls vc down, away from the clamp.
+
+Loop parameters
+---------------
+
+Ip is the mean of the up and down currents at V480, Kvco the slope between V480 - 30 mV and V480 + 30 mV, fn = sqrt(Ip Kvco / (N C1)) / 2 pi, zeta = Rp C1 wn / 2, f3 = 1 / (2 pi Rp C2), and the phase margin is that of the continuous third-order loop. The Gardner ratio is fn over Gardner's stability limit of the sampled loop at the corner's own Rp and C1, wn^2 < wi^2 / (pi (wi Rp C1 + pi)), with wi = 2 pi x 20 MHz. The rows hold the hardened fn under 2 MHz and its Gardner ratio under 0.8 at every corner. All figures are from the model bench in the CI run (block simulations at the corner).
+
+LOOP_TABLE
+
+Lock
+----
+
+Each lock run starts from vc = 0.8 V and runs 2.5 us in normal mode and 1.8 us hardened. Lock time is the first reference edge of a ten-cycle window in which every phase error is under 100 ps and every cycle-averaged vc is within 3 mV of the lock value, and after which every cycle stays so.
+
+LOCK_TABLE
+
+.. image:: img/lock.png
+
+Strike response
+---------------
+
+The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
+
+STRIKE_TABLE
+
+.. image:: img/strike.png
+
+The model was swept over strike charge at the benches' strike time and over the strike time across one reference period at 0.2 pC, in both modes and both polarities (``make strike-sweep``, block parameters of ``signoff sim ... model --corner tt`` on f7a1619, results in ``strike_sweep.csv``). These sweeps gate nothing.
+
+Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves the band) through 84 ns at 0.2 pC to 177 ns at 1 pC in the hardened loop, and from 27 ns through 184 ns to 422 ns in the normal loop, for a hit on an NMOS drain. A hit of the other polarity differs by at most 8 ns at the benches' strike time. Over the strike time at 0.2 pC the hardened recovery spans 65 to 112 ns and the normal one 167 to 202 ns. One hardened case (PMOS polarity, 30 ns before an edge) never leaves the band, because the cycle average falls just inside it; the same cliff is described under the model's accuracy below.
+
+.. image:: img/strike_sweep.png
+
+VCO
+---
+
+VCO_TABLE
+
+.. image:: img/vco_tuning.png
+
+Charge pump
+-----------
+
+The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples at each corner, is held under 3 %.
+
+CP_TABLE
+
+.. image:: img/cp_mismatch.png
+
+Supply current
+--------------
+
+IDD_TEXT
+
+Area
+----
+
+Only the four drawn blocks and the divider have a layout. The other areas are estimates, marked so: the capacitors from their MIM units with 2 um between them, the V-to-I, VCO and detector from the sum of their devices' areas (width plus 0.6 um by length plus 0.9 um) scaled by 7.4, which is the ratio of the drawn charge pump to the same sum of its own devices, with the V-to-I's 2,200 um res_high_po reference at a 1.4 um pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - kulm_cp
+     - 31,851
+     - drawn layout
+   * - kulm_cpbuf
+     - 21,760
+     - drawn layout
+   * - kulm_rp
+     - 175
+     - drawn layout
+   * - kulm_modesw
+     - 185
+     - drawn layout
+   * - kulm_div
+     - 2,500 (cells 702)
+     - routed by the stock flow, die of 50 by 50 um
+   * - kulm_lpfcap
+     - 33,400
+     - estimated, 12 units of 49.85 um and one of 31.47 um
+   * - kulm_vtoi
+     - 7,600
+     - estimated
+   * - kulm_vco
+     - 470
+     - estimated
+   * - kulm_pfd
+     - 1,400
+     - estimated
+   * - macro
+     - about 120,000
+     - estimated, the blocks' sum of 99,300 and a fifth more for the wiring between them and the guard rings
+
+The loop-filter capacitors are MIM between metal 3 and metal 4 and could be placed over other blocks; the estimate does not assume it.
+
+Divider timing
+--------------
+
+The divider is routed by the kit's stock OpenROAD flow (``make div-flow``) and timed one corner at a time with the flow's parasitics and a 5 % derate, early and late (``benches/divider_flow.tcl``, ``signoff sim ... divider_flow`` on the flow of 8e6e824). The full-rate clock is closed at 1.36 ns (735 MHz) and the half-rate clock, created on the buffer after the toggle flop, at 2.72 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - ss_n40C_1v60
+     - 0.011
+     - 0.232
+   * - ss_100C_1v60
+     - 0.225
+     - 0.274
+   * - ff_n40C_1v95
+     - 1.018
+     - 0.099
+
+The detailed route has no violation. The minimum pulse width at the full-rate flops misses by 0.068 ns at 1.36 ns and ss_n40C_1v60 and has no violator at 1.515 ns (660 MHz, the highest f_top allowed). In ngspice the routed netlist divides by 24 with the VCO at f_top at every corner (VCO table).
+
+Whole PLL on the routed divider
+-------------------------------
+
+CI runs the lock and strike benches on the synthesised divider, because the routed netlist, with its clock tree and port buffers, made every whole-PLL run 30 % longer and took CI past its two hours. The CI run of 530e8f7 ran them at every corner on the routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Lock time, normal / hardened (us)
+     - 1.705 / 0.555
+     - 1.555 / 0.805
+     - 1.355 / 0.705
+     - 1.155 / 0.605
+     - 1.555 / 0.655
+   * - Phase error, normal / hardened (ps)
+     - 58.8 / 4.9
+     - 38.5 / 16.4
+     - 5.2 / 25.8
+     - 65.6 / 13.5
+     - 80.1 / 23.2
+   * - Output frequency, normal / hardened (MHz)
+     - 480.01 / 480.00
+     - 480.02 / 480.00
+     - 479.99 / 480.00
+     - 480.00 / 480.00
+     - 479.98 / 480.01
+   * - Supply current, normal / hardened (mA)
+     - 0.874 / 0.995
+     - 0.836 / 0.958
+     - 0.768 / 0.889
+     - 0.894 / 1.016
+     - 0.924 / 1.046
+   * - Recovery, hardened / normal (us)
+     - 0.104 / 0.202
+     - 0.135 / 0.242
+     - 0.119 / 0.223
+     - 0.103 / 0.210
+     - 0.091 / 0.163
+   * - Recovery ratio
+     - 0.513
+     - 0.558
+     - 0.532
+     - 0.493
+     - 0.558
+   * - Peak, hardened (mV)
+     - 76.8
+     - 71.0
+     - 70.3
+     - 70.6
+     - 83.1
+   * - Model recovery, hardened (us) / against transistors (%)
+     - 0.084 / 18.6
+     - 0.105 / 22.6
+     - 0.095 / 20.3
+     - 0.089 / 14.0
+     - 0.068 / 25.0
+
+Layout
+------
+
+The four drawn blocks, as drawn by their Magic scripts (``make layout-png``):
+
+.. image:: img/kulm_cp.png
+.. image:: img/kulm_cpbuf.png
+.. image:: img/kulm_rp.png
+.. image:: img/kulm_modesw.png
