@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then run in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit COMMIT (the CI run). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is its routed netlist with each net's extracted capacitance, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -54,14 +54,144 @@ Loop parameters
 
 Ip is the mean of the up and down currents at V480, Kvco the slope between V480 - 30 mV and V480 + 30 mV, fn = sqrt(Ip Kvco / (N C1)) / 2 pi, zeta = Rp C1 wn / 2, f3 = 1 / (2 pi Rp C2), and the phase margin is that of the continuous third-order loop. The Gardner ratio is fn over Gardner's stability limit of the sampled loop at the corner's own Rp and C1, wn^2 < wi^2 / (pi (wi Rp C1 + pi)), with wi = 2 pi x 20 MHz. The rows hold the hardened fn under 2 MHz and its Gardner ratio under 0.8 at every corner. All figures are from the model bench in the CI run (block simulations at the corner).
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Ip up / down, normal (uA)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Ip up / down, hardened (uA)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Rp, normal / hardened (kOhm)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - C1 / C2 (pF)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - V480 (V)
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - Kvco at V480 (MHz/V)
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - f_top (MHz)
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - Reset pulse (ps)
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - fn, normal / hardened (MHz)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - zeta, normal / hardened
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - f3, normal / hardened (MHz)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Kp, normal / hardened
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Phase margin, normal / hardened (deg)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Gardner ratio, normal / hardened (hardened at most 0.8)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Gardner ratio at N = 16, hardened
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
 
 Lock
 ----
 
 Each lock run starts from vc = 0.8 V and runs 2.5 us in normal mode and 1.8 us hardened. Lock time is the first reference edge of a ten-cycle window in which every phase error is under 100 ps and every cycle-averaged vc is within 3 mV of the lock value, and after which every cycle stays so.
 
-LOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Lock time, normal / hardened (us), at most 3
+     - 1.705 / 0.555
+     - 1.555 / 0.805
+     - 1.305 / 0.705
+     - 1.155 / 0.555
+     - 1.555 / 0.655
+   * - Output frequency, normal / hardened (MHz), 479.52 to 480.48
+     - 480.01 / 480.00
+     - 480.02 / 480.00
+     - 479.99 / 480.00
+     - 480.00 / 480.00
+     - 480.00 / 480.00
+   * - Phase error, last ten cycles, normal / hardened (ps), at most 100
+     - 58.8 / 8.1
+     - 37.1 / 15.6
+     - 7.2 / 23.9
+     - 58.9 / 3.7
+     - 73.1 / 25.2
+   * - Static phase offset, normal / hardened (ps), stretch at most 50
+     - 52.7 / 5.2
+     - 29.4 / 14.8
+     - 5.7 / 23.4
+     - 57.7 / 0.4
+     - 70.2 / 16.7
 
 .. image:: img/lock.png
 
@@ -70,20 +200,140 @@ Strike response
 
 The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
 
-STRIKE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Recovery, hardened: transistors / model (us), at most 1.2
+     - 0.102 / 0.084
+     - 0.132 / 0.105
+     - 0.116 / 0.095
+     - missing / missing
+     - missing / missing
+   * - Recovery, normal: transistors / model (us)
+     - 0.200 / 0.184
+     - 0.239 / 0.217
+     - 0.220 / 0.202
+     - missing / missing
+     - missing / missing
+   * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
+     - 16.9 / 7.9
+     - 20.7 / 9.5
+     - 18.3 / 8.2
+     - missing / missing
+     - missing / missing
+   * - Recovery ratio, transistors, at most 0.6
+     - 0.509
+     - 0.550
+     - 0.527
+     - missing
+     - missing
+   * - Peak, hardened / normal (mV), hardened at most 150
+     - 76.8 / 80.0
+     - 71.0 / 73.3
+     - 70.3 / 72.7
+     - missing / missing
+     - missing / missing
+   * - Last cycle before the strike, hardened (mV / ps)
+     - 0.01 / 11.96
+     - -0.00 / -11.95
+     - -0.02 / -17.44
+     - missing / missing
+     - missing / missing
+   * - V480 in the macro (V)
+     - 0.782
+     - 0.815
+     - 0.845
+     - 0.845
+     - 0.804
+   * - Model bench, hardened: model / analytic (us)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Model bench, normal: model / analytic (us)
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+   * - Model against analytic, hardened / normal (%), hardened at most 10
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
+     - missing / missing
 
 .. image:: img/strike.png
 
+The model's hardened recovery must lie within 20 % of the transistors' at tt (row ``model_agreement``) and within 10 % of the analytic second-order response at every corner (row ``model_analytic``). The analytic response is continuous, while both the model and the transistors correct the phase once a reference period, and recovery is read from cycle averages against a 3 mV band. Where the deviation passes the band close to a reference edge, a small difference moves the crossing by a whole cycle. At ss_hot this puts the model 15.2 % from the analytic response, the one miss of that row (pending list, design failures). The model's peak is 88 mV against the transistors' 77 mV at tt, so the macro's vc node carries about 0.35 pF beyond C2 (0.2 pC over each peak), which the model leaves out.
+
 The model was swept over strike charge at the benches' strike time and over the strike time across one reference period at 0.2 pC, in both modes and both polarities (``make strike-sweep``, block parameters of ``signoff sim ... model --corner tt`` on f7a1619, results in ``strike_sweep.csv``). These sweeps gate nothing.
 
-Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves the band) through 84 ns at 0.2 pC to 177 ns at 1 pC in the hardened loop, and from 27 ns through 184 ns to 422 ns in the normal loop, for a hit on an NMOS drain. A hit of the other polarity differs by at most 8 ns at the benches' strike time. Over the strike time at 0.2 pC the hardened recovery spans 65 to 112 ns and the normal one 167 to 202 ns. One hardened case (PMOS polarity, 30 ns before an edge) never leaves the band, because the cycle average falls just inside it; the same cliff is described under the model's accuracy below.
+Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves the band) through 84 ns at 0.2 pC to 177 ns at 1 pC in the hardened loop, and from 27 ns through 184 ns to 422 ns in the normal loop, for a hit on an NMOS drain. A hit of the other polarity differs by at most 8 ns at the benches' strike time. Over the strike time at 0.2 pC the hardened recovery spans 65 to 112 ns and the normal one 167 to 202 ns. One hardened case (PMOS polarity, 30 ns before an edge) never leaves the band, because the cycle average falls just inside it; the same cliff is described above.
 
 .. image:: img/strike_sweep.png
 
 VCO
 ---
 
-VCO_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - At vc = 0.5 V (MHz), at most 480
+     - 293.4
+     - 315.9
+     - 312.8
+     - 284.2
+     - 267.3
+   * - At vc = 1.1 V (MHz), at least 480
+     - 595.5
+     - 553.5
+     - 573.4
+     - 607.5
+     - 565.5
+   * - f_top, vc = vdd (MHz), 530 to 660
+     - 596.2
+     - 554.6
+     - 576.2
+     - 610.8
+     - 566.0
+   * - V480 (V), 0.65 to 0.95
+     - 0.797
+     - 0.831
+     - 0.865
+     - 0.861
+     - 0.819
+   * - Kvco at V480 (MHz/V)
+     - 811
+     - 521
+     - 671
+     - 818
+     - 1012
+   * - Frequency over 1.62 to 1.98 V at V480 (%), at most 5
+     - 3.52
+     - 1.85
+     - 1.74
+     - 1.67
+     - 1.38
+   * - Routed divider's ratio at f_top, 23.9 to 24.1
+     - 23.996
+     - 23.994
+     - 23.994
+     - 23.991
+     - 23.991
 
 .. image:: img/vco_tuning.png
 
@@ -92,14 +342,40 @@ Charge pump
 
 The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples at each corner, is held under 3 %.
 
-CP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - CP mismatch, normal / hardened (%), at most 3
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
+   * - Buffer tracking (mV), at most 20
+     - missing
+     - missing
+     - missing
+     - missing
+     - missing
 
 .. image:: img/cp_mismatch.png
 
 Supply current
 --------------
 
-IDD_TEXT
+The supply current is the mean over the last ten reference cycles of each lock run, normal / hardened, in mA: tt 0.738 / 0.859, ss_hot 0.713 / 0.835, ss_cold 0.652 / 0.773, ss_cold_hv 0.748 / 0.870, ff_cold 0.773 / 0.895. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench.
 
 Area
 ----
@@ -171,7 +447,7 @@ The detailed route has no violation. The minimum pulse width at the full-rate fl
 Whole PLL on the routed divider
 -------------------------------
 
-CI runs the lock and strike benches on the synthesised divider, because the routed netlist, with its clock tree and port buffers, made every whole-PLL run 30 % longer and took CI past its two hours. The CI run of 530e8f7 ran them at every corner on the routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
+CI runs the lock and strike benches on the synthesised divider, because the routed netlist, with its clock tree and port buffers, made every whole-PLL run 30 % longer, and CI could not finish in two hours. The CI run of 530e8f7 ran them at every corner on the routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
 
 .. list-table::
    :header-rows: 1
