@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The PLL's configuration ended SIGNOFF OPEN: what fails is on the pending list (the model against the analytic response at ss_hot, the divider's pulse width at 1.36 ns, and the routed divider outside the vco bench). The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
+Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The table was written while that run was still going, and a figure it had not reached yet reads missing; its verdict is not recorded here. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
