@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then run in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). Where a table reads missing, that run had not reached the figure when this datasheet was written. In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
