@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then run in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). Where a table reads missing, that run had not reached the figure when this datasheet was written. In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -64,95 +64,95 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - ss_cold_hv
      - ff_cold
    * - Ip up / down, normal (uA)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 40.48 / 40.52
+     - 40.38 / 40.39
+     - 40.31 / 40.45
+     - 40.59 / 40.63
+     - 40.61 / 40.65
    * - Ip up / down, hardened (uA)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 161.9 / 162.1
+     - 161.5 / 161.5
+     - 161.3 / 161.8
+     - 162.4 / 162.5
+     - 162.4 / 162.6
    * - Rp, normal / hardened (kOhm)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 5.599 / 2.823
+     - 6.595 / 3.334
+     - 6.149 / 3.098
+     - 6.149 / 3.094
+     - 4.743 / 2.384
    * - C1 / C2 (pF)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 60.00 / 2.00
+     - 67.15 / 2.24
+     - 67.15 / 2.24
+     - 67.15 / 2.24
+     - 53.20 / 1.77
    * - V480 (V)
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 0.797
+     - 0.831
+     - 0.865
+     - 0.861
+     - 0.819
    * - Kvco at V480 (MHz/V)
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 813
+     - 522
+     - 672
+     - 818
+     - 1013
    * - f_top (MHz)
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 594.8
+     - 552.9
+     - 573.2
+     - 607.1
+     - 564.5
    * - Reset pulse (ps)
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 337
+     - 470
+     - 482
+     - 327
+     - 270
    * - fn, normal / hardened (MHz)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.761 / 1.523
+     - 0.576 / 1.151
+     - 0.653 / 1.306
+     - 0.723 / 1.446
+     - 0.904 / 1.808
    * - zeta, normal / hardened
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.80 / 0.81
+     - 0.80 / 0.81
+     - 0.85 / 0.85
+     - 0.94 / 0.94
+     - 0.72 / 0.72
    * - f3, normal / hardened (MHz)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 14.2 / 28.2
+     - 10.8 / 21.3
+     - 11.5 / 22.9
+     - 11.5 / 22.9
+     - 19.0 / 37.7
    * - Kp, normal / hardened
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.384 / 0.775
+     - 0.290 / 0.586
+     - 0.348 / 0.701
+     - 0.426 / 0.857
+     - 0.407 / 0.818
    * - Phase margin, normal / hardened (deg)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 64.5 / 64.7
+     - 64.4 / 64.7
+     - 65.7 / 65.9
+     - 67.6 / 67.7
+     - 61.3 / 61.5
    * - Gardner ratio, normal / hardened (hardened at most 0.8)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.454 / 0.667
+     - 0.391 / 0.571
+     - 0.429 / 0.626
+     - 0.475 / 0.693
+     - 0.473 / 0.700
    * - Gardner ratio at N = 16, hardened
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 0.817
+     - 0.699
+     - 0.767
+     - 0.849
+     - 0.857
 
 Lock
 ----
@@ -213,38 +213,38 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 0.102 / 0.084
      - 0.132 / 0.105
      - 0.116 / 0.095
-     - missing / missing
-     - missing / missing
+     - 0.102 / 0.089
+     - 0.089 / 0.068
    * - Recovery, normal: transistors / model (us)
      - 0.200 / 0.184
      - 0.239 / 0.217
      - 0.220 / 0.202
-     - missing / missing
-     - missing / missing
+     - 0.208 / 0.193
+     - 0.161 / 0.155
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
      - 16.9 / 7.9
      - 20.7 / 9.5
      - 18.3 / 8.2
-     - missing / missing
-     - missing / missing
+     - 13.2 / 7.2
+     - 23.5 / 3.5
    * - Recovery ratio, transistors, at most 0.6
      - 0.509
      - 0.550
      - 0.527
-     - missing
-     - missing
+     - 0.492
+     - 0.554
    * - Peak, hardened / normal (mV), hardened at most 150
      - 76.8 / 80.0
      - 71.0 / 73.3
      - 70.3 / 72.7
-     - missing / missing
-     - missing / missing
+     - 70.6 / 73.2
+     - 83.1 / 87.5
    * - Last cycle before the strike, hardened (mV / ps)
      - 0.01 / 11.96
      - -0.00 / -11.95
      - -0.02 / -17.44
-     - missing / missing
-     - missing / missing
+     - 0.01 / 6.87
+     - -0.04 / 20.97
    * - V480 in the macro (V)
      - 0.782
      - 0.815
@@ -252,23 +252,23 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 0.845
      - 0.804
    * - Model bench, hardened: model / analytic (us)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.084 / 0.083
+     - 0.105 / 0.091
+     - 0.095 / 0.088
+     - 0.089 / 0.089
+     - 0.068 / 0.070
    * - Model bench, normal: model / analytic (us)
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 0.184 / 0.161
+     - 0.217 / 0.176
+     - 0.202 / 0.171
+     - 0.193 / 0.170
+     - 0.155 / 0.139
    * - Model against analytic, hardened / normal (%), hardened at most 10
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
-     - missing / missing
+     - 1.3 / 13.9
+     - 15.2 / 22.7
+     - 7.0 / 17.6
+     - 0.2 / 13.3
+     - 2.6 / 11.7
 
 .. image:: img/strike.png
 
@@ -352,23 +352,23 @@ The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples a
      - ss_cold_hv
      - ff_cold
    * - CP mismatch, normal / hardened (%), at most 3
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 1.61 / 1.42
+     - 1.44 / 1.23
+     - 2.11 / 1.88
+     - 1.89 / 1.64
+     - 1.91 / 1.68
    * - Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 85.6 / 79.5 / 79.5
+     - 86.1 / 79.6 / 76.5
+     - 86.8 / 80.7 / 80.1
+     - 86.9 / 79.7 / 79.8
+     - 86.4 / 78.9 / 78.5
    * - Buffer tracking (mV), at most 20
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
+     - 0.70
+     - 1.16
+     - 1.33
+     - 0.55
+     - 1.01
 
 .. image:: img/cp_mismatch.png
 

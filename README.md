@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The table was written while that run was still going, and a figure it had not reached yet reads missing; its verdict is not recorded here. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
+Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The table was written after every bench of that run had ended and before its verdict; the verdict is not recorded here. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
@@ -26,15 +26,15 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7
 | Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 58.8 / 8.1 | 37.1 / 15.6 | 7.2 / 23.9 | 58.9 / 3.7 | 73.1 / 25.2 |
 | Static phase offset, normal / hardened (ps, stretch) | at most 50 | 52.7 / 5.2 | 29.4 / 14.8 | 5.7 / 23.4 | 57.7 / 0.4 | 70.2 / 16.7 |
 | Supply current, hardened (mA) | at most 2 (row at tt) | 0.859 | 0.835 | 0.773 | 0.870 | 0.895 |
-| Hardened recovery (us) | at most 1.2 | 0.102 | 0.132 | 0.116 | missing | missing |
-| Normal recovery (us) |  | 0.200 | 0.239 | 0.220 | missing | missing |
-| Recovery ratio | at most 0.6 | 0.509 | 0.550 | 0.527 | missing | missing |
-| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.8 / 80.0 | 71.0 / 73.3 | 70.3 / 72.7 | missing / missing | missing / missing |
-| Model recovery, hardened (us), strike bench |  | 0.084 | 0.105 | 0.095 | missing | missing |
-| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.9 | 20.7 | 18.3 | missing | missing |
-| Hardened fn (MHz), model bench | at most 2 | missing | missing | missing | missing | missing |
-| Hardened fn over Gardner's limit | at most 0.8 | missing | missing | missing | missing | missing |
-| Model against analytic, hardened (%) | at most 10 | missing | missing | missing | missing | missing |
+| Hardened recovery (us) | at most 1.2 | 0.102 | 0.132 | 0.116 | 0.102 | 0.089 |
+| Normal recovery (us) |  | 0.200 | 0.239 | 0.220 | 0.208 | 0.161 |
+| Recovery ratio | at most 0.6 | 0.509 | 0.550 | 0.527 | 0.492 | 0.554 |
+| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.8 / 80.0 | 71.0 / 73.3 | 70.3 / 72.7 | 70.6 / 73.2 | 83.1 / 87.5 |
+| Model recovery, hardened (us), strike bench |  | 0.084 | 0.105 | 0.095 | 0.089 | 0.068 |
+| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.9 | 20.7 | 18.3 | 13.2 | 23.5 |
+| Hardened fn (MHz), model bench | at most 2 | 1.523 | 1.151 | 1.306 | 1.446 | 1.808 |
+| Hardened fn over Gardner's limit | at most 0.8 | 0.667 | 0.571 | 0.626 | 0.693 | 0.700 |
+| Model against analytic, hardened (%) | at most 10 | 1.3 | 15.2 | 7.0 | 0.2 | 2.6 |
 | VCO at Vc = 0.5 V (MHz) | at most 480 | 293.4 | 315.9 | 312.8 | 284.2 | 267.3 |
 | VCO at Vc = 1.1 V (MHz) | at least 480 | 595.5 | 553.5 | 573.4 | 607.5 | 565.5 |
 | f_top, Vc = vdd (MHz), project row | 530 to 660 | 596.2 | 554.6 | 576.2 | 610.8 | 566.0 |
@@ -43,9 +43,9 @@ Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7
 | Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 3.52 | 1.85 | 1.74 | 1.67 | 1.38 |
 | Kvco at V480 (MHz/V) |  | 811 | 521 | 671 | 818 | 1012 |
 | Routed divider's ratio at f_top | 23.9 to 24.1 | 24.00 | 23.99 | 23.99 | 23.99 | 23.99 |
-| CP mismatch, 30 samples, normal / hardened (%) | at most 3 | missing | missing | missing | missing | missing |
-| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | missing | missing | missing | missing | missing |
-| Buffer tracking (mV) | at most 20 | missing | missing | missing | missing | missing |
+| CP mismatch, 30 samples, normal / hardened (%) | at most 3 | 1.61 / 1.42 | 1.44 / 1.23 | 2.11 / 1.88 | 1.89 / 1.64 | 1.91 / 1.68 |
+| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.5 / 79.5 | 86.1 / 79.6 / 76.5 | 86.8 / 80.7 / 80.1 | 86.9 / 79.7 / 79.8 | 86.4 / 78.9 / 78.5 |
+| Buffer tracking (mV) | at most 20 | 0.70 | 1.16 | 1.33 | 0.55 | 1.01 |
 
 The static phase offset is a stretch row and gates nothing. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row. The model's fn, Gardner ratio and analytic error come from the model bench, which simulates the blocks at the corner and runs the loop model.
 
