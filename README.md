@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The table was written after every bench of that run had ended and before its verdict; the verdict is not recorded here. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
+Every whole-PLL figure below is from one `.ci/run` on a clean clone of commit f7a1619 with an empty HOME, on 2026-12-23 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics. The run took 98 minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 28 of its 29 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
