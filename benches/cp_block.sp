@@ -26,7 +26,12 @@ xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
 xbufload bias_buf bias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dummy follows out through its own source, so i(vout) is the output current alone
-vout out 0 0.8
+* out ramped from 0.5 to 1.1 V in 6 ms and read every 0.1 ms (10 mV), in place of a dc sweep:
+* under the sign-off's HSPICE compatibility mode ngspice solves every point of a dc sweep from
+* scratch with gmin stepping, 15 s a sample against 1.5 s for the ramp. At 100 V/s, 1 pF on out
+* draws 0.1 nA, 2.5 ppm of the 40 uA; over the 60 samples at tt the ramp read within 0.0003 %
+* of the dc sweep (0.2039 against 0.2036 % for normal mode, sample 1)
+vout out 0 pwl(0 0.5 6m 1.1)
 edummy dummy 0 out 0 1
 
 .control
@@ -36,10 +41,11 @@ let vsupply = v(vdd)
 set vsup = "$&vsupply"
 
 * up current alone
-dc vout 0.5 1.1 0.01
+tran 100u 6m 0 100u
+linearize
 let iup = i(vout)
 set upplot = $curplot
-meas dc iup_at find iup at=0.8
+meas tran iup_at find iup at=3m
 let iup_ua = 1e6*iup_at
 set iup_text = "$&iup_ua"
 
@@ -48,9 +54,10 @@ alter vup dc = 0
 alter vupb dc = $vsup
 alter vdn dc = $vsup
 alter vdnb dc = 0
-dc vout 0.5 1.1 0.01
+tran 100u 6m 0 100u
+linearize
 let idn = -i(vout)
-meas dc idn_at find idn at=0.8
+meas tran idn_at find idn at=3m
 let idn_ua = 1e6*idn_at
 
 let iup = {$upplot}.iup
