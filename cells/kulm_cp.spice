@@ -1,4 +1,24 @@
-.subckt kulm_cp_slice vdd vss pgate pcas ngate ncas up upb dn dnb out dummy
+.subckt kulm_cp_slice vdd vss pgate pcas ngate ncas up upb dn dnb enable enableb out dummy
+* steering drive, one inverting gate from each input so that every switch sees the same delay
+* a slice held off steers both its currents into the dummy branch and keeps its sources biased
+xpup1 upb_s up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpup2 upb_s enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnup1 upb_s up nup vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand fall matched to the nor rise
+xnup2 nup enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpupb1 pupb upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpupb2 up_s enableb pupb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnupb1 up_s upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnupb2 up_s enableb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xpdn1 dnb_s dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn2 dnb_s enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndn1 dnb_s dn ndn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndn2 ndn enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdnb1 pdnb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdnb2 dn_s enableb pdnb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndnb1 dn_s dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xndnb2 dn_s enableb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * up source, four units of wl 96 um2 for 0.3% sigma
 xpsrc1 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpsrc2 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -8,8 +28,8 @@ xpsrc4 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.5
 xpcas pc pcas ps vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * up steering, about 2 ff each on the pfd
-xpout out upb pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpdum dummy up pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpout out upb_s pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpdum dummy up_s pc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * down source, four units of wl 36 um2 for 0.36% sigma
 xnsrc1 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -19,8 +39,8 @@ xnsrc4 ns ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.5
 xncas nc ncas ns vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * down steering
-xnout out dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndum dummy dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnout out dn_s nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndum dummy dnb_s nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt kulm_cp vdd vss ibias hard up upb dn dnb out dummy bias_buf
@@ -57,17 +77,10 @@ xnbufc bias_buf ncas nbf vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 p
 xpinv hardb hard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xninv hardb hard vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* slice 2 to 4 gates, pulled to the rails when off
-xnpass_p pbias hard pgate_h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xppass_p pbias hardb pgate_h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpoff pgate_h hard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnpass_n ibias hard ngate_h vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xppass_n ibias hardb ngate_h vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnoff ngate_h hardb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* slices
-xslice1 vdd vss pbias pcas ibias ncas up upb dn dnb out dummy kulm_cp_slice
-xslice2 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
-xslice3 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
-xslice4 vdd vss pgate_h pcas ngate_h ncas up upb dn dnb out dummy kulm_cp_slice
+* slices 2 to 4 steer into the dummy branch in normal mode
+* their sources stay on pbias and ibias, so no bias node moves when the mode changes
+xslice1 vdd vss pbias pcas ibias ncas up upb dn dnb vdd vss out dummy kulm_cp_slice
+xslice2 vdd vss pbias pcas ibias ncas up upb dn dnb hard hardb out dummy kulm_cp_slice
+xslice3 vdd vss pbias pcas ibias ncas up upb dn dnb hard hardb out dummy kulm_cp_slice
+xslice4 vdd vss pbias pcas ibias ncas up upb dn dnb hard hardb out dummy kulm_cp_slice
 .ends
