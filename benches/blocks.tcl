@@ -109,7 +109,8 @@ rhard hard_src hard 1k
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 cbias vdd ibias 1p
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbuf vdd 0 out dummy bias_buf kulm_cpbuf
 vout out 0 0.8
 .control
@@ -192,7 +193,8 @@ rref ref_src ref 100
 vfb fb_src 0 pulse(0 {vdd} 4.95n 100p 100p 24.9n 50n)
 rfb fb_src fb 100
 xpfd vdd 0 ref fb up upb dn dnb kulm_pfd
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vhard hard_src 0 {vdd}
 rhard hard_src hard 1k
 ibias vdd ibias 10u
@@ -232,9 +234,9 @@ vsup vdd 0 {vdd}
 vvc vc_src 0 pwl($pwl)
 rvc vc_src vc 1k
 cvc vc 0 2p
-ibias vdd ibias 10u
-xnref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xvtoi vdd 0 vc ibias pbias nbias kulm_vtoi
+ivco_bias vdd vco_bias 10u
+rvco_bias vdd vco_bias 150meg
+xvtoi vdd 0 vc vco_bias pbias nbias kulm_vtoi
 xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
 xroot clk_out 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_16
 croot clk_root 0 50f

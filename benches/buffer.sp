@@ -8,7 +8,9 @@ vvc vc 0 dc {vc} ac 1
 vout out vc 0
 
 * charge pump, hardened mode, all current steered to the dummy branch
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+* the v-to-i's reference diode
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vhard hard_src 0 {vdd}
 rhard hard_src hard 1k
 vup up_src 0 0

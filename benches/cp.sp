@@ -20,7 +20,9 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 cbias vdd ibias 1p
 
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+* the v-to-i's reference diode
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbuf vdd 0 out dummy bias_buf kulm_cpbuf
 * out ramped from 0.5 to 1.1 V in 6 ms and read every 0.1 ms (10 mV), in place of a dc sweep:
 * under the sign-off's HSPICE compatibility mode ngspice solves every point of a dc sweep from

@@ -20,7 +20,9 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 cbias vdd ibias 1p
 
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+* the v-to-i's reference diode
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * buffer bias load
 xbufload bias_buf bias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

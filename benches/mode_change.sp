@@ -28,12 +28,13 @@ rbias vdd ibias 10meg
 cbias vdd ibias 1p
 
 * the blocks as in the macro, with their wire loads
-xcp vdd 0 ibias hard up upb dn dnb vc dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb vc dummy bias_buf vco_bias kulm_cp
 xbuf vdd 0 vc dummy bias_buf kulm_cpbuf
-xvtoi vdd 0 vc ibias pbias nbias kulm_vtoi
+xvtoi vdd 0 vc vco_bias pbias nbias kulm_vtoi
 xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
 cw_vc vc 0 15f
 cw_dummy dummy 0 10f
+cw_vco_bias vco_bias 0 10f
 cw_pbias pbias 0 10f
 cw_nbias nbias 0 10f
 cw_clk_div clk_div 0 12f

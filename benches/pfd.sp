@@ -12,7 +12,9 @@ rfb fb_src fb 100
 xpfd vdd 0 ref fb up upb dn dnb kulm_pfd
 
 * load: the charge pump's steering switches
-xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
+xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf vco_bias kulm_cp
+* the v-to-i's reference diode
+xvref vco_bias vco_bias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vhard hard_src 0 {vdd}
 rhard hard_src hard 1k
 ibias vdd ibias 10u

@@ -43,7 +43,7 @@ xnout out dn_s nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xndum dummy dnb_s nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt kulm_cp vdd vss ibias hard up upb dn dnb out dummy bias_buf
+.subckt kulm_cp vdd vss ibias hard up upb dn dnb out dummy bias_buf vco_bias
 * reference, the unit of every nmos source
 xnref nr ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * same vds as the sources, so ip is exact
@@ -72,6 +72,10 @@ xprefc pbias pcas pr vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=1
 * buffer bias
 xnbuf nbf ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnbufc bias_buf ncas nbf vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* v-to-i reference, one up unit
+xpvco pv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpvcoc vco_bias pcas pv vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ a quarter of the slice cascode, same vsg
 
 * mode inverter
 xpinv hardb hard vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,4 +1,4 @@
-.subckt kulm_vtoi vdd vss vc ibias pbias nbias
+.subckt kulm_vtoi vdd vss vc vco_bias pbias nbias
 * starving bias, 1:1 with the ring
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9  $ same size as the ring's starving pfets, so their supply dependence is copied
 xpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=0.18 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
@@ -25,24 +25,27 @@ xsv1 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 xsv2 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsv3 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4.64 l=1 nf=1 ad=1.3456 as=1.3456 pd=9.86 ps=9.86
 
-* fixed offset, 1.35 x ibias
-xof0 xa ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
-xof1 xa ibias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ trims v480 to 0.79 V at tt
+* reference diode, fed 10 uA by the charge pump
+xnbias vco_bias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the unit of the offset, clamp and sink
 
-* clamp itop, 5.4 x ibias
-* gates on the charge pump's reference diode (12/3 at 10 uA), so f_top follows no resistor
-xtp0 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5.4 units put f_top near 596 MHz at tt, inside 530 to 660 at every corner
-xtp1 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp2 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp3 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp4 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp5 pcl ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xtb0 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 5.4 units, sunk straight from pbias
-xtb1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb2 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb3 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb4 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb5 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* fixed offset, 1.35 x the reference
+xof0 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
+xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=3 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ trims v480 to 0.79 V at tt
+
+* clamp itop, 5.4 x the reference
+* a copy of the bias current, so f_top follows no resistor
+xtp0 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5.4 units put f_top near 596 MHz at tt, inside 530 to 660 at every corner
+xtp1 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp2 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp3 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp4 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp5 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xtb0 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 5.4 units, sunk straight from pbias
+xtb1 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb2 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb3 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb4 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb5 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
