@@ -57,6 +57,8 @@ set cells {
     pout  p 3 0.15
     pdiode p 2 1
     pswitch p 1 0.15
+    pdrive p 4 0.15
+    pcasv p 15 0.5
     nsrc  n 12 3
     ncas  n 10 0.5
     nout  n 1 0.15
@@ -71,10 +73,8 @@ foreach {name type w l} $cells {
     unitcell kulm_cp_$name $type $w $l
 }
 
-# rows, bottom to top: each unit is {instance cell source gate drain}
-proc pgate {s} { expr {$s == 1 ? "pbias" : "pgate_h"} }
-proc ngate {s} { expr {$s == 1 ? "ibias" : "ngate_h"} }
-
+# rows, bottom to top: each unit is {instance cell source gate drain}, and an instance
+# of - leaves the cell's slot empty
 proc sourcerow {cell pattern first rail gatenet sourcenet left right} {
     set units [list [list xdum_${cell}_[incr ::dummies] $cell $rail $rail $rail]]
     foreach unit $left { lappend units $unit }
@@ -82,7 +82,7 @@ proc sourcerow {cell pattern first rail gatenet sourcenet left right} {
     foreach s $pattern {
         set k [expr {$first + [llength [lsearch -all $seen $s]]}]
         lappend seen $s
-        lappend units [list xs${s}_x${cell}${k} $cell $rail [$gatenet $s] [$sourcenet $s]]
+        lappend units [list xs${s}_x${cell}${k} $cell $rail $gatenet [$sourcenet $s]]
     }
     foreach unit $right { lappend units $unit }
     lappend units [list xdum_${cell}_[incr ::dummies] $cell $rail $rail $rail]
@@ -91,14 +91,16 @@ proc sourcerow {cell pattern first rail gatenet sourcenet left right} {
 set dummies 0
 proc psnet {s} { return ps$s }
 proc nsnet {s} { return ns$s }
+proc enable {s} { expr {$s == 1 ? "vdd" : "hard"} }
+proc enableb {s} { expr {$s == 1 ? "vss" : "hardb"} }
 
 set rows {}
 
 # down sources and the reference leg, two rows of 1 2 3 4 4 3 2 1
-lappend rows [list n [sourcerow nsrc {4 3 2 1 1 2 3 4} 3 vss ngate nsnet \
+lappend rows [list n [sourcerow nsrc {4 3 2 1 1 2 3 4} 3 vss ibias nsnet \
     [list {xnbuf nsrc vss ibias nbf} {xnleg3 nsrc vss ibias nl}] \
     [list {xnleg4 nsrc vss ibias nl} {xnpc nsrc vss ibias pcas}]]]
-lappend rows [list n [sourcerow nsrc {1 2 3 4 4 3 2 1} 1 vss ngate nsnet \
+lappend rows [list n [sourcerow nsrc {1 2 3 4 4 3 2 1} 1 vss ibias nsnet \
     [list {xnref nsrc vss ibias nr} {xnleg1 nsrc vss ibias nl}] \
     [list {xnleg2 nsrc vss ibias nl} {xdum_nsrc_x nsrc vss vss vss}]]]
 
@@ -109,41 +111,90 @@ foreach s {4 3 2 1} { lappend units [list xs${s}_xncas_b ncas ns$s ncas nc$s] }
 lappend units {xnlegc_b ncas nl ncas pbias} {xdum_ncas_2 ncas vss vss vss}
 lappend rows [list n $units]
 
-# down steering and bias switches
+# down steering and bias, each slice's switches in the middle of its drive
 set units {}
 foreach s {1 2 3 4} {
-    lappend units [list xs${s}_xnout nout nc$s dn out] [list xs${s}_xndum nout nc$s dnb dummy]
+    lappend units {- nout} [list xs${s}_xnout nout nc$s dn_s$s out] \
+        [list xs${s}_xndum nout nc$s dnb_s$s dummy] {- nout}
 }
 lappend units {xnrefc ncasr nr ncas ibias} {xnbufc ncasr nbf ncas bias_buf} \
-    {xncd ndiode vss ncas ncas} {xninv ninv vss hard hardb} \
-    {xnpass_p nswitch pgate_h hard pbias} {xnpass_n nswitch ngate_h hard ibias} \
-    {xnoff nswitch vss hardb ngate_h}
+    {xncd ndiode vss ncas ncas} {xninv ninv vss hard hardb}
 lappend rows [list n $units]
 
-# up steering and bias switches
+# steering drive, four slots a slice in every row, so that all slices are drawn alike
+# and each steering net gets a metal3 column of its own inside the slice
+set slot [expr {2 * $diffspan + 0.15 + 2.2}]
+foreach s {1 2 3 4} {
+    set k 0
+    foreach net [list dn_s$s dnb_s$s up_s$s upb_s$s] {
+        set localcolumn($net) [expr {(4 * ($s - 1) + $k) * $slot + $slot - 1.1}]
+        incr k
+    }
+}
+
 set units {}
 foreach s {1 2 3 4} {
-    lappend units [list xs${s}_xpout pout pc$s upb out] [list xs${s}_xpdum pout pc$s up dummy]
+    lappend units [list xs${s}_xndn1 nswitch ndn$s dn dnb_s$s] \
+        [list xs${s}_xndn2 nswitch vss [enable $s] ndn$s] \
+        [list xs${s}_xndnb1 nswitch vss dnb dn_s$s] \
+        [list xs${s}_xndnb2 nswitch vss [enableb $s] dn_s$s]
 }
-lappend units {xpcd pdiode vdd pcas pcas} {xpnc pdiode vdd pcas ncas} \
-    {xpinv pswitch vdd hard hardb} {xppass_p pswitch pgate_h hardb pbias} \
-    {xpoff pswitch vdd hard pgate_h} {xppass_n pswitch ngate_h hardb ibias}
+lappend rows [list n $units]
+
+set units {}
+foreach s {1 2 3 4} {
+    lappend units [list xs${s}_xnup1 nswitch nup$s up upb_s$s] \
+        [list xs${s}_xnup2 nswitch vss [enable $s] nup$s] \
+        [list xs${s}_xnupb1 nswitch vss upb up_s$s] \
+        [list xs${s}_xnupb2 nswitch vss [enableb $s] up_s$s]
+}
+lappend rows [list n $units]
+
+set units {}
+foreach s {1 2 3 4} {
+    lappend units [list xs${s}_xpdn1 pswitch vdd dn dnb_s$s] \
+        [list xs${s}_xpdn2 pswitch vdd [enable $s] dnb_s$s] \
+        [list xs${s}_xpdnb1 pdrive vdd dnb pdnb$s] \
+        [list xs${s}_xpdnb2 pdrive pdnb$s [enableb $s] dn_s$s]
+}
 lappend rows [list p $units]
 
-# up cascodes
-set units [list {xdum_pcas_1 pcas vdd vdd vdd} {xprefc_a pcasr pr pcas pbias}]
+set units {}
+foreach s {1 2 3 4} {
+    lappend units [list xs${s}_xpup1 pswitch vdd up upb_s$s] \
+        [list xs${s}_xpup2 pswitch vdd [enable $s] upb_s$s] \
+        [list xs${s}_xpupb1 pdrive vdd upb pupb$s] \
+        [list xs${s}_xpupb2 pdrive pupb$s [enableb $s] up_s$s]
+}
+lappend rows [list p $units]
+
+# up steering and bias
+set units {}
+foreach s {1 2 3 4} {
+    lappend units {- pout} [list xs${s}_xpout pout pc$s upb_s$s out] \
+        [list xs${s}_xpdum pout pc$s up_s$s dummy] {- pout}
+}
+lappend units {xpcd pdiode vdd pcas pcas} {xpnc pdiode vdd pcas ncas} \
+    {xpinv pswitch vdd hard hardb}
+lappend rows [list p $units]
+
+# up cascodes, the v-to-i's beside the right dummy
+set units [list {xdum_pcas_1 pcas vdd vdd vdd} {xdum_pcasv_1 pcasv vdd vdd vdd} {xprefc_a pcasr pr pcas pbias}]
 foreach s {1 2 3 4} { lappend units [list xs${s}_xpcas_a pcas ps$s pcas pc$s] }
 foreach s {4 3 2 1} { lappend units [list xs${s}_xpcas_b pcas ps$s pcas pc$s] }
-lappend units {xprefc_b pcasr pr pcas pbias} {xdum_pcas_2 pcas vdd vdd vdd}
+lappend units {xprefc_b pcasr pr pcas pbias} {xpvcoc pcasv pv pcas vco_bias} {xdum_pcas_2 pcas vdd vdd vdd}
 lappend rows [list p $units]
 
 # up sources and their reference, two rows of 1 2 3 4 4 3 2 1
-lappend rows [list p [sourcerow psrc {1 2 3 4 4 3 2 1} 1 vdd pgate psnet \
-    [list {xpref1 psrc vdd pbias pr}] [list {xpref2 psrc vdd pbias pr}]]]
-lappend rows [list p [sourcerow psrc {4 3 2 1 1 2 3 4} 3 vdd pgate psnet \
-    [list {xpref3 psrc vdd pbias pr}] [list {xpref4 psrc vdd pbias pr}]]]
+# the v-to-i's unit sits beside a dummy, mirrored by a dummy at the other end
+lappend rows [list p [sourcerow psrc {1 2 3 4 4 3 2 1} 1 vdd pbias psnet \
+    [list {xdum_psrc_a psrc vdd vdd vdd} {xpref1 psrc vdd pbias pr}] \
+    [list {xpref2 psrc vdd pbias pr} {xpvco psrc vdd pbias pv}]]]
+lappend rows [list p [sourcerow psrc {4 3 2 1 1 2 3 4} 3 vdd pbias psnet \
+    [list {xdum_psrc_b psrc vdd vdd vdd} {xpref3 psrc vdd pbias pr}] \
+    [list {xpref4 psrc vdd pbias pr} {xdum_psrc_c psrc vdd vdd vdd}]]]
 
-set ports {vdd vss ibias hard up upb dn dnb out dummy bias_buf}
+set ports {vdd vss ibias hard up upb dn dnb out dummy bias_buf vco_bias}
 
 # nets that leave their row get a metal3 column on the left
 foreach row $rows {
@@ -155,13 +206,18 @@ foreach row $rows {
 }
 set columns {}
 foreach net [lsort [array names rowcount]] {
-    if {$rowcount($net) > 1 || $net in $ports} { lappend columns $net }
+    if {[info exists localcolumn($net)]} {
+        lappend columns $net
+        set column($net) $localcolumn($net)
+    } elseif {$rowcount($net) > 1 || $net in $ports} {
+        lappend columns $net
+    }
 }
 set column(vdd) -1.5
 set column(vss) -2.5
 set index 3
 foreach net $columns {
-    if {$net in {vdd vss}} { continue }
+    if {$net in {vdd vss} || [info exists localcolumn($net)]} { continue }
     set column($net) [expr {-1.5 - $index}]
     incr index
 }
@@ -200,6 +256,11 @@ foreach row $rows {
         lassign $unit instance cell source gatenet drain
         set w $cellw($cell)
         set l $celll($cell)
+        if {$instance eq "-"} {
+            set x [expr {$x + 2 * $diffspan + $l + $gap}]
+            lappend gaps [expr {$x - $gap / 2.0}]
+            continue
+        }
         box [grid $x]um [grid $devicey]um [grid $x]um [grid $devicey]um
         getcell kulm_cp_$cell child 0 0
         identify $instance
@@ -254,8 +315,10 @@ foreach row $rows {
             if {$tx > $right} { set right $tx }
         }
         if {$net in $columns} {
-            set left $column($net)
-            via2 $left $tracky
+            set cx $column($net)
+            if {$cx < $left} { set left $cx }
+            if {$cx > $right} { set right $cx }
+            via2 $cx $tracky
             touch $net $tracky
         }
         rect m2 [expr {$left - 0.2}] [expr {$tracky - 0.16}] [expr {$right + 0.2}] [expr {$tracky + 0.16}]
