@@ -301,16 +301,15 @@ foreach row $rows {
     via2 $cx [expr {$y + 1.45}]
     touch $rail [expr {$y + 0.785}]
 
-    # one metal2 track per net above the row
-    set tracky [expr {$devicey + $wmax + 1.6}]
+    # metal2 tracks above the row, nets that do not overlap sharing one
+    set base [expr {$devicey + $wmax + 1.6}]
+    set tracks {}
     foreach net $netlist {
         set left 1e9
         set right -1e9
         foreach terminal $terminals {
             lassign $terminal tx termy tnet
             if {$tnet ne $net} { continue }
-            rect m1 [expr {$tx - 0.15}] [expr {$termy - 0.1}] [expr {$tx + 0.15}] [expr {$tracky + 0.23}]
-            via1 $tx $tracky
             if {$tx < $left} { set left $tx }
             if {$tx > $right} { set right $tx }
         }
@@ -318,13 +317,34 @@ foreach row $rows {
             set cx $column($net)
             if {$cx < $left} { set left $cx }
             if {$cx > $right} { set right $cx }
-            via2 $cx $tracky
+        }
+        set track 0
+        foreach spans $tracks {
+            set free 1
+            foreach span $spans {
+                lassign $span a b
+                if {$left < $b + 1.0 && $right > $a - 1.0} { set free 0; break }
+            }
+            if {$free} { break }
+            incr track
+        }
+        if {$track == [llength $tracks]} { lappend tracks {} }
+        lset tracks $track [concat [lindex $tracks $track] [list [list $left $right]]]
+        set tracky [expr {$base + $track * $pitch}]
+
+        foreach terminal $terminals {
+            lassign $terminal tx termy tnet
+            if {$tnet ne $net} { continue }
+            rect m1 [expr {$tx - 0.15}] [expr {$termy - 0.1}] [expr {$tx + 0.15}] [expr {$tracky + 0.23}]
+            via1 $tx $tracky
+        }
+        if {$net in $columns} {
+            via2 $column($net) $tracky
             touch $net $tracky
         }
         rect m2 [expr {$left - 0.2}] [expr {$tracky - 0.16}] [expr {$right + 0.2}] [expr {$tracky + 0.16}]
-        set tracky [expr {$tracky + $pitch}]
     }
-    set y [expr {$tracky + 0.6}]
+    set y [expr {$base + [llength $tracks] * $pitch + 0.6}]
 }
 
 # metal3 columns and port labels
