@@ -419,3 +419,52 @@ def test_cpu_of_the_ngspice_above_the_shell(tmp_path):
 def test_cpu_without_ngspice_has_no_figure(tmp_path):
     fake_stat(tmp_path, 40, "sh", 1, 0, 0)
     assert measure.ngspice_cpu(40, tmp_path) is None
+
+
+# mode change
+
+def mode_run(periods, toggles=(150e-9, 400e-9), stop=650e-9):
+    """clk_out with the given period before each time (a list of (from, period)), and hard
+    raised and lowered at the toggles."""
+    edges, t = [], 2e-9
+    while t < stop:
+        edges.append(t)
+        t += [period for start, period in periods if start <= t][-1]
+    time, vclk = [0.0], [0.0]
+    for rise, fall in zip(edges[:-1], edges[1:]):
+        middle = (rise + fall) / 2
+        for point, level in ((rise - RISE / 2, 0), (rise + RISE / 2, VDD), (middle - RISE / 2, VDD), (middle + RISE / 2, 0)):
+            time.append(point)
+            vclk.append(level)
+    time = np.array(time)
+    vhard = np.interp(time, [0, toggles[0], toggles[0] + 0.2e-9, toggles[1], toggles[1] + 0.2e-9, stop],
+                      [0, 0, VDD, VDD, 0, 0])
+    return {"time": time, "vclk": np.array(vclk), "vhard": vhard}
+
+
+def test_steady_clock_has_no_mode_step():
+    figures = measure.mode_change_figures(mode_run([(0, 1 / 480e6)]))
+    assert figures["f_normal_mhz"] == pytest.approx(480.0, rel=1e-6)
+    assert figures["mode_step_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_one_slow_period_after_each_toggle():
+    slow = 1 / 470e6
+    periods = [(0, 1 / 480e6), (165e-9, slow), (167e-9, 1 / 480e6), (420e-9, slow), (422e-9, 1 / 480e6)]
+    figures = measure.mode_change_figures(mode_run(periods))
+    assert figures["mode_step_rise_pct"] == pytest.approx(100 * 10 / 480, rel=1e-3)
+    assert figures["mode_step_fall_pct"] == pytest.approx(100 * 10 / 480, rel=1e-3)
+    assert 14 < figures["mode_step_rise_at_ns"] < 18
+
+
+def test_mode_step_is_the_larger_of_the_two():
+    periods = [(0, 1 / 480e6), (250e-9, 1 / 490e6), (252e-9, 1 / 480e6), (500e-9, 1 / 500e6), (502e-9, 1 / 480e6)]
+    figures = measure.mode_change_figures(mode_run(periods))
+    assert figures["mode_step_rise_pct"] == pytest.approx(100 * 10 / 480, rel=1e-3)
+    assert figures["mode_step_pct"] == pytest.approx(100 * 20 / 480, rel=1e-3)
+
+
+def test_run_without_both_toggles_has_no_mode_step():
+    waves = mode_run([(0, 1 / 480e6)])
+    waves["vhard"] = np.zeros_like(waves["time"])
+    assert measure.mode_change_figures(waves)["mode_step_pct"] is None

@@ -6,6 +6,7 @@
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
+    measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
     measure.py cpu                          CPU seconds of the ngspice process that runs this command
 
 Figures are printed as `name = value`, and as `name = missing` where they
@@ -36,6 +37,10 @@ LOCK_STEP = 0.1e-6
 
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
+MODE_COLUMNS = ("time", "vclk", "vhard")
+
+# the frequency before a toggle is the mean over this window, which ends at the toggle
+MODE_REFERENCE = 100e-9
 
 
 class WaveformError(Exception):
@@ -253,6 +258,53 @@ def strike_figures_at(time, vctl, ref_edges, div_edges, strike_time=STRIKE_TIME)
     return figures
 
 
+def edges_both_ways(time, signal, threshold):
+    """Interpolated times at which signal crosses threshold, rising or falling."""
+    above = signal >= threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mode_change_figures(waves, reference=MODE_REFERENCE):
+    """The VCO's frequency before each toggle of the loop mode, and the largest move of any one
+    period's frequency from it until the next toggle or the end, in percent.
+
+    A period belongs to a toggle's span when it starts at or after the toggle; the reference
+    is the mean frequency of the periods that end within the window before the toggle.
+    """
+    time = waves["time"]
+    threshold = float(np.max(waves["vhard"])) / 2
+    toggles = edges_both_ways(time, waves["vhard"], threshold)
+    figures = {}
+    if len(toggles) != 2:
+        return dict.fromkeys(("f_normal_mhz", "f_hardened_mhz", "mode_step_rise_pct",
+                              "mode_step_fall_pct", "mode_step_pct"))
+    clock = rising_edges(time, waves["vclk"], threshold)
+    starts, ends = clock[:-1], clock[1:]
+    frequency = 1 / (ends - starts)
+    bounds = list(toggles) + [clock[-1] + 1]
+    steps = []
+    for label, name, toggle, stop in (("normal", "rise", toggles[0], bounds[1]),
+                                      ("hardened", "fall", toggles[1], bounds[2])):
+        before = (ends > toggle - reference) & (ends <= toggle)
+        after = (starts >= toggle) & (ends < stop)
+        if np.count_nonzero(before) < 2 or not np.any(after):
+            figures[f"f_{label}_mhz"] = None
+            figures[f"mode_step_{name}_pct"] = None
+            steps.append(None)
+            continue
+        f_ref = np.count_nonzero(before) / float(np.sum(ends[before] - starts[before]))
+        step = float(np.max(np.abs(frequency[after] - f_ref))) / f_ref * 100
+        figures[f"f_{label}_mhz"] = f_ref / 1e6
+        figures[f"mode_step_{name}_pct"] = step
+        figures[f"mode_step_{name}_at_ns"] = float(starts[after][np.argmax(np.abs(frequency[after] - f_ref))] - toggle) * 1e9
+        steps.append(step)
+    figures["mode_step_pct"] = None if None in steps else max(steps)
+    return figures
+
+
 def curve(points):
     """Tuning points (vc, f) sorted by vc, repeats averaged."""
     merged = {}
@@ -354,13 +406,16 @@ def main(argv):
             return 1
         print(f"ngspice_cpu_s {used:.2f}")
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco"):
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
     try:
         if argv[1] == "vco":
             for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
+                show(name, value)
+        elif argv[1] == "mode_change":
+            for name, value in mode_change_figures(read_waveforms(folder / "mode_change.dat", MODE_COLUMNS)).items():
                 show(name, value)
         elif argv[1] == "lock_next":
             stop = next_stop(read_waveforms(folder / "lock.dat", LOCK_COLUMNS))
