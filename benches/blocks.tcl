@@ -92,7 +92,9 @@ proc figure {name key} {
     return $value
 }
 
-# pump currents over the output range in one mode, written for interpolation at V480
+# pump currents over the output range in one mode, written for interpolation at V480; out is
+# ramped at 100 V/s and read every 5 mV, in place of a dc sweep that the sign-off's HSPICE
+# compatibility mode solves from scratch at every point (benches/cp.sp)
 proc pump_deck {name hard} {
     write_deck $name "pump currents" "
 vdd vdd 0 {vdd}
@@ -111,21 +113,27 @@ rbias vdd ibias 10meg
 cbias vdd ibias 1p
 xcp vdd 0 ibias hard up upb dn dnb out dummy bias_buf kulm_cp
 xbuf vdd 0 out dummy bias_buf kulm_cpbuf
-vout out 0 0.8
+vout out 0 pwl(0 0.5 6m 1.1)
 .control
 op
 let vsupply = v(vdd)
 set vsup = \"\$&vsupply\"
 set wr_singlescale
-dc vout 0.5 1.1 0.005
+tran 50u 6m 0 50u
+linearize
 let iup = i(vout)
+let vout = v(out)
+setscale vout
 wrdata $name.up iup
 alter vup dc = 0
 alter vupb dc = \$vsup
 alter vdn dc = \$vsup
 alter vdnb dc = 0
-dc vout 0.5 1.1 0.005
+tran 50u 6m 0 50u
+linearize
 let idn = -i(vout)
+let vout = v(out)
+setscale vout
 wrdata $name.down idn
 .endc"
 }
