@@ -102,6 +102,31 @@ The plan was read against the specification before any circuit existed, by revie
      - layout matching unchecked
      - ``tools/centroid.py`` reads each matched group's unit positions from the drawn layout and prints the offset of its centroid from the array's centre in unit pitches.
      - Rows ``cp_upsrc_centroid``, ``cp_dnsrc_centroid``, ``cp_upcas_centroid``, ``cp_dncas_centroid`` (kulm_cp), ``buffer_nmos_pair_centroid``, ``buffer_pmos_pair_centroid`` (kulm_cpbuf) and ``rp_centroid`` (kulm_rp); ``tests/test_centroid.py``; the planted fault ``rp_segments_at_one_end``, caught by ``rp_centroid``.
+   * - DR19
+     - The drawn pump adds a fixed charge per cycle: the static phase offset in normal mode is 52.7 ps at tt and 70.2 ps at ff_cold against 11.0 ps with every block a schematic.
+     - stretch offset missed, phase-error margin
+     - Open. The cp bench is to print the net charge per locked cycle on the schematic and the extracted block, and the source to be mended in the layout or the circuit.
+     - Stretch row ``static_phase_offset`` at every corner (missed in normal mode); the pending row ``dr19-fixed-charge``.
+   * - DR20
+     - The vco bench reads V480 15 to 20 mV above where the macro settles, so the model's block parameters are off.
+     - model parameters, model error
+     - Open. The cause is to be isolated at tt after the V-to-I has its own reference (DR27), and the strike bench to print the two readings' difference.
+     - Row ``model_agreement``; the pending row ``dr20-v480-agreement``.
+   * - DR21
+     - model_analytic is missed at ss_hot, where the 3 mV band sits on the tail of the response.
+     - binding row pending
+     - Two attempts recorded in the design failures; the analysis and a third attempt are open.
+     - Row ``model_analytic``, in the pending list with its best figure.
+   * - DR22
+     - The divider's full-rate flops miss their minimum pulse width at the 1.36 ns closure period.
+     - divider limit under its budget
+     - Open; the flow's figure is in the pending list.
+     - The pending row ``divider-pulse-width``.
+   * - DR23
+     - A mode change while locked moves pbias and ibias: the VCO falls to 65 MHz and then overshoots to 694 MHz.
+     - cycle slips, core clock 45 % fast
+     - Open. No bias node is to move when the mode changes, and the V-to-I is to take its reference from a leg that the mode switch never touches (DR27).
+     - The pending row ``dr23-mode-change``.
    * - DR24
      - CI took 104.5 minutes on 8 cores, 87 % of the two hours after which a submission does not land.
      - CI time
@@ -117,6 +142,16 @@ The plan was read against the specification before any circuit existed, by revie
      - a wrong setting chosen
      - Recovery within 1 ns of the reference at tt; the lock runs compared cycle by cycle over the reference's locked tail (phase error within 2 ps, cycle average within 0.2 mV); a one-cycle move of the lock time accepted only where the reference's deciding cycle lies within those tolerances of 100 ps or 3 mV; static phase offset 2 ps, strike peak 1 mV, fout 0.01 MHz; reference runs at tt and ff_cold.
      - ``tools/step_compare.py`` (its tolerances) and the study's table in the run-time record.
+   * - DR27
+     - The V-to-I has no reference diode of its own: its offset, clamp and sink gate on the pump's ibias.
+     - DR23's repair, V-to-I layout check
+     - Open: a cascoded 10 uA leg of the pump to a port vco_bias, and the V-to-I's own diode on it.
+     - The pending row ``dr27-vtoi-reference``.
+   * - DR28
+     - The ring carries no estimated wiring, and f_top at ss_hot has 4.6 % left.
+     - vco_top fails on the first drawn ring
+     - Open: the ring's estimated wiring into the schematic, and the clamp and V480 trim re-centred.
+     - Row ``vco_top`` at every corner; the pending row ``dr28-ring-wiring``.
    * - DR29
      - A fixed run length capped the lock time that a run could find at 2.0 us normal and 1.3 us hardened, under the row's 3 us.
      - a lock at 2.1 us failed falsely
