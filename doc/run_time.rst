@@ -110,7 +110,14 @@ The ngspice processes took 550 core-minutes and the whole of CI 578 CPU minutes 
 
 The four blocks still to be drawn (detector, capacitors, V-to-I and VCO) will add extracted nodes to every whole-PLL run, which took 430 of the 550 ngspice core-minutes (78 %). A 10 % rise in the cost of a whole-PLL run adds about 43 core-minutes, or 5 minutes of CI on 8 cores.
 
-Two levers are left. The charge pump's two DC sweeps take 15 s of CPU a sample under ngspice's HSPICE compatibility mode (``ngbehavior=hsa``, which the sign-off sets); the same deck without that mode takes 2 s but reads another mismatch (0.36 % against 0.20 % at tt, sample 1), so the mode's effect on the deck has to be understood first; the samples cost 99 core-minutes. The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
+The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
+
+The pump's sweeps
+-----------------
+
+In the CI run of 0b57203 the charge pump's mismatch samples took 15 s of CPU each, for two sweeps of out over 61 points. The sign-off runs ngspice in its HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode the sweeps ran dynamic gmin stepping at every point (123 times in a sample's log, for the operating point and 122 sweep points), as if each point were a new operating point; without the mode it ran 7 times, and raising the iteration limits (``itl1``, ``itl2``) or adding ``rshunt`` did not stop it. The deck without the mode took 2 s and read another mismatch (0.36 % against 0.20 % at tt, sample 1) because the mode draws the mismatch parameters in another order: with mismatch off, the two pump devices compared (threshold, current, gm, gds and capacitances in the operating point) agree between the modes to the printed digits, and with mismatch on their thresholds differ.
+
+The cp and cp_block benches and the pump decks of the model and strike benches therefore ramp out from 0.5 to 1.1 V in 6 ms and read the currents from the linearised transient at the sweep's points. At 100 V/s a picofarad on out draws 0.1 nA, 2.5 ppm of the normal-mode current. Over the 60 samples of each bench at tt (``signoff sim ... cp --corner tt`` and ``cp_block``, before and after 3d5cd10) every mismatch read within 0.0003 % of the dc sweep's, and the worst sample's figure moved from 1.6092 to 1.6096 %; ngspice's CPU at tt fell from 895 to 65 s for cp and from 395 to 45 s for cp_block. The pump decks' currents at tt lie within 3 ppm of the dc sweep's, for 1.3 s of CPU instead of 27.
 
 Run lengths
 -----------
