@@ -108,6 +108,6 @@ A 50 ps step limit halves the time points (34,437 against 69,370 in the hardened
 
 A relative tolerance of 2e-3 in place of 1e-3 saved 2 % of the time points (68,107), because the step limit, not the truncation error, sets almost every step; it moved the locked phase error by 3.6 ps. It costs as much as the present setting and was dropped.
 
-Step limits of 50 and 100 ps were then tried on the strike bench (``STUDY_BENCHES=strike make step-study SETTINGS="tmax50 tmax100"`` on ddd82e0, at tt and ff_cold). At 50 ps the hardened recovery at tt read 103.7 ns against 101.6 ns at 20 ps (CI run of 0b57203) and the hardened peak 75.7 mV against 76.8 mV, each already beyond the study's 1 ns and 1 mV of each other; at ff_cold the hardened recovery read 96.9 ns against 89.0 ns, which missed the rows recovery_ratio (0.612 against at most 0.6) and model_agreement (29.8 % against at most 20 %). At 100 ps vc at tt never came back within 3 mV of the V480 that the bench had read with the same step limit, so recovery was missing; the 100 ps run at ff_cold was stopped once that was seen. V480 itself moved with the step (0.7842 V at 50 ps and 0.7883 V at 100 ps against 0.7821 V at 20 ps, at tt), which is the ring's frequency shifting with the step, as on the lock bench. The 50 ps runs took 56,500 time points against 126,400 at 20 ps. The strike bench keeps the 20 ps step limit.
+Step limits of 50 and 100 ps were then tried on the strike bench (``STUDY_BENCHES=strike make step-study SETTINGS="tmax50 tmax100"`` on ddd82e0, at tt and ff_cold). Against the reference (5 ps, reltol 1e-4), 50 ps moved the hardened recovery at tt by 1.6 ns (103.7 against 102.1 ns) and the hardened peak by 1.35 mV (75.7 against 77.0 mV), beyond the study's 1 ns and 1 mV; at ff_cold the hardened recovery read 96.9 ns against 88.8 ns, which missed the rows recovery_ratio (0.612 against at most 0.6) and model_agreement (29.8 % against at most 20 %). At 100 ps vc at tt never came back within 3 mV of the V480 that the bench had read with the same step limit, so recovery was missing; the 100 ps run at ff_cold was stopped once that was seen. V480 itself moved with the step (0.7842 V at 50 ps and 0.7883 V at 100 ps against 0.7821 V at 20 ps, at tt), which is the ring's frequency shifting with the step, as on the lock bench. The 50 ps runs took 56,500 time points against 126,400 at 20 ps. The strike bench keeps the 20 ps step limit.
 
 The present setting itself lies outside the study's tolerances of the reference: cycle by cycle its locked phase error differs by up to 4.1 ps at tt and 7.3 ps at ff_cold and its cycle average by up to 0.43 mV, and at ff_cold the hardened lock is found one cycle later (0.655 against 0.605 us). Those differences are a few percent of the rows' limits (phase error 100 ps, lock time 3 us), and a 10 ps limit would double the cost of every whole-PLL run, so the present setting stands, with its difference from the reference recorded in the run-time record.

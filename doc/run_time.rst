@@ -133,7 +133,7 @@ Step study
 
 ``make step-study`` runs the lock bench in both modes and the strike bench under named settings at tt and ff_cold, and ``tools/step_compare.py`` compares each with a reference run of a 5 ps step limit and a relative tolerance of 1e-4. A setting holds where, over the reference's locked tail (from its lock edge to the shorter run's end), every cycle's phase error lies within 2 ps and every cycle average within 0.2 mV of the reference's, the lock time is the same cycle (or one cycle apart where the reference's deciding cycle lies within those tolerances of 100 ps or 3 mV), and the last-ten-cycle phase error, offset and fout lie within 2 ps, 2 ps and 0.01 MHz. For the strike bench, recovery must lie within 1 ns and the peak within 1 mV.
 
-The study was run on b568c7e with the lock bench only. The strike bench's reference (two 2.5 us runs at 5 ps) would have taken about three and a half hours of a core per corner, and it was stopped so that CI could be measured on an otherwise idle machine; no strike setting was compared, and the strike bench keeps its present setting. Settings other than the present one were compared at tt only, because each failed there. The runs shared the machine unevenly, so cost is given as time points, which is what a setting changes; settings without bypass evaluate every device at every point and cost about the same per point.
+The lock bench was studied on b568c7e. Settings other than the present one were compared at tt only, because each failed there. The runs shared the machine unevenly, so cost is given as time points, which is what a setting changes; settings without bypass evaluate every device at every point and cost about the same per point.
 
 .. list-table:: Lock bench against the reference (maximum difference over the locked tail; figures over the last ten cycles)
    :header-rows: 1
@@ -206,6 +206,62 @@ The study was run on b568c7e with the lock bench only. The strike bench's refere
 Bypass in normal mode at tt had not locked by 2.2 us (phase error 111 ps over the last ten cycles), where every other setting locks at 1.705 us. The differences of the last-ten-cycle figures at ff_cold hardened include a window 50 ns later in the present run, which locked a cycle later; the cycle-by-cycle comparison covers the same cycles. During acquisition, before the reference's lock edge, the present setting's phase differed by up to 83 ps and its cycle averages by up to 0.7 mV, as the probes of the plan found.
 
 No candidate holds, so every whole-PLL bench keeps the 20 ps step limit with trapezoidal integration and the default tolerances. The present setting itself lies outside the study's tolerances of the reference by a few picoseconds and a few tenths of a millivolt, and finds the hardened lock at ff_cold one cycle later. Those are a few percent of the rows' margins (phase error 100 ps against at most 73 ps, lock time 3 us against at most 1.705 us); a 10 ps limit would double the cost of every whole-PLL run. The settings that failed are kept in the design failures.
+
+The strike bench was studied on ddd82e0 (``STUDY_BENCHES=strike make step-study SETTINGS="tmax50 tmax100"``), with the CI run of 0b57203 as the present setting; the strike bench's transistor decks did not change between the two commits. Each reference run took about 80 minutes of a core and 500,600 time points for its 2.5 us.
+
+.. list-table:: Strike bench against the reference (differences; recovery in ns, peak in mV)
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Time points (of reference)
+     - Recovery, hardened / normal
+     - Peak, hardened / normal
+     - Holds
+   * - reference (5 ps, reltol 1e-4)
+     - tt
+     - 1,241,472
+     - 102.1 / 199.6 ns
+     - 77.01 / 80.24 mV
+     -
+   * - reference
+     - ff_cold
+     - 1,259,855
+     - 88.8 / 161.4 ns
+     - 83.39 / 87.76 mV
+     -
+   * - present (20 ps)
+     - tt
+     - 0.26
+     - 0.50 / 0.13
+     - 0.24 / 0.25
+     - yes
+   * - present
+     - ff_cold
+     - 0.26
+     - 0.21 / 1.02
+     - 0.26 / 0.27
+     - no, by 0.02 ns
+   * - 50 ps
+     - tt
+     - 0.13
+     - 1.60 / 3.12
+     - 1.35 / 1.38
+     - no
+   * - 50 ps
+     - ff_cold
+     - 0.14
+     - 8.06 / 3.26
+     - 1.37 / 1.41
+     - no
+   * - 100 ps
+     - tt
+     - 0.09
+     - missing / 18.7
+     - 0.39 / 2.15
+     - no
+
+The time points include the bench's four runs with vc held. At 50 ps the ff_cold run also missed the rows recovery_ratio and model_agreement, and at 100 ps the hardened recovery at tt was never found (design failures); the 100 ps run at ff_cold was stopped. The strike bench keeps the 20 ps step limit, which holds at tt and lies 0.02 ns outside the 1 ns tolerance on the normal-mode recovery at ff_cold. That recovery enters the row recovery_ratio, which reads 0.550 in the reference and 0.555 at the present setting against at most 0.6.
 
 The routed divider
 ------------------
