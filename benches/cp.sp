@@ -37,6 +37,9 @@ set vsup = "$&vsupply"
 
 * up current alone
 tran 100u 6m 0 100u
+let tran_end_ns = time[length(time) - 1] * 1e9
+echo "tran_end_ns $&tran_end_ns"
+rusage time tranpoints accept rejected
 linearize
 let iup = i(vout)
 set upplot = $curplot
@@ -50,6 +53,9 @@ alter vupb dc = $vsup
 alter vdn dc = $vsup
 alter vdnb dc = 0
 tran 100u 6m 0 100u
+let tran_end_ns = time[length(time) - 1] * 1e9
+echo "tran_end_ns $&tran_end_ns"
+rusage time tranpoints accept rejected
 linearize
 let idn = -i(vout)
 meas tran idn_at find idn at=3m
@@ -66,7 +72,6 @@ wrdata cp_mismatch.dat mismatch
 echo "iup_ua = $iup_text"
 print idn_ua
 print mismatch_pct
-rusage time tranpoints accept rejected
 shell python3 $ROOT/tools/measure.py cpu
 .endc
 .end
