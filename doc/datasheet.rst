@@ -507,6 +507,48 @@ CI runs the lock and strike benches on the synthesised divider, because the rout
      - 0.089 / 14.0
      - 0.068 / 25.0
 
+The 39-cell routed netlist was run by ``make routed-pll`` on eeeb275 (2026-12-24) through the lock bench at every corner in both modes; its strike benches were stopped unfinished to free the machine for CI, so the strike figures above stay those of the 54-cell netlist. Every lock row is met on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 39-cell routed divider
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Lock time, normal / hardened (us)
+     - 1.705 / 0.555
+     - 1.555 / 0.805
+     - 1.305 / 0.705
+     - 1.155 / 0.555
+     - 1.555 / 0.605
+   * - Phase error, normal / hardened (ps)
+     - 59.1 / 11.8
+     - 37.7 / 16.0
+     - 27.1 / 30.3
+     - 56.1 / 13.5
+     - 72.9 / 16.7
+   * - Static phase offset, normal / hardened (ps)
+     - 52.3 / 6.4
+     - 33.2 / 12.4
+     - 8.7 / 26.0
+     - 55.3 / 3.8
+     - 69.5 / 15.7
+   * - Output frequency, normal / hardened (MHz)
+     - 480.01 / 480.01
+     - 480.01 / 480.01
+     - 479.97 / 480.00
+     - 480.00 / 479.99
+     - 479.99 / 480.00
+   * - Supply current, hardened (mA)
+     - 0.891
+     - 0.864
+     - 0.800
+     - 0.905
+     - 0.930
+
 Layout
 ------
 

@@ -130,12 +130,12 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR24
      - CI took 104.5 minutes on 8 cores, 87 % of the two hours after which a submission does not land.
      - CI time
-     - A profile of one clean-clone CI run in core-minutes per bench and corner; lock runs only as long as their figures need; the strike bench's held runs cut to what the start-up needs; the vco bench's sweep and the block benches' ring on the divider's clock load; a convergence study of cheaper step settings. The CI run of 0b57203 took 75 minutes on 8 cores and 578 CPU minutes, against 98 for f7a1619; 60 minutes was not reached, and the record names where the rest goes (the strike and lock benches, 430 core-minutes, and the pump's mismatch samples, 99).
-     - The run-time record (``doc/run_time.rst``, from ``tools/run_time.py`` on the CI run's folders, ``tests/test_run_time.py``) and the minutes and CPU minutes that ``.ci/run`` prints.
+     - A profile of one clean-clone CI run in core-minutes per bench and corner; lock runs only as long as their figures need; the strike bench's held runs cut to what the start-up needs; the vco bench's sweep and the block benches' ring on the divider's clock load; a convergence study of cheaper step settings. The charge pump's benches ramp out instead of sweeping it in dc (99 core-minutes to 7). The CI run of be848cc took 72 minutes on 8 cores and 530 CPU minutes, against 75 for 0b57203 and 98 for f7a1619; 60 minutes was not reached, and the record names where the rest goes (the strike and lock benches, 485 core-minutes).
+     - The run-time record (from ``tools/run_time.py`` on the CI run's folders, ``tests/test_run_time.py``) and the minutes and CPU minutes that ``.ci/run`` prints.
    * - DR25
      - The levers of the plan reach about 0.64 of the cost where 45 minutes needs 0.45.
      - CI budget, room for the blocks still to be drawn
-     - The study tried device bypass, a 50 ps step limit and a looser tolerance on the lock bench; none held against the 5 ps reference (design failures). The vco bench runs the routed divider only at vc = vdd. The routed divider's clock tree and port buffers were trimmed (54 cells to 39) with its timing closed. The routed divider stays out of the whole-PLL benches in CI, whose profile leaves no room for it, and ``make routed-pll`` runs them on it.
+     - The study tried device bypass, a 50 ps step limit and a looser tolerance on the lock bench, and 50 and 100 ps step limits on the strike bench; none held against the 5 ps reference (design failures). The vco bench runs the routed divider only at vc = vdd. The routed divider's clock tree and port buffers were trimmed (54 cells to 39) with its timing closed. The routed divider stays out of the whole-PLL benches in CI, whose profile leaves no room for it, and ``make routed-pll`` runs them on it.
      - ``make step-study`` (``tools/step_study.tcl``, ``tools/step_compare.py``) and its table in the run-time record; the profile and budget there; the pending row ``divider-routed-pll``.
    * - DR26
      - Loose study tolerances could pass a setting that fails model_agreement, and a lock time moves in 50 ns steps.

@@ -110,6 +110,8 @@ The ngspice processes took 550 core-minutes and the whole of CI 578 CPU minutes 
 
 The four blocks still to be drawn (detector, capacitors, V-to-I and VCO) will add extracted nodes to every whole-PLL run, which took 430 of the 550 ngspice core-minutes (78 %). A 10 % rise in the cost of a whole-PLL run adds about 43 core-minutes, or 5 minutes of CI on 8 cores.
 
+The CI run of be848cc, with the charge pump's benches on a ramp (below), took 72 minutes from build to verdict and 530 CPU minutes. Its ngspice processes printed, for the PLL's configuration, 311 core-minutes for the strike bench, 174 for the lock bench, 26 for the vco bench, 5 for the model bench and 4.5 for the pump's 300 samples, with 2.9 for the 300 samples of the pump's own configuration and 6.5 for the faults (sums of each deck's ``measure.py cpu`` line; ``tools/run_time.py`` could not read that run's pump logs, whose transients printed no end time, which abb863d mends). The identical whole-PLL runs took 12 to 18 % more CPU than in the CI run of 0b57203, for example 1,389 against 1,177 s for the hardened lock run at tt with the same 126,709 time points, and the vco bench 26 against 22 core-minutes by the same sums. The machine's speed under a full load, with eight whole-PLL runs of about 640 MB each side by side, therefore moves CI by as much as the pump's saving of 92 core-minutes.
+
 The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
 
 The pump's sweeps

@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 0b57203 with an empty HOME, on 2026-12-24 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 75 minutes from build to verdict (76 with the installation) and 578 CPU minutes, and exited 0. The PLL's configuration ended SIGNOFF OPEN: 28 of its 29 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas, from the earlier CI run of f7a1619.
+Every figure below is from one `.ci/run` on a clean clone of commit be848cc with an empty HOME, on 2026-12-24 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 72 minutes from build to verdict and 530 CPU minutes, and exited 0. Every cell equals that of the earlier CI run of 0b57203 to the digits shown (`tools/results.py --compare`). The PLL's configuration ended SIGNOFF OPEN: 28 of its 29 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas, from the earlier CI run of f7a1619.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
@@ -99,9 +99,9 @@ In hardened mode the four slices pump vc to the rail before the release; in norm
 
 ## Run time
 
-The CI run took 75 minutes from build to verdict on 8 cores and 578 CPU minutes, against 98 minutes for the CI run of f7a1619; the plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The machine was busy for 93 % of the sign-off's wall time, so CI is bound by its CPU work, not by waiting. ngspice spent 550 core-minutes: the strike bench 281 (56 at each corner), the lock bench 149 (11 to 22 a run, 0.44 to 0.56 core-seconds per simulated nanosecond), the charge pump's 300 mismatch samples 75, and those of the pump's own configuration 24; the vco bench took 11 and the model bench 3 (profile by `tools/run_time.py`, `doc/run_time.rst`).
+The CI run took 72 minutes from build to verdict on 8 cores and 530 CPU minutes, against 75 minutes and 578 CPU minutes for the CI run of 0b57203 and 98 minutes for that of f7a1619. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took 523 core-minutes of ngspice CPU by the processes' own figures (faults apart): the strike bench 311, the lock bench 174, the vco bench 26, the model bench 5, and the charge pump's 300 mismatch samples 4.5, with 2.9 more for the 300 of the pump's own configuration (run-time record).
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds: device bypass, a 50 ps step limit and a looser tolerance each moved the locked figures beyond its tolerances, so every whole-PLL run keeps the 20 ps step limit with KLU (design failures). The charge pump's two DC sweeps take 15 s of CPU a sample under ngspice's HSPICE compatibility mode, which the sign-off sets; without that mode the same deck takes 2 s but reads another mismatch (0.36 % against 0.20 % for tt, sample 1), so the cause lies in how the mode evaluates the deck and is not isolated yet. That is the next lever.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch within 0.0003 % of the sweep's. In the same CI run the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 485 of the 523 core-minutes.
 
 ## Running it
 
