@@ -101,7 +101,7 @@ In hardened mode the four slices pump vc to the rail before the release; in norm
 
 The CI run took 72 minutes from build to verdict on 8 cores and 530 CPU minutes, against 75 minutes and 578 CPU minutes for the CI run of 0b57203 and 98 minutes for that of f7a1619. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took 523 core-minutes of ngspice CPU by the processes' own figures (faults apart): the strike bench 311, the lock bench 174, the vco bench 26, the model bench 5, and the charge pump's 300 mismatch samples 4.5, with 2.9 more for the 300 of the pump's own configuration (run-time record).
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch within 0.0003 % of the sweep's. In the same CI run the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 485 of the 523 core-minutes.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the same CI run the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 485 of the 523 core-minutes.
 
 ## Running it
 
