@@ -110,7 +110,16 @@ The ngspice processes took 550 core-minutes and the whole of CI 578 CPU minutes 
 
 The four blocks still to be drawn (detector, capacitors, V-to-I and VCO) will add extracted nodes to every whole-PLL run, which took 430 of the 550 ngspice core-minutes (78 %). A 10 % rise in the cost of a whole-PLL run adds about 43 core-minutes, or 5 minutes of CI on 8 cores.
 
-Two levers are left. The charge pump's two DC sweeps take 15 s of CPU a sample under ngspice's HSPICE compatibility mode (``ngbehavior=hsa``, which the sign-off sets); the same deck without that mode takes 2 s but reads another mismatch (0.36 % against 0.20 % at tt, sample 1), so the mode's effect on the deck has to be understood first; the samples cost 99 core-minutes. The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
+The CI run of be848cc, with the charge pump's benches on a ramp (below), took 72 minutes from build to verdict and 530 CPU minutes. Its ngspice processes printed, for the PLL's configuration, 311 core-minutes for the strike bench, 174 for the lock bench, 26 for the vco bench, 5 for the model bench and 4.5 for the pump's 300 samples, with 2.9 for the 300 samples of the pump's own configuration and 6.5 for the faults (sums of each deck's ``measure.py cpu`` line; ``tools/run_time.py`` could not read that run's pump logs, whose transients printed no end time, which abb863d mends). The identical whole-PLL runs took 12 to 18 % more CPU than in the CI run of 0b57203, for example 1,389 against 1,177 s for the hardened lock run at tt with the same 126,709 time points, and the vco bench 26 against 22 core-minutes by the same sums. The machine's speed under a full load, with eight whole-PLL runs of about 640 MB each side by side, therefore moves CI by as much as the pump's saving of 92 core-minutes.
+
+The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
+
+The pump's sweeps
+-----------------
+
+In the CI run of 0b57203 the charge pump's mismatch samples took 15 s of CPU each, for two sweeps of out over 61 points. The sign-off runs ngspice in its HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode the sweeps ran dynamic gmin stepping at every point (123 times in a sample's log, for the operating point and 122 sweep points), as if each point were a new operating point; without the mode it ran 7 times, and raising the iteration limits (``itl1``, ``itl2``) or adding ``rshunt`` did not stop it. The deck without the mode took 2 s and read another mismatch (0.36 % against 0.20 % at tt, sample 1) because the mode draws the mismatch parameters in another order: with mismatch off, the two pump devices compared (threshold, current, gm, gds and capacitances in the operating point) agree between the modes to the printed digits, and with mismatch on their thresholds differ.
+
+The cp and cp_block benches and the pump decks of the model and strike benches therefore ramp out from 0.5 to 1.1 V in 6 ms and read the currents from the linearised transient at the sweep's points. At 100 V/s a picofarad on out draws 0.1 nA, 2.5 ppm of the normal-mode current. Over the 60 samples of each bench at tt (``signoff sim ... cp --corner tt`` and ``cp_block``, before and after 3d5cd10) every mismatch read within 0.0003 % of the dc sweep's, and the worst sample's figure moved from 1.6092 to 1.6096 %; ngspice's CPU at tt fell from 895 to 65 s for cp and from 395 to 45 s for cp_block. The pump decks' currents at tt lie within 3 ppm of the dc sweep's, for 1.3 s of CPU instead of 27.
 
 Run lengths
 -----------
@@ -126,7 +135,7 @@ Step study
 
 ``make step-study`` runs the lock bench in both modes and the strike bench under named settings at tt and ff_cold, and ``tools/step_compare.py`` compares each with a reference run of a 5 ps step limit and a relative tolerance of 1e-4. A setting holds where, over the reference's locked tail (from its lock edge to the shorter run's end), every cycle's phase error lies within 2 ps and every cycle average within 0.2 mV of the reference's, the lock time is the same cycle (or one cycle apart where the reference's deciding cycle lies within those tolerances of 100 ps or 3 mV), and the last-ten-cycle phase error, offset and fout lie within 2 ps, 2 ps and 0.01 MHz. For the strike bench, recovery must lie within 1 ns and the peak within 1 mV.
 
-The study was run on b568c7e with the lock bench only. The strike bench's reference (two 2.5 us runs at 5 ps) would have taken about three and a half hours of a core per corner, and it was stopped so that CI could be measured on an otherwise idle machine; no strike setting was compared, and the strike bench keeps its present setting. Settings other than the present one were compared at tt only, because each failed there. The runs shared the machine unevenly, so cost is given as time points, which is what a setting changes; settings without bypass evaluate every device at every point and cost about the same per point.
+The lock bench was studied on b568c7e. Settings other than the present one were compared at tt only, because each failed there. The runs shared the machine unevenly, so cost is given as time points, which is what a setting changes; settings without bypass evaluate every device at every point and cost about the same per point.
 
 .. list-table:: Lock bench against the reference (maximum difference over the locked tail; figures over the last ten cycles)
    :header-rows: 1
@@ -199,6 +208,62 @@ The study was run on b568c7e with the lock bench only. The strike bench's refere
 Bypass in normal mode at tt had not locked by 2.2 us (phase error 111 ps over the last ten cycles), where every other setting locks at 1.705 us. The differences of the last-ten-cycle figures at ff_cold hardened include a window 50 ns later in the present run, which locked a cycle later; the cycle-by-cycle comparison covers the same cycles. During acquisition, before the reference's lock edge, the present setting's phase differed by up to 83 ps and its cycle averages by up to 0.7 mV, as the probes of the plan found.
 
 No candidate holds, so every whole-PLL bench keeps the 20 ps step limit with trapezoidal integration and the default tolerances. The present setting itself lies outside the study's tolerances of the reference by a few picoseconds and a few tenths of a millivolt, and finds the hardened lock at ff_cold one cycle later. Those are a few percent of the rows' margins (phase error 100 ps against at most 73 ps, lock time 3 us against at most 1.705 us); a 10 ps limit would double the cost of every whole-PLL run. The settings that failed are kept in the design failures.
+
+The strike bench was studied on ddd82e0 (``STUDY_BENCHES=strike make step-study SETTINGS="tmax50 tmax100"``), with the CI run of 0b57203 as the present setting; the strike bench's transistor decks did not change between the two commits. Each reference run took about 80 minutes of a core and 500,600 time points for its 2.5 us.
+
+.. list-table:: Strike bench against the reference (differences; recovery in ns, peak in mV)
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Time points (of reference)
+     - Recovery, hardened / normal
+     - Peak, hardened / normal
+     - Holds
+   * - reference (5 ps, reltol 1e-4)
+     - tt
+     - 1,241,472
+     - 102.1 / 199.6 ns
+     - 77.01 / 80.24 mV
+     -
+   * - reference
+     - ff_cold
+     - 1,259,855
+     - 88.8 / 161.4 ns
+     - 83.39 / 87.76 mV
+     -
+   * - present (20 ps)
+     - tt
+     - 0.26
+     - 0.50 / 0.13
+     - 0.24 / 0.25
+     - yes
+   * - present
+     - ff_cold
+     - 0.26
+     - 0.21 / 1.02
+     - 0.26 / 0.27
+     - no, by 0.02 ns
+   * - 50 ps
+     - tt
+     - 0.13
+     - 1.60 / 3.12
+     - 1.35 / 1.38
+     - no
+   * - 50 ps
+     - ff_cold
+     - 0.14
+     - 8.06 / 3.26
+     - 1.37 / 1.41
+     - no
+   * - 100 ps
+     - tt
+     - 0.09
+     - missing / 18.7
+     - 0.39 / 2.15
+     - no
+
+The time points include the bench's four runs with vc held. At 50 ps the ff_cold run also missed the rows recovery_ratio and model_agreement, and at 100 ps the hardened recovery at tt was never found (design failures); the 100 ps run at ff_cold was stopped. The strike bench keeps the 20 ps step limit, which holds at tt and lies 0.02 ns outside the 1 ns tolerance on the normal-mode recovery at ff_cold. That recovery enters the row recovery_ratio, which reads 0.550 in the reference and 0.555 at the present setting against at most 0.6.
 
 The routed divider
 ------------------
