@@ -468,3 +468,46 @@ def test_run_without_both_toggles_has_no_mode_step():
     waves = mode_run([(0, 1 / 480e6)])
     waves["vhard"] = np.zeros_like(waves["time"])
     assert measure.mode_change_figures(waves)["mode_step_pct"] is None
+
+
+def pulses(time, edges, width):
+    """Pulses of swing VDD rising through VDD / 2 at the edges, width long, on the time grid."""
+    points, levels = [0.0], [0.0]
+    for edge in edges:
+        for point, level in ((edge - RISE / 2, 0), (edge + RISE / 2, VDD), (edge + width - RISE / 2, VDD),
+                             (edge + width + RISE / 2, 0)):
+            points.append(point)
+            levels.append(level)
+    return np.interp(time, points, levels)
+
+
+def mode_pll_run(error, stop=3.3e-6, toggles=(1.5e-6, 2.5e-6)):
+    """A loop whose divider edge follows each reference edge by error(t) seconds."""
+    time = np.arange(0.0, stop, 20e-12)
+    ref = FIRST_EDGE + REF * np.arange(int((stop - FIRST_EDGE) / REF) + 1)
+    ref = ref[ref < stop - REF]
+    div = np.array([edge + error(edge) for edge in ref])
+    clk = np.arange(1e-9, stop - 2e-9, 1 / 480e6)
+    vhard = np.interp(time, [0, toggles[0], toggles[0] + 0.2e-9, toggles[1], toggles[1] + 0.2e-9, stop],
+                      [VDD, VDD, 0, 0, VDD, VDD])
+    return {"time": time, "vref": pulses(time, ref, 25e-9), "vdiv": pulses(time, div, 25e-9),
+            "vctl": np.full_like(time, 0.8), "vclk": pulses(time, clk, 1 / 960e6), "vhard": vhard}
+
+
+def test_toggle_with_a_decaying_phase_error():
+    def error(t):
+        return 2e-9 * math.exp(-(t - 2.5e-6) / 50e-9) if t > 2.5e-6 else 10e-12
+    figures = measure.mode_change_pll_figures(mode_pll_run(error))
+    assert figures["phase_before_raise_ps"] == pytest.approx(10.0, abs=0.5)
+    assert figures["peak_phase_raise_ns"] == pytest.approx(2e-9 * math.exp(-5e-9 / 50e-9) * 1e9, rel=1e-2)
+    assert figures["cycle_slips_raise"] == 0
+    # under 100 ps from the first reference edge after 2.5 us + 50 ns ln(20)
+    assert figures["settle_raise_us"] == pytest.approx(2.655 - 2.5, abs=1e-3)
+    assert figures["settle_lower_us"] == 0.0
+    assert figures["fmax_lower_mhz"] == pytest.approx(480.0, rel=1e-3)
+
+
+def test_divider_one_period_late_is_a_cycle_slip():
+    figures = measure.mode_change_pll_figures(mode_pll_run(lambda t: 50e-9 if t > 1.7e-6 else 0.0))
+    assert figures["cycle_slips_lower"] == 1
+    assert figures["settle_lower_us"] is None

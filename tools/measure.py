@@ -7,6 +7,7 @@
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
+    measure.py mode_change_pll DIR          mode_change_pll.dat in DIR, the locked loop's mode toggled twice
     measure.py cpu                          CPU seconds of the ngspice process that runs this command
 
 Figures are printed as `name = value`, and as `name = missing` where they
@@ -38,6 +39,7 @@ LOCK_STEP = 0.1e-6
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
 MODE_COLUMNS = ("time", "vclk", "vhard")
+MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
 
 # the frequency before a toggle is the mean over this window, which ends at the toggle
 MODE_REFERENCE = 100e-9
@@ -305,6 +307,63 @@ def mode_change_figures(waves, reference=MODE_REFERENCE):
     return figures
 
 
+def mode_change_pll_figures(waves, period=REF_PERIOD, cycles=WINDOW_CYCLES, phase_limit=PHASE_LIMIT):
+    """The locked loop across each toggle of the loop mode.
+
+    Each divider edge is paired with the reference edge that it followed in the ten cycles
+    before the toggle, so the phase error is not wrapped: a pair more than half a reference
+    period apart is a cycle slip. The settling time runs from the toggle to the reference edge
+    from which every phase error in the span stays under 100 ps.
+    """
+    time = waves["time"]
+    threshold = float(np.max(waves["vref"])) / 2
+    toggles = edges_both_ways(time, waves["vhard"], threshold)
+    ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
+    clock = rising_edges(time, waves["vclk"], threshold)
+    names = ("phase_before_ps", "peak_phase_ns", "cycle_slips", "settle_us", "fmin_mhz", "fmax_mhz")
+    figures = {}
+    for index, label in enumerate(("lower", "raise")):
+        result = dict.fromkeys(names)
+        if len(toggles) == 2 and len(div_edges):
+            toggle = toggles[index]
+            stop = toggles[1] if index == 0 else time[-1]
+            result = mode_span(result, toggle, stop, ref_edges, div_edges, clock, period, cycles, phase_limit)
+        for name, value in result.items():
+            stem, unit = name.rsplit("_", 1)
+            figures[f"{stem}_{label}_{unit}" if name != "cycle_slips" else f"cycle_slips_{label}"] = value
+    return figures
+
+
+def mode_span(result, toggle, stop, ref_edges, div_edges, clock, period, cycles, phase_limit):
+    before = np.nonzero((ref_edges <= toggle) & (ref_edges > toggle - cycles * period))[0]
+    if len(before) != cycles:
+        return result
+    first = before[0]
+    offset = int(np.abs(div_edges - ref_edges[first]).argmin()) - first
+    if before[0] + offset < 0 or before[-1] + offset >= len(div_edges):
+        return result
+    result["phase_before_ps"] = float(np.max(np.abs(div_edges[before + offset] - ref_edges[before]))) * 1e12
+
+    span = np.nonzero((ref_edges > toggle) & (ref_edges <= stop))[0]
+    span = span[(span + offset >= 0) & (span + offset < len(div_edges))]
+    if len(span):
+        errors = div_edges[span + offset] - ref_edges[span]
+        result["peak_phase_ns"] = float(np.max(np.abs(errors))) * 1e9
+        result["cycle_slips"] = float(np.max(np.floor(np.abs(errors) / period + 0.5)))
+        bad = np.nonzero(np.abs(errors) >= phase_limit)[0]
+        if len(bad) == 0:
+            result["settle_us"] = 0.0
+        elif bad[-1] < len(span) - 1:
+            result["settle_us"] = float(ref_edges[span[bad[-1] + 1]] - toggle) * 1e6
+
+    inside = clock[(clock >= toggle) & (clock <= stop)]
+    if len(inside) > 2:
+        frequency = 1 / np.diff(inside) / 1e6
+        result["fmin_mhz"] = float(np.min(frequency))
+        result["fmax_mhz"] = float(np.max(frequency))
+    return result
+
+
 def curve(points):
     """Tuning points (vc, f) sorted by vc, repeats averaged."""
     merged = {}
@@ -406,7 +465,8 @@ def main(argv):
             return 1
         print(f"ngspice_cpu_s {used:.2f}")
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change"):
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change",
+                                                  "mode_change_pll"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
@@ -416,6 +476,10 @@ def main(argv):
                 show(name, value)
         elif argv[1] == "mode_change":
             for name, value in mode_change_figures(read_waveforms(folder / "mode_change.dat", MODE_COLUMNS)).items():
+                show(name, value)
+        elif argv[1] == "mode_change_pll":
+            waves = read_waveforms(folder / "mode_change_pll.dat", MODE_PLL_COLUMNS)
+            for name, value in mode_change_pll_figures(waves).items():
                 show(name, value)
         elif argv[1] == "lock_next":
             stop = next_stop(read_waveforms(folder / "lock.dat", LOCK_COLUMNS))
