@@ -223,6 +223,31 @@ print t_reset
 
 # V-to-I, ring and clock-tree root as in the macro, and the routed divider's clock load, vc
 # stepped every 50 ns through 1 kohm and 2 pF; each level's frequency over 12 cycles after 10 ns
+# The V-to-I's reference from the pump's own leg, with the pump idle, and the macro's wire
+# loads. Fed from an ideal 10 uA instead, V480 read 2.3 mV high at tt, because the leg's copy
+# of the reference holds the V-to-I's diode 0.9 mV higher.
+proc vco_feed {} {
+    return {vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vhard hard 0 0
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+cbias vdd ibias 1p
+xcp vdd 0 ibias hard up upb dn dnb vc dummy bias_buf vco_bias kulm_cp
+xbuf vdd 0 vc dummy bias_buf kulm_cpbuf
+xvtoi vdd 0 vc vco_bias pbias nbias kulm_vtoi
+xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
+cw_vco_bias vco_bias 0 10f
+cw_pbias pbias 0 10f
+cw_nbias nbias 0 10f
+cw_clk_div clk_div 0 12f
+cw_clk_out clk_out 0 15f
+xroot clk_out 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_16
+croot clk_root 0 50f}
+}
+
 proc vco_deck {name levels} {
     set pwl "0 [lindex $levels 0]"
     set k 0
@@ -242,12 +267,7 @@ vsup vdd 0 {vdd}
 vvc vc_src 0 pwl($pwl)
 rvc vc_src vc 1k
 cvc vc 0 2p
-ivco_bias vdd vco_bias 10u
-rvco_bias vdd vco_bias 150meg
-xvtoi vdd 0 vc vco_bias pbias nbias kulm_vtoi
-xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
-xroot clk_out 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_16
-croot clk_root 0 50f
+[vco_feed]
 xload clk_div vdd 0 kulm_div_clock_load
 .ic v(xvco.r1)=0
 .control

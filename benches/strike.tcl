@@ -1,15 +1,15 @@
 # KULM-CLOCK strike bench: both modes from the locked state, strike at 0.2 us, 2.5 us each
 #
 # Started by signoff in the project's root at one corner. Steps:
-#   1. V480 from the macro with vc held by a source at two levels and the detector's reference
-#      input tied to div_out, so the detector and pump do what they do in lock; each run is
-#      long enough (300 ns) for the start-up to settle
-#   2. in each mode, such a run with vc held at the estimate; every node of the macro is read
-#      5 ns before a div_out edge after 200 ns (tools/snapshot.py)
-#   3. the two modes in parallel from their snapshots, with vc at V480 after one Newton step,
-#      x = m = 0 and the reference edges at 5 ns + k x 50 ns, then tools/measure.py
-#   4. the loop model with block parameters simulated beside step 1 (benches/blocks.tcl),
-#      and its recovery against the transistors'
+#   1. the model's block parameters (benches/blocks.tcl), V480 among them from the VCO fed by
+#      the pump's own leg
+#   2. in each mode, a run of the macro with vc held at that V480 and the detector's reference
+#      input tied to div_out, so the detector and pump do what they do in lock; every node is
+#      read 5 ns before a div_out edge after 200 ns (tools/snapshot.py)
+#   3. the two modes in parallel from their snapshots, with vc at the macro's own V480 after one
+#      Newton step from the held run's frequency, x = m = 0 and the reference edges at
+#      5 ns + k x 50 ns, then tools/measure.py
+#   4. the loop model with the block parameters, and its recovery against the transistors'
 
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
@@ -92,27 +92,16 @@ proc detector_start {} {
 # vc held by a source: the output frequency over one whole divider period after 150 ns. The
 # detector's reference input is tied to div_out, so the pump gives only its reset pulses, as in
 # lock, and the frequency holds within 0.03 % from the first whole divider period, which ends
-# 110 to 145 ns into the run at every corner (the settling printed below). With the reference
-# held low instead, the down current stayed on from the first div_out edge and the VCO took
-# 300 ns to settle. With a raw file named, every node is written from 180 ns on; the level
-# runs keep div_out from 60 ns, so that the settling can be printed.
-proc held {name vc hard {raw ""}} {
+# 110 to 145 ns into the run at every corner. With the reference held low instead, the down
+# current stayed on from the first div_out edge and the VCO took 300 ns to settle. Every node
+# is written to the raw file from 180 ns on.
+proc held {name vc hard raw} {
     set half [expr {$::vdd / 2}]
-    if {$raw eq ""} {
-        set save "save v(div_out)"
-        set start 60n
-        set write ""
-    } else {
-        set save ""
-        set start 180n
-        set write "write $raw"
-    }
     write_deck $name "strike bench" "[macro $hard]
 rtie div_out ref 100
 vhold xpll.vc 0 $vc
 .control
-$save
-[step_options]tran 5p 300n $start $::step(tmax)
+[step_options]tran 5p 300n 180n $::step(tmax)
 $::usage
 meas tran ta when v(div_out)=$half rise=1 td=150n
 meas tran tb when v(div_out)=$half rise=2 td=150n
@@ -121,7 +110,7 @@ print f_mhz
 set wr_singlescale
 let vdiv = v(div_out)
 wrdata $name.div vdiv
-$write
+write $raw
 .endc"
 }
 
@@ -145,44 +134,13 @@ proc settling {name} {
     puts $text
 }
 
-# 1. V480 between two levels
-set levels {0.75 0.90}
-set names {}
-foreach vc $levels {
-    set name held_[string map {. p} $vc]
-    held $name $vc 1
-    lappend names $name
-}
-# the model's block simulations run beside them
-set blocks [block_parameters $names]
-set points {}
-foreach vc $levels name $names {
-    settling $name
-    lappend points $vc [figure $name f_mhz]
-}
-
-# through the nearest pair, extended at the ends
-proc level_crossing {points target} {
-    set best {}
-    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-        if {$v1 eq ""} break
-        set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
-        if {$slope <= 0} continue
-        set v [expr {$v0 + ($target - $f0) / $slope}]
-        if {$best eq "" || ($target >= min($f0, $f1) && $target <= max($f0, $f1))} {
-            set best [list $v $slope]
-        }
-    }
-    if {$best eq ""} {
-        puts stderr "strike.tcl: no rising stretch of f(vc) in $points"
-        exit 1
-    }
-    return $best
-}
-lassign [level_crossing $points $target_mhz] estimate slope
+# 1. block parameters, the first estimate of V480 among them
+set blocks [block_parameters]
+set estimate [dict get $blocks v480]
+set slope [expr {[dict get $blocks kvco] / 1e6}]
+set highest [expr {[dict get $blocks f_top] / 1e6}]
 
 # 2. a snapshot of each mode at the estimate, and one Newton step from its own frequency
-set highest [tcl::mathfunc::max {*}[dict values $points]]
 foreach mode {hard normal} hard {1 0} {
     held snap_$mode $estimate $hard snap_$mode.raw
 }
@@ -190,7 +148,7 @@ simulate {snap_hard snap_normal}
 foreach mode {hard normal} {
     settling snap_$mode
     set f [figure snap_$mode f_mhz]
-    # past the levels, a frequency that no longer rises is the clamp: there is no V480
+    # a frequency at the clamp has no V480
     if {abs($f - $target_mhz) > 0.02 * $target_mhz || ($target_mhz > $highest && $f <= $highest)} {
         puts stderr "strike.tcl: no V480 at this corner, $f MHz at vc = $estimate V"
         exit 1
@@ -230,6 +188,15 @@ if {[catch {exec python3 [file join $root tools measure.py] strike $dir 2>@ stde
     fail "measure.py: $measured"
 }
 puts $measured
+
+# V480 of the block simulations against the macro's, in either mode
+set v480_block [dict get $blocks v480]
+set gap 0
+foreach mode {hard normal} {
+    set gap [expr {max($gap, abs($v480($mode) - $v480_block))}]
+}
+puts "v480_block_v = [format %.5f $v480_block]"
+puts "v480_gap_mv = [format %.3f [expr {$gap * 1e3}]]"
 
 # 4. the loop model with this bench's own block parameters, V480 and Ip at the macro's V480
 dict set blocks v480 $v480(hard)

@@ -111,3 +111,10 @@ A relative tolerance of 2e-3 in place of 1e-3 saved 2 % of the time points (68,1
 Step limits of 50 and 100 ps were then tried on the strike bench (``STUDY_BENCHES=strike make step-study SETTINGS="tmax50 tmax100"`` on ddd82e0, at tt and ff_cold). Against the reference (5 ps, reltol 1e-4), 50 ps moved the hardened recovery at tt by 1.6 ns (103.7 against 102.1 ns) and the hardened peak by 1.35 mV (75.7 against 77.0 mV), beyond the study's 1 ns and 1 mV; at ff_cold the hardened recovery read 96.9 ns against 88.8 ns, which missed the rows recovery_ratio (0.612 against at most 0.6) and model_agreement (29.8 % against at most 20 %). At 100 ps vc at tt never came back within 3 mV of the V480 that the bench had read with the same step limit, so recovery was missing; the 100 ps run at ff_cold was stopped once that was seen. V480 itself moved with the step (0.7842 V at 50 ps and 0.7883 V at 100 ps against 0.7821 V at 20 ps, at tt), which is the ring's frequency shifting with the step, as on the lock bench. The 50 ps runs took 56,500 time points against 126,400 at 20 ps. The strike bench keeps the 20 ps step limit.
 
 The present setting itself lies outside the study's tolerances of the reference: cycle by cycle its locked phase error differs by up to 4.1 ps at tt and 7.3 ps at ff_cold and its cycle average by up to 0.43 mV, and at ff_cold the hardened lock is found one cycle later (0.655 against 0.605 us). Those differences are a few percent of the rows' limits (phase error 100 ps, lock time 3 us), and a 10 ps limit would double the cost of every whole-PLL run, so the present setting stands, with its difference from the reference recorded in the run-time record.
+
+Mode change while locked
+------------------------
+
+The first pump switched the gates of slices 2 to 4 between the rails and the bias lines. Raising ``hard`` connected several picofarads of idle gate (about 430 um2 of NMOS and 1,150 um2 of PMOS) straight onto ibias and pbias, which a 10 uA reference holds. ibias was also the reference of the V-to-I's offset, clamp and sink, so the VCO lost its current. Locked in normal mode at tt with ``hard`` raised at 2.5 us, the VCO fell to 65 MHz within 40 ns, the divider's edges slipped by half a reference period, vc was pumped to 1.20 V, and the VCO then ran at up to 694 MHz, 45 % over 480 MHz, for about 150 ns. With vc held, the mode-change bench read a move of 79.8 % at tt on the schematic.
+
+Slices 2 to 4 now keep their sources on pbias and ibias in both modes. In normal mode a NAND and NOR drive in each slice steers both their currents into the dummy branch, where up and down cancel, and the mode selects only where the current goes. The V-to-I has its own reference diode on a new port, vco_bias, fed by a cascoded 10 uA leg of the pump that the mode never touches. The mode-change bench now reads at most 0.19 % over the five corners on the extracted pump, where the bench's own floor (the spread of single periods with the mode still) is about 0.07 % (``signoff sim ... mode_change`` on 811d2f2).
