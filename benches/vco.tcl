@@ -10,20 +10,14 @@ spice_init
 set clock_load [file join $root build div kulm_div_clock_load.spice]
 set divider [file join $root build div kulm_div_routed.spice]
 
-# the V-to-I fed as in the macro, and the ring started from one stage at ground
-# the pump's cascoded reference leg has about 150 Mohm at vco_bias
-set ring {
+# the V-to-I fed by the pump's leg as in the macro, and the ring started from one stage at ground
+set ring "
 vsup vdd 0 {vdd}
 rvc vc_src vc 1k
 cvc vc 0 2p
-ivco_bias vdd vco_bias 10u
-rvco_bias vdd vco_bias 150meg
-xvtoi vdd 0 vc vco_bias pbias nbias kulm_vtoi
-xvco vdd 0 pbias nbias clk_out clk_div kulm_vco
-xroot clk_out 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_16
-croot clk_root 0 50f
+[vco_feed]
 .ic v(xvco.r1)=0
-}
+"
 
 # one level's frequency at clk_out: cycles from the first rise after td, the last before stop
 proc level {suffix td cycles stop} {
