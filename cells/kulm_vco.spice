@@ -37,6 +37,24 @@ xnd3 dum3 r3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145
 xpd4 dum4 r4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd4 dum4 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* estimated wire loads until the ring is drawn
+cw_r1 r1 vss 0.6f
+cw_r2 r2 vss 0.6f
+cw_r3 r3 vss 0.6f
+cw_r4 r4 vss 0.6f
+cw_r5 r5 vss 1.2f  $ at least 10 um back to the first stage's gates
+cw_rs rs vss 0.6f
+cw_p1 p1 vss 0.2f
+cw_p2 p2 vss 0.2f
+cw_p3 p3 vss 0.2f
+cw_p4 p4 vss 0.2f
+cw_p5 p5 vss 0.2f
+cw_n1 n1 vss 0.2f
+cw_n2 n2 vss 0.2f
+cw_n3 n3 vss 0.2f
+cw_n4 n4 vss 0.2f
+cw_n5 n5 vss 0.2f
+
 * clock-tree root buffer
 xpout1 bout rs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnout1 bout rs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
