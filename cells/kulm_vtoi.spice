@@ -32,22 +32,22 @@ xnbias vco_bias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 a
 xof0 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
 xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=3 nf=1 ad=2.726 as=2.726 pd=19.38 ps=19.38  $ trims v480 to 0.795 V at tt
 
-* clamp itop, 6.45 x the reference
+* clamp itop, 6.4 x the reference
 * a copy of the bias current, so f_top follows no resistor
-xtp0 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.45 units put f_top at 619 MHz at tt and 553 to 632 MHz over the corners
+xtp0 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 620 MHz at tt and 553 to 634 MHz over the corners
 xtp1 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp2 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp3 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp4 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp5 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp6 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=3 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
-xtb0 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 6.45 units, sunk straight from pbias
+xtp6 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xtb0 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 6.4 units, sunk straight from pbias
 xtb1 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb2 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb3 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb4 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb5 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb6 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=3 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xtb6 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
