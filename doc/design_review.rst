@@ -110,8 +110,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR20
      - The vco bench reads V480 15 to 20 mV above where the macro settles, so the model's block parameters are off.
      - model parameters, model error
-     - Open. The cause is to be isolated at tt after the V-to-I has its own reference (DR27), and the strike bench to print the two readings' difference.
-     - Row ``model_agreement``; the pending row ``dr20-v480-agreement``.
+     - Most of the gap went with DR27's repair. What was left was isolated at tt with vc held at 0.80 V: fed from an ideal 10 uA, the VCO ran 1.87 MHz slower than fed by the pump's own leg (2.3 mV of V480), the macro's wire loads took 0.5 MHz off, and the deck's settling moved V480 by 0.13 mV. The VCO deck of the block simulations now takes its reference from the pump's leg, with the pump idle, and carries the macro's wire loads; its V480 reads 0.79536 V at tt against 0.7953 V for the macro. The strike bench takes its first V480 from that deck in place of two held runs a corner.
+     - Row ``v480_agreement`` (``v480_gap_mv``, printed by the strike bench at every corner); row ``model_agreement``.
    * - DR21
      - model_analytic is missed at ss_hot, where the 3 mV band sits on the tail of the response.
      - binding row pending
@@ -125,8 +125,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR23
      - A mode change while locked moves pbias and ibias: the VCO falls to 65 MHz and then overshoots to 694 MHz.
      - cycle slips, core clock 45 % fast
-     - Open. No bias node is to move when the mode changes, and the V-to-I is to take its reference from a leg that the mode switch never touches (DR27).
-     - The pending row ``dr23-mode-change``.
+     - Slices 2 to 4 keep their sources on pbias and ibias in both modes and, in normal mode, steer both currents into the dummy branch through a NAND and NOR drive of their own. The V-to-I takes its reference from vco_bias (DR27). With vc held, the largest move of one output period is at most 0.19 % over the five corners on the extracted pump, against 79.8 % before.
+     - Row ``mode_step`` (``benches/mode_change.sp``, ``mode_change_figures`` in ``tools/measure.py`` with its cases in ``tests/test_measure.py``) at every corner; ``make mode-change``, the locked loop's mode lowered and raised at tt and ss_cold (datasheet).
    * - DR24
      - CI took 104.5 minutes on 8 cores, 87 % of the two hours after which a submission does not land.
      - CI time
@@ -145,13 +145,13 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR27
      - The V-to-I has no reference diode of its own: its offset, clamp and sink gate on the pump's ibias.
      - DR23's repair, V-to-I layout check
-     - Open: a cascoded 10 uA leg of the pump to a port vco_bias, and the V-to-I's own diode on it.
-     - The pending row ``dr27-vtoi-reference``.
+     - A cascoded 10 uA leg of the pump (one 32/3 unit on pbias under a quarter of the slice cascode) feeds the new port vco_bias. The V-to-I's own 12/3 diode sits on it, with its offset, clamp and sink units of the same size beside it, so that they can be drawn common-centroid. The vco bench and the block simulations' VCO deck take vco_bias from the leg itself, with the pump idle (DR20).
+     - Row ``mode_step``; the vco rows at every corner; row ``v480_agreement``.
    * - DR28
      - The ring carries no estimated wiring, and f_top at ss_hot has 4.6 % left.
      - vco_top fails on the first drawn ring
-     - Open: the ring's estimated wiring into the schematic, and the clamp and V480 trim re-centred.
-     - Row ``vco_top`` at every corner; the pending row ``dr28-ring-wiring``.
+     - The ring's nodes carry estimated wiring in the schematic (1.2 fF on the loop-back, 0.6 fF on each other ring node, 0.2 fF on each starved source), which took 8.7 % off f_top at tt. The clamp went from 5.4 to 6.4 units and the offset from 1.35 to 1.78 units, so f_top spans 553 to 634 MHz over the corners and V480 reads 0.793 V at tt. That leaves 4.4 % to 530 MHz and 4.1 % to 660 MHz, short of the 6 % sought at each end, because f_top's spread over the corners grows with the clamp current (14.6 %, where 6 % at each end allows 10.3 %).
+     - Rows ``vco_top``, ``vco_v480``, ``vco_supply``, ``vco_low_end``, ``vco_high_end`` and ``divider_at_vco_top`` at every corner; the pending row ``dr28-ring-wiring`` for the margin.
    * - DR29
      - A fixed run length capped the lock time that a run could find at 2.0 us normal and 1.3 us hardened, under the row's 3 us.
      - a lock at 2.1 us failed falsely

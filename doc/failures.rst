@@ -118,3 +118,8 @@ Mode change while locked
 The first pump switched the gates of slices 2 to 4 between the rails and the bias lines. Raising ``hard`` connected several picofarads of idle gate (about 430 um2 of NMOS and 1,150 um2 of PMOS) straight onto ibias and pbias, which a 10 uA reference holds. ibias was also the reference of the V-to-I's offset, clamp and sink, so the VCO lost its current. Locked in normal mode at tt with ``hard`` raised at 2.5 us, the VCO fell to 65 MHz within 40 ns, the divider's edges slipped by half a reference period, vc was pumped to 1.20 V, and the VCO then ran at up to 694 MHz, 45 % over 480 MHz, for about 150 ns. With vc held, the mode-change bench read a move of 79.8 % at tt on the schematic.
 
 Slices 2 to 4 now keep their sources on pbias and ibias in both modes. In normal mode a NAND and NOR drive in each slice steers both their currents into the dummy branch, where up and down cancel, and the mode selects only where the current goes. The V-to-I has its own reference diode on a new port, vco_bias, fed by a cascoded 10 uA leg of the pump that the mode never touches. The mode-change bench now reads at most 0.19 % over the five corners on the extracted pump, where the bench's own floor (the spread of single periods with the mode still) is about 0.07 % (``signoff sim ... mode_change`` on 811d2f2).
+
+f_top margin after the ring's wiring
+------------------------------------
+
+The ring's estimated wiring (1.2 fF on the loop-back from stage 5, 0.6 fF on each other ring node, 0.2 fF on each starved source) took f_top from 596.2 to 544.1 MHz at tt, and below 530 MHz at ss_hot (506.1), ss_cold (517.9) and ff_cold (518.3 MHz). Raising the clamp from 5.4 to 6.45 units and the offset from 1.35 to 1.78 units brought every corner back inside the window, but not with 6 % left at each end. The spread of f_top over the corners grows with the clamp current, because the ring runs short of headroom at ss, 125 C and 1.62 V: from 5.4 to 6.45 units f_top rose 9.3 % at ss_hot and 14.2 % at ss_cold_hv, and the spread went from 9.3 % to 14.3 %, where 6 % at each end allows 10.3 %. With the VCO fed by the pump's own leg (DR20) the clamp was set to 6.4 units, the centre of the window, and f_top spans 553.1 to 633.9 MHz (``signoff sim ... vco`` on 908e465), 4.4 % and 4.1 % from the ends. A wider margin needs the clamp to track the ring's speed over the corners, or a ring with more headroom, not a new trim.
