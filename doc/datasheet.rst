@@ -54,6 +54,7 @@ Loop parameters
 
 Ip is the mean of the up and down currents at V480, Kvco the slope between V480 - 30 mV and V480 + 30 mV, fn = sqrt(Ip Kvco / (N C1)) / 2 pi, zeta = Rp C1 wn / 2, f3 = 1 / (2 pi Rp C2), and the phase margin is that of the continuous third-order loop. The Gardner ratio is fn over Gardner's stability limit of the sampled loop at the corner's own Rp and C1, wn^2 < wi^2 / (pi (wi Rp C1 + pi)), with wi = 2 pi x 20 MHz. The rows hold the hardened fn under 2 MHz and its Gardner ratio under 0.8 at every corner. All figures are from the model bench in the CI run (block simulations at the corner).
 
+.. table loop_parameters, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
@@ -159,6 +160,7 @@ Lock
 
 Each lock run starts from vc = 0.8 V and runs 2.5 us in normal mode and 1.8 us hardened. Lock time is the first reference edge of a ten-cycle window in which every phase error is under 100 ps and every cycle-averaged vc is within 3 mV of the lock value, and after which every cycle stays so.
 
+.. table lock, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
@@ -200,6 +202,7 @@ Strike response
 
 The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
 
+.. table strike_response, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
@@ -283,6 +286,7 @@ Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves
 VCO
 ---
 
+.. table vco, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
@@ -342,6 +346,7 @@ Charge pump
 
 The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples at each corner, is held under 3 %.
 
+.. table charge_pump, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
