@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change step-study routed-pll test lock-tt strike-tt divider-bench strike-sweep plots signoff clean
+.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change step-study routed-pll test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -85,6 +85,10 @@ BUILD ?= build/signoff/kulm_clock
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/spec doc/img $(if $(CP),--cp $(CP))
+
+# the datasheet's corner tables, refilled in place from the same sign-off
+datasheet:
+	$(PYTHON) tools/datasheet.py $(BUILD) doc/datasheet.rst
 
 signoff: div layout
 	signoff run $(CONFIG)
