@@ -152,13 +152,13 @@ def fill(name, rows, printed, missing):
     return lines
 
 
-def table_end(lines, start, marker):
-    """Index of the first line after the list-table that starts at or after start."""
+def table_end(lines, start):
+    """Index of the first line after the list-table that follows the marker on the line before start."""
     index = start
     while index < len(lines) and not lines[index].strip():
         index += 1
     if index == len(lines) or lines[index].rstrip() != ".. list-table::":
-        raise DatasheetError(f"line {marker + 1}: no list-table follows the marker")
+        raise DatasheetError(f"line {start}: no list-table follows the marker")
     index += 1
     while index < len(lines) and lines[index].strip().startswith(":"):
         index += 1
@@ -168,7 +168,7 @@ def table_end(lines, start, marker):
     while index < len(lines) and lines[index].strip() and lines[index][0].isspace():
         index += 1
     if index == body:
-        raise DatasheetError(f"line {marker + 1}: the list-table after the marker has no rows")
+        raise DatasheetError(f"line {start}: the list-table after the marker has no rows")
     return index
 
 
@@ -190,7 +190,7 @@ def refill(lines, rows, printed):
         if name in seen:
             raise DatasheetError(f"line {index}: table {name} is marked twice")
         seen.add(name)
-        end = table_end(lines, index, index - 1)
+        end = table_end(lines, index)
         # blank lines between the marker and its table are kept
         while not lines[index].strip():
             out.append(lines[index])
