@@ -14,7 +14,7 @@ xvc4 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xvc5 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc6 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc7 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=1 l=20  $ sets kvco, which then falls as the resistor rises
+xrdeg sdeg vss vss sky130_fd_pr__res_high_po w=1 l=16  $ sets kvco, which then falls as the resistor rises
 
 * offset from vdd, (vdd - vgs) / r
 * a small share, because the ring itself now holds its speed within a few percent over the supply
@@ -28,9 +28,9 @@ xsv3 xa nref vss vss sky130_fd_pr__nfet_01v8 w=4.64 l=1 nf=1 ad=1.3456 as=1.3456
 * reference diode, fed 10 uA by the charge pump
 xnbias vco_bias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the unit of the offset, clamp and sink
 
-* fixed offset, 1.78 x the reference
+* fixed offset, 1.42 x the reference
 xof0 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
-xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=3 nf=1 ad=2.726 as=2.726 pd=19.38 ps=19.38  $ trims v480 to 0.795 V at tt
+xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ trims v480 to 0.80 V at tt
 
 * clamp itop, 6.4 x the reference
 * a copy of the bias current, so f_top follows no resistor
