@@ -123,3 +123,8 @@ f_top margin after the ring's wiring
 ------------------------------------
 
 The ring's estimated wiring (1.2 fF on the loop-back from stage 5, 0.6 fF on each other ring node, 0.2 fF on each starved source) took f_top from 596.2 to 544.1 MHz at tt, and below 530 MHz at ss_hot (506.1), ss_cold (517.9) and ff_cold (518.3 MHz). Raising the clamp from 5.4 to 6.45 units and the offset from 1.35 to 1.78 units brought every corner back inside the window, but not with 6 % left at each end. The spread of f_top over the corners grows with the clamp current, because the ring runs short of headroom at ss, 125 C and 1.62 V: from 5.4 to 6.45 units f_top rose 9.3 % at ss_hot and 14.2 % at ss_cold_hv, and the spread went from 9.3 % to 14.3 %, where 6 % at each end allows 10.3 %. With the VCO fed by the pump's own leg (DR20) the clamp was set to 6.4 units, the centre of the window, and f_top spans 553.1 to 633.9 MHz (``signoff sim ... vco`` on 908e465), 4.4 % and 4.1 % from the ends. A wider margin needs the clamp to track the ring's speed over the corners, or a ring with more headroom, not a new trim.
+
+Kvco lost to the offset
+-----------------------
+
+The first re-centring after the ring's wiring raised the V-to-I's fixed offset from 1.35 to 1.78 units to hold V480 at 0.795 V at tt. The vc branch then carried less current at V480, where its transconductance is lower, so Kvco fell from 811 to 690 MHz/V at tt and from 521 to 412 MHz/V at ss_hot. The damping fell with it (zeta 0.75 at tt and 0.68 at ff_cold, hardened), and the model's recovery moved away from the analytic second-order response at four corners instead of one: 13.3 % at tt, 62.1 % at ss_hot, 22.7 % at ss_cold and 17.2 % at ff_cold (``signoff sim ... model`` on 908e465). The vc branch's degeneration was cut from 20 to 16 squares and the offset to 1.42 units, which restores Kvco to 838 MHz/V at tt (497 to 1,083 MHz/V over the corners) with V480 at 0.799 V, and row model_analytic then misses only at ss_hot, as before the wiring (19.9 %, ``signoff sim ... vco model`` on ea71d0c).

@@ -128,6 +128,8 @@ The lock bench pauses its run at 1.5 us in normal mode and 0.9 us hardened, read
 
 The strike bench's runs with vc held last 300 ns instead of 420 ns. With the detector's reference input tied to div_out, the ring's frequency holds within 0.03 % from the first whole divider period, which ends 110 to 145 ns into the run (the level runs print each period's frequency; in the CI run of 0b57203 the periods differ by at most 0.03 % at every corner, the most at ff_cold). V480 is read over one divider period after 150 ns and the snapshot is taken before a div_out edge after 200 ns; at tt V480 reads 0.78213 V in hardened mode as with the 420 ns runs of the CI run of f7a1619 (0.782 V), and the other corners agree with that run to its three digits.
 
+The strike bench no longer reads V480 from two held runs at 0.75 and 0.90 V a corner. Its block simulations feed the VCO from the pump's own leg with the macro's wire loads, so their V480 lies within 0.1 mV of the macro's at tt (0.79536 against 0.79530 V, ``signoff sim ... strike --corner tt`` on 11b245f), and the snapshot runs start from it. Each held run was a 300 ns run of the whole macro, so the bench saves two of them at every corner.
+
 The vco bench sweeps vc on the V-to-I and ring with clk_div loaded by the cells on the routed divider's clock net and their wiring (``tools/div_clock_load.py``), and runs the whole routed divider only in a 230 ns deck at vc = vdd for ``divider_at_vco_top``. At tt its CPU fell from 482 s to 193 s, with every figure within 0.05 % of the old bench (``signoff sim ... vco --corner tt`` before and after d82aaa7). The block decks of the model and strike benches load the ring the same way.
 
 Step study
