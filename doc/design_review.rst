@@ -150,7 +150,7 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR28
      - The ring carries no estimated wiring, and f_top at ss_hot has 4.6 % left.
      - vco_top fails on the first drawn ring
-     - The ring's nodes carry estimated wiring in the schematic (1.2 fF on the loop-back, 0.6 fF on each other ring node, 0.2 fF on each starved source), which took 8.7 % off f_top at tt. The clamp went from 5.4 to 6.4 units and the offset from 1.35 to 1.78 units, so f_top spans 553 to 634 MHz over the corners and V480 reads 0.793 V at tt. That leaves 4.4 % to 530 MHz and 4.1 % to 660 MHz, short of the 6 % sought at each end, because f_top's spread over the corners grows with the clamp current (14.6 %, where 6 % at each end allows 10.3 %).
+     - The ring's nodes carry estimated wiring in the schematic (1.2 fF on the loop-back, 0.6 fF on each other ring node, 0.2 fF on each starved source), which took 8.7 % off f_top at tt. The clamp went from 5.4 to 6.4 units, the offset from 1.35 to 1.42 units and the vc branch's degeneration from 20 to 16 squares, which keeps Kvco near the loop's design values (design failures). f_top spans 553 to 634 MHz over the corners and V480 reads 0.799 V at tt. That leaves 4.4 % to 530 MHz and 4.1 % to 660 MHz, short of the 6 % sought at each end, because f_top's spread over the corners grows with the clamp current (14.6 %, where 6 % at each end allows 10.3 %).
      - Rows ``vco_top``, ``vco_v480``, ``vco_supply``, ``vco_low_end``, ``vco_high_end`` and ``divider_at_vco_top`` at every corner; the pending row ``dr28-ring-wiring`` for the margin.
    * - DR29
      - A fixed run length capped the lock time that a run could find at 2.0 us normal and 1.3 us hardened, under the row's 3 us.
