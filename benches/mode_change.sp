@@ -57,6 +57,8 @@ tran 5p 650n 0 20p
 let vclk = v(clk_out)
 let vhard = v(hard)
 wrdata mode_change.dat vclk vhard
+let tran_end_ns = time[length(time) - 1] * 1e9
+echo "tran_end_ns $&tran_end_ns"
 rusage time tranpoints accept rejected
 shell python3 $ROOT/tools/measure.py cpu
 .endc
