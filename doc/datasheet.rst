@@ -3,9 +3,9 @@ KULM-CLOCK datasheet
 
 KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz reference by N to the processor's core clock, 480 MHz at N = 24. It runs from 1.62 to 1.98 V and -40 to 125 C with no trim. A NAND phase-frequency detector drives a charge pump of four cascoded current-steering slices, whose dummy branch is held at the control voltage by a complementary-input folded-cascode buffer. The loop filter is C1 (60 pF) in series with Rp from vc to ground, and C2 (2 pF) from vc to ground. A current-starved five-stage ring runs from a V-to-I converter, and a synthesised divider closes the loop.
 
-The ``hard`` pin selects the strike-hardened loop. Four pump slices then run in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time.
+The ``hard`` pin selects the strike-hardened loop. Four pump slices then drive vc in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time. In normal mode the other three slices stay biased and steer their currents into the dummy branch, so the pin may change while the loop is locked.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit f7a1619 (the CI run). The README's results table is from the later CI run of 0b57203, whose lock times and strike figures match these; it names the figures that moved (those over the last ten cycles of the lock runs, which now end 0.8 us after lock, and f_top). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit 1869548 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads, the ring's own nodes included. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -28,7 +28,7 @@ Pins
      - divide ratio N, 16 to 31, held while the loop runs
    * - hard
      - in
-     - 1 selects the hardened loop
+     - 1 selects the hardened loop; may change while locked
    * - rst_n
      - in
      - divider reset, asserted low, released asynchronously and synchronised inside
@@ -45,9 +45,11 @@ Pins
 Operation
 ---------
 
-In lock the detector compares the rising edges of ``ref`` and ``div_out`` and gives an up and a down pulse of 0.27 to 0.49 ns every reference cycle (the reset pulse over the corners), so the pump has no dead zone. The divider divides by N = 2P + S, with P = n[4:1] from 8 to 15 and S = n[0]: a 2/3 prescaler runs at the VCO rate and a loadable 4-bit counter at half rate sets its modulus once an output cycle.
+In lock the detector compares the rising edges of ``ref`` and ``div_out`` and gives an up and a down pulse of 0.26 to 0.46 ns every reference cycle (the reset pulse over the corners), so the pump has no dead zone. The divider divides by N = 2P + S, with P = n[4:1] from 8 to 15 and S = n[0]: a 2/3 prescaler runs at the VCO rate and a loadable 4-bit counter at half rate sets its modulus once an output cycle.
 
 While ``rst_n`` is low, ``div_out`` is still and the detector pumps vc up to the V-to-I's clamp, so every start from reset begins at the VCO's top frequency f_top, which is held within 530 to 660 MHz, under the divider's limit. After the release the loop pulls the VCO down to N times the reference. A strike on an NMOS drain at vc pulls vc down, away from the clamp.
+
+The V-to-I's offset, clamp and sink mirror a reference diode of its own, fed by vco_bias, a cascoded 10 uA copy of ibias that the charge pump hands over. No bias node moves when ``hard`` changes: the idle slices' sources stay on pbias and ibias, and only their steering changes.
 
 Loop parameters
 ---------------
@@ -68,8 +70,8 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 40.48 / 40.52
      - 40.38 / 40.39
      - 40.31 / 40.45
-     - 40.59 / 40.63
-     - 40.61 / 40.65
+     - 40.59 / 40.64
+     - 40.61 / 40.64
    * - Ip up / down, hardened (uA)
      - 161.9 / 162.1
      - 161.5 / 161.5
@@ -89,41 +91,41 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 67.15 / 2.24
      - 53.20 / 1.77
    * - V480 (V)
-     - 0.797
-     - 0.831
+     - 0.799
+     - 0.848
+     - 0.879
      - 0.865
-     - 0.861
-     - 0.819
+     - 0.814
    * - Kvco at V480 (MHz/V)
-     - 813
-     - 522
-     - 672
-     - 818
-     - 1013
+     - 839
+     - 498
+     - 676
+     - 848
+     - 1083
    * - f_top (MHz)
-     - 594.8
-     - 552.9
-     - 573.2
-     - 607.1
-     - 564.5
+     - 615.5
+     - 546.7
+     - 571.6
+     - 629.0
+     - 606.0
    * - Reset pulse (ps)
-     - 337
-     - 470
-     - 482
-     - 327
-     - 270
+     - 324
+     - 457
+     - 449
+     - 310
+     - 261
    * - fn, normal / hardened (MHz)
-     - 0.761 / 1.523
-     - 0.576 / 1.151
-     - 0.653 / 1.306
-     - 0.723 / 1.446
-     - 0.904 / 1.808
+     - 0.773 / 1.547
+     - 0.562 / 1.124
+     - 0.655 / 1.310
+     - 0.736 / 1.472
+     - 0.934 / 1.869
    * - zeta, normal / hardened
-     - 0.80 / 0.81
-     - 0.80 / 0.81
-     - 0.85 / 0.85
-     - 0.94 / 0.94
-     - 0.72 / 0.72
+     - 0.82 / 0.82
+     - 0.78 / 0.79
+     - 0.85 / 0.86
+     - 0.95 / 0.96
+     - 0.74 / 0.74
    * - f3, normal / hardened (MHz)
      - 14.2 / 28.2
      - 10.8 / 21.3
@@ -131,34 +133,34 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 11.5 / 22.9
      - 19.0 / 37.7
    * - Kp, normal / hardened
-     - 0.384 / 0.775
-     - 0.290 / 0.586
-     - 0.348 / 0.701
-     - 0.426 / 0.857
-     - 0.407 / 0.818
+     - 0.396 / 0.800
+     - 0.276 / 0.558
+     - 0.350 / 0.705
+     - 0.441 / 0.888
+     - 0.435 / 0.874
    * - Phase margin, normal / hardened (deg)
-     - 64.5 / 64.7
-     - 64.4 / 64.7
-     - 65.7 / 65.9
-     - 67.6 / 67.7
-     - 61.3 / 61.5
+     - 64.9 / 65.1
+     - 63.8 / 64.1
+     - 65.8 / 65.9
+     - 67.9 / 68.0
+     - 62.3 / 62.5
    * - Gardner ratio, normal / hardened (hardened at most 0.8)
-     - 0.454 / 0.667
-     - 0.391 / 0.571
-     - 0.429 / 0.626
-     - 0.475 / 0.693
-     - 0.473 / 0.700
+     - 0.462 / 0.677
+     - 0.382 / 0.557
+     - 0.431 / 0.628
+     - 0.484 / 0.705
+     - 0.489 / 0.723
    * - Gardner ratio at N = 16, hardened
-     - 0.817
-     - 0.699
-     - 0.767
-     - 0.849
-     - 0.857
+     - 0.830
+     - 0.682
+     - 0.769
+     - 0.864
+     - 0.886
 
 Lock
 ----
 
-Each lock run starts from vc = 0.8 V and runs 2.5 us in normal mode and 1.8 us hardened. Lock time is the first reference edge of a ten-cycle window in which every phase error is under 100 ps and every cycle-averaged vc is within 3 mV of the lock value, and after which every cycle stays so.
+Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 3.5 us where lock is not yet found. Lock time is the first reference edge of a ten-cycle window in which every phase error is under 100 ps and every cycle-averaged vc is within 3 mV of the lock value, and after which every cycle stays so.
 
 .. table lock, filled by tools/datasheet.py
 .. list-table::
@@ -171,29 +173,29 @@ Each lock run starts from vc = 0.8 V and runs 2.5 us in normal mode and 1.8 us h
      - ss_cold_hv
      - ff_cold
    * - Lock time, normal / hardened (us), at most 3
-     - 1.705 / 0.555
-     - 1.555 / 0.805
-     - 1.305 / 0.705
-     - 1.155 / 0.555
-     - 1.555 / 0.655
+     - 1.055 / 0.555
+     - 1.355 / 0.755
+     - 1.105 / 0.605
+     - 1.405 / 0.305
+     - 0.855 / 0.505
    * - Output frequency, normal / hardened (MHz), 479.52 to 480.48
-     - 480.01 / 480.00
-     - 480.02 / 480.00
-     - 479.99 / 480.00
      - 480.00 / 480.00
-     - 480.00 / 480.00
+     - 479.97 / 479.99
+     - 479.98 / 479.99
+     - 480.02 / 480.01
+     - 480.03 / 480.01
    * - Phase error, last ten cycles, normal / hardened (ps), at most 100
-     - 58.8 / 8.1
-     - 37.1 / 15.6
-     - 7.2 / 23.9
-     - 58.9 / 3.7
-     - 73.1 / 25.2
+     - 55.6 / 44.8
+     - 63.1 / 56.4
+     - 15.3 / 11.4
+     - 61.1 / 37.3
+     - 77.2 / 47.6
    * - Static phase offset, normal / hardened (ps), stretch at most 50
-     - 52.7 / 5.2
-     - 29.4 / 14.8
-     - 5.7 / 23.4
-     - 57.7 / 0.4
-     - 70.2 / 16.7
+     - 53.9 / 39.5
+     - 49.6 / 53.6
+     - 7.4 / 7.6
+     - 50.5 / 32.2
+     - 62.2 / 41.5
 
 .. image:: img/lock.png
 
@@ -213,75 +215,114 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - ss_cold_hv
      - ff_cold
    * - Recovery, hardened: transistors / model (us), at most 1.2
-     - 0.102 / 0.084
-     - 0.132 / 0.105
-     - 0.116 / 0.095
-     - 0.102 / 0.089
-     - 0.089 / 0.068
+     - 0.100 / 0.084
+     - 0.136 / 0.105
+     - 0.114 / 0.094
+     - 0.099 / 0.088
+     - 0.087 / 0.067
    * - Recovery, normal: transistors / model (us)
-     - 0.200 / 0.184
-     - 0.239 / 0.217
-     - 0.220 / 0.202
-     - 0.208 / 0.193
-     - 0.161 / 0.155
+     - 0.202 / 0.183
+     - 0.256 / 0.214
+     - 0.225 / 0.202
+     - 0.203 / 0.191
+     - 0.171 / 0.154
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
-     - 16.9 / 7.9
-     - 20.7 / 9.5
-     - 18.3 / 8.2
-     - 13.2 / 7.2
-     - 23.5 / 3.5
+     - 16.4 / 9.3
+     - 23.1 / 16.4
+     - 17.2 / 10.6
+     - 11.4 / 5.9
+     - 22.4 / 9.7
    * - Recovery ratio, transistors, at most 0.6
-     - 0.509
-     - 0.550
-     - 0.527
-     - 0.492
-     - 0.554
+     - 0.496
+     - 0.533
+     - 0.506
+     - 0.488
+     - 0.507
    * - Peak, hardened / normal (mV), hardened at most 150
-     - 76.8 / 80.0
-     - 71.0 / 73.3
-     - 70.3 / 72.7
-     - 70.6 / 73.2
-     - 83.1 / 87.5
+     - 76.5 / 79.7
+     - 70.7 / 73.0
+     - 70.2 / 72.6
+     - 70.4 / 73.0
+     - 82.7 / 87.1
    * - Last cycle before the strike, hardened (mV / ps)
-     - 0.01 / 11.96
-     - -0.00 / -11.95
-     - -0.02 / -17.44
-     - 0.01 / 6.87
-     - -0.04 / 20.97
+     - 0.01 / 47.73
+     - 0.05 / 73.81
+     - -0.01 / 19.51
+     - 0.03 / 38.65
+     - -0.07 / 42.53
    * - V480 in the macro (V)
-     - 0.782
-     - 0.815
-     - 0.845
-     - 0.845
-     - 0.804
+     - 0.798
+     - 0.848
+     - 0.879
+     - 0.865
+     - 0.814
+   * - V480, block simulations against the macro (mV), at most 3
+     - 0.10
+     - 0.17
+     - 0.20
+     - 0.05
+     - 0.09
    * - Model bench, hardened: model / analytic (us)
-     - 0.084 / 0.083
-     - 0.105 / 0.091
-     - 0.095 / 0.088
-     - 0.089 / 0.089
-     - 0.068 / 0.070
+     - 0.084 / 0.084
+     - 0.105 / 0.087
+     - 0.094 / 0.088
+     - 0.088 / 0.088
+     - 0.067 / 0.073
    * - Model bench, normal: model / analytic (us)
-     - 0.184 / 0.161
-     - 0.217 / 0.176
-     - 0.202 / 0.171
-     - 0.193 / 0.170
-     - 0.155 / 0.139
+     - 0.183 / 0.162
+     - 0.214 / 0.170
+     - 0.202 / 0.172
+     - 0.191 / 0.169
+     - 0.154 / 0.143
    * - Model against analytic, hardened / normal (%), hardened at most 10
-     - 1.3 / 13.9
-     - 15.2 / 22.7
-     - 7.0 / 17.6
-     - 0.2 / 13.3
-     - 2.6 / 11.7
+     - 0.0 / 13.0
+     - 19.9 / 25.9
+     - 6.8 / 17.4
+     - 0.7 / 12.9
+     - 7.3 / 8.0
 
 .. image:: img/strike.png
 
-The model's hardened recovery must lie within 20 % of the transistors' at tt (row ``model_agreement``) and within 10 % of the analytic second-order response at every corner (row ``model_analytic``). The analytic response is continuous, while both the model and the transistors correct the phase once a reference period, and recovery is read from cycle averages against a 3 mV band. Where the deviation passes the band close to a reference edge, a small difference moves the crossing by a whole cycle. At ss_hot this puts the model 15.2 % from the analytic response, the one miss of that row (pending list, design failures). The model's peak is 88 mV against the transistors' 77 mV at tt, so the macro's vc node carries about 0.35 pF beyond C2 (0.2 pC over each peak), which the model leaves out.
+The model's hardened recovery must lie within 20 % of the transistors' at tt (row ``model_agreement``) and within 10 % of the analytic second-order response at every corner (row ``model_analytic``). The analytic response is continuous, while both the model and the transistors correct the phase once a reference period, and recovery is read from cycle averages against a 3 mV band. Where the deviation passes the band close to a reference edge, a small difference moves the crossing by a whole cycle. At ss_hot this puts the model 19.9 % from the analytic response, the one miss of that row (pending list, design failures). The model's peak is 88 mV against the transistors' 77 mV at tt, so the macro's vc node carries about 0.35 pF beyond C2 (0.2 pC over each peak), which the model leaves out.
 
-The model was swept over strike charge at the benches' strike time and over the strike time across one reference period at 0.2 pC, in both modes and both polarities (``make strike-sweep``, block parameters of ``signoff sim ... model --corner tt`` on f7a1619, results in ``strike_sweep.csv``). These sweeps gate nothing.
+The model was swept over strike charge at the benches' strike time and over the strike time across one reference period at 0.2 pC, in both modes and both polarities (``make strike-sweep``, block parameters of ``signoff sim ... model --corner tt`` on f7a1619, results in ``strike_sweep.csv``). That commit predates the re-centred V-to-I and the ring's wiring, whose Kvco at tt is 838 MHz/V against 813 then, and the sweep has not been run again. These sweeps gate nothing.
 
 Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves the band) through 84 ns at 0.2 pC to 177 ns at 1 pC in the hardened loop, and from 27 ns through 184 ns to 422 ns in the normal loop, for a hit on an NMOS drain. A hit of the other polarity differs by at most 8 ns at the benches' strike time. Over the strike time at 0.2 pC the hardened recovery spans 65 to 112 ns and the normal one 167 to 202 ns. One hardened case (PMOS polarity, 30 ns before an edge) never leaves the band, because the cycle average falls just inside it; the same cliff is described above.
 
 .. image:: img/strike_sweep.png
+
+Mode change
+-----------
+
+``hard`` may change while the loop is locked. Its two benches read the output's periods one by one. With vc held at 0.78 V and the pump's inputs still, the mode is raised at 150 ns and lowered at 400 ns; the row holds the largest move of any one period's frequency from the mean of the 100 ns before the toggle under 1 % at every corner (row ``mode_step``, the mode_change bench in the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - Output frequency, vc = 0.78 V (MHz)
+     - 464.4
+     - 444.7
+     - 412.7
+     - 408.5
+     - 443.7
+   * - Largest move, mode raised / lowered (%), at most 1
+     - 0.11 / 0.13
+     - 0.08 / 0.08
+     - 0.12 / 0.15
+     - 0.13 / 0.18
+     - 0.13 / 0.17
+
+In a 1.2 us run of the same bench at tt, made before the VCO was re-centred, single periods with the mode still spread over 0.075 % (467.29 to 467.64 MHz), so much of each move is the reading's own spread. Before the idle slices were kept biased, the move was 79.8 % at tt.
+
+``make mode-change`` locks the whole PLL hardened from vc = 0.8 V, lowers ``hard`` at 1.5 us and raises it again at 2.5 us, and ends at 3.3 us. Each divider edge is paired with the reference edge that it followed before the toggle, so a slip would read as a phase error of a whole reference period.
+
+MODE_CHANGE_TABLE
 
 VCO
 ---
@@ -297,47 +338,47 @@ VCO
      - ss_cold_hv
      - ff_cold
    * - At vc = 0.5 V (MHz), at most 480
-     - 293.4
-     - 315.9
-     - 312.8
-     - 284.2
-     - 267.3
+     - 288.3
+     - 308.9
+     - 304.3
+     - 276.7
+     - 262.2
    * - At vc = 1.1 V (MHz), at least 480
-     - 595.5
-     - 553.5
-     - 573.4
-     - 607.5
-     - 565.5
+     - 618.5
+     - 551.2
+     - 577.3
+     - 630.0
+     - 608.2
    * - f_top, vc = vdd (MHz), 530 to 660
-     - 596.2
-     - 554.6
-     - 576.2
-     - 610.8
-     - 566.0
+     - 619.7
+     - 553.3
+     - 580.8
+     - 633.9
+     - 609.0
    * - V480 (V), 0.65 to 0.95
-     - 0.797
-     - 0.831
+     - 0.799
+     - 0.848
+     - 0.879
      - 0.865
-     - 0.861
-     - 0.819
+     - 0.814
    * - Kvco at V480 (MHz/V)
-     - 811
-     - 521
-     - 671
-     - 818
-     - 1012
+     - 838
+     - 497
+     - 674
+     - 847
+     - 1082
    * - Frequency over 1.62 to 1.98 V at V480 (%), at most 5
-     - 3.52
-     - 1.85
-     - 1.74
-     - 1.67
-     - 1.38
+     - 2.19
+     - 1.93
+     - 2.57
+     - 2.30
+     - 1.25
    * - Routed divider's ratio at f_top, 23.9 to 24.1
-     - 23.996
-     - 23.994
-     - 23.994
-     - 23.991
-     - 23.991
+     - 24.000
+     - 24.000
+     - 24.000
+     - 24.000
+     - 24.000
 
 .. image:: img/vco_tuning.png
 
@@ -357,20 +398,20 @@ The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples a
      - ss_cold_hv
      - ff_cold
    * - CP mismatch, normal / hardened (%), at most 3
-     - 1.61 / 1.42
-     - 1.44 / 1.23
-     - 2.11 / 1.88
-     - 1.89 / 1.64
-     - 1.91 / 1.68
+     - 1.85 / 1.05
+     - 1.68 / 0.93
+     - 2.08 / 1.47
+     - 2.15 / 1.25
+     - 2.19 / 1.26
    * - Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60
-     - 85.6 / 79.5 / 79.5
-     - 86.1 / 79.6 / 76.5
-     - 86.8 / 80.7 / 80.1
-     - 86.9 / 79.7 / 79.8
-     - 86.4 / 78.9 / 78.5
+     - 85.6 / 79.6 / 79.8
+     - 85.7 / 79.8 / 77.2
+     - 86.6 / 80.9 / 80.4
+     - 86.9 / 79.8 / 80.0
+     - 86.5 / 79.0 / 78.8
    * - Buffer tracking (mV), at most 20
      - 0.70
-     - 1.16
+     - 1.21
      - 1.33
      - 0.55
      - 1.01
@@ -380,7 +421,7 @@ The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples a
 Supply current
 --------------
 
-The supply current is the mean over the last ten reference cycles of each lock run, normal / hardened, in mA: tt 0.738 / 0.859, ss_hot 0.713 / 0.835, ss_cold 0.652 / 0.773, ss_cold_hv 0.748 / 0.870, ff_cold 0.773 / 0.895. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench.
+The supply current is the mean over the last ten reference cycles of each lock run, normal / hardened, in mA: tt 0.906 / 0.918, ss_hot 0.880 / 0.891, ss_cold 0.815 / 0.825, ss_cold_hv 0.918 / 0.931, ff_cold 0.941 / 0.954. The two modes draw nearly the same, because the idle slices stay biased in normal mode. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench.
 
 Area
 ----
@@ -394,7 +435,7 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - Area (um2)
      - Source
    * - kulm_cp
-     - 31,851
+     - 37,919
      - drawn layout
    * - kulm_cpbuf
      - 21,760
@@ -412,7 +453,7 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - 33,400
      - estimated, 12 units of 49.85 um and one of 31.47 um
    * - kulm_vtoi
-     - 7,600
+     - 10,200
      - estimated
    * - kulm_vco
      - 470
@@ -421,8 +462,8 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - 1,400
      - estimated
    * - macro
-     - about 120,000
-     - estimated, the blocks' sum of 99,300 and a fifth more for the wiring between them and the guard rings
+     - about 130,000
+     - estimated, the blocks' sum of 108,000 and a fifth more for the wiring between them and the guard rings
 
 The loop-filter capacitors are MIM between metal 3 and metal 4 and could be placed over other blocks; the estimate does not assume it.
 
@@ -452,7 +493,7 @@ The slacks are from the CI run of 0b57203, on the flow with the clock tree and p
 Whole PLL on the routed divider
 -------------------------------
 
-CI runs the lock and strike benches on the synthesised divider, because the routed netlist makes every whole-PLL run dearer (30 % with its first clock tree and port buffers, 54 cells; 16 % trimmed to 39 cells, run-time record), and CI has no room for it. The CI run of 530e8f7 ran them at every corner on the 54-cell routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
+The runs of this section predate the charge pump's steering drives, the V-to-I's own reference and the ring's wiring, and neither has been run again on the present circuit. CI runs the lock and strike benches on the synthesised divider, because the routed netlist makes every whole-PLL run dearer (30 % with its first clock tree and port buffers, 54 cells; 16 % trimmed to 39 cells, run-time record), and CI has no room for it. The CI run of 530e8f7 ran them at every corner on the 54-cell routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
 
 .. list-table::
    :header-rows: 1

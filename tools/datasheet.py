@@ -97,6 +97,8 @@ TABLES = {
         Row("Last cycle before the strike, hardened (mV / ps)",
             strike("prestrike_dev_hard_mv", "prestrike_phase_hard_ps"), 2),
         Row("V480 in the macro (V)", strike("v480_hard_v"), 3),
+        Row("V480, block simulations against the macro (mV), at most 3",
+            (Figure("strike", "v480_gap_mv", "v480_agreement"),), 2),
         Row("Model bench, hardened: model / analytic (us)",
             model("recovery_model_hard_us", "recovery_analytic_hard_us"), 3),
         Row("Model bench, normal: model / analytic (us)",

@@ -109,6 +109,8 @@ LINES = (
     Line("f_top, Vc = vdd (MHz), project row", "530 to 660", (vco("f_top_mhz", "vco_top"),), 1),
     Line("V480, vco bench (V), project row", "0.65 to 0.95", (vco("v480_v", "vco_v480"),), 3),
     Line("V480 in the macro, strike bench (V)", "", (strike("v480_hard_v"),), 3),
+    Line("V480, block simulations against the macro (mV), project row", "at most 3",
+         (strike("v480_gap_mv", "v480_agreement"),), 2),
     Line("Frequency over 1.62 to 1.98 V at V480 (%), project row", "at most 5",
          (vco("supply_shift_pct", "vco_supply"),), 2),
     Line("Kvco at V480 (MHz/V)", "", (vco("kvco_mhz_per_v"),), 0),
@@ -116,6 +118,8 @@ LINES = (
     Line("CP mismatch, 30 samples, normal / hardened (%)", "at most 3", (cp(0), cp(1)), 2),
     Line("Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg)", "at least 60", (buffer(0.5), buffer(0.8), buffer(1.1)), 1),
     Line("Buffer tracking (mV)", "at most 20", (Figure("buffer", "track_error_mv", "buffer_tracking"),), 2),
+    Line("Output period's move at a mode change, vc held (%), project row", "at most 1",
+         (Figure("mode_change", "mode_step_pct", "mode_step"),), 2),
 )
 
 

@@ -17,47 +17,49 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit be848cc with an empty HOME, on 2026-12-24 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 72 minutes from build to verdict and 530 CPU minutes, and exited 0. Every cell equals that of the earlier CI run of 0b57203 to the digits shown (`tools/results.py --compare`). The PLL's configuration ended SIGNOFF OPEN: 28 of its 29 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the model's sweeps, the whole PLL on the routed divider, and the areas, from the earlier CI run of f7a1619.
+Every figure below is from one `.ci/run` on a clean clone of commit 1869548 with an empty HOME, on 2026-12-24 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 90 minutes from build to verdict and 648 CPU minutes, and exited 0. Four whole-PLL runs of `make mode-change` and `make lock-from-reset` ran beside it at nice 19 and took about one core of the eight. The PLL's configuration ended SIGNOFF OPEN: 30 of its 31 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps, the whole PLL on the routed divider, and the areas.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock time, normal / hardened (us) | at most 3 | 1.705 / 0.555 | 1.555 / 0.805 | 1.305 / 0.705 | 1.155 / 0.555 | 1.555 / 0.655 |
-| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.01 / 480.01 | 480.01 / 480.01 | 479.97 / 479.99 | 480.00 / 479.99 | 480.00 / 480.00 |
-| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 60.7 / 11.3 | 38.7 / 15.5 | 26.8 / 29.4 | 57.4 / 9.6 | 73.3 / 25.0 |
-| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 52.8 / 6.8 | 33.4 / 11.6 | 7.6 / 25.0 | 56.2 / 3.4 | 68.7 / 16.7 |
-| Supply current, hardened (mA) | at most 2 (row at tt) | 0.859 | 0.835 | 0.773 | 0.870 | 0.895 |
-| Hardened recovery (us) | at most 1.2 | 0.102 | 0.132 | 0.116 | 0.102 | 0.089 |
-| Normal recovery (us) |  | 0.200 | 0.239 | 0.220 | 0.208 | 0.160 |
-| Recovery ratio | at most 0.6 | 0.509 | 0.552 | 0.525 | 0.492 | 0.555 |
-| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.8 / 80.0 | 71.0 / 73.4 | 70.3 / 72.7 | 70.6 / 73.2 | 83.1 / 87.5 |
-| Model recovery, hardened (us), strike bench |  | 0.084 | 0.105 | 0.095 | 0.089 | 0.068 |
-| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.9 | 20.9 | 18.2 | 13.3 | 23.6 |
-| Hardened fn (MHz), model bench | at most 2 | 1.523 | 1.152 | 1.306 | 1.446 | 1.808 |
-| Hardened fn over Gardner's limit | at most 0.8 | 0.667 | 0.571 | 0.627 | 0.693 | 0.700 |
-| Model against analytic, hardened (%) | at most 10 | 1.3 | 15.2 | 7.0 | 0.2 | 2.7 |
-| VCO at Vc = 0.5 V (MHz) | at most 480 | 293.4 | 316.0 | 312.8 | 284.1 | 267.3 |
-| VCO at Vc = 1.1 V (MHz) | at least 480 | 595.5 | 553.5 | 573.4 | 607.5 | 565.5 |
-| f_top, Vc = vdd (MHz), project row | 530 to 660 | 596.5 | 554.8 | 576.5 | 611.2 | 566.4 |
-| V480, vco bench (V), project row | 0.65 to 0.95 | 0.797 | 0.831 | 0.865 | 0.861 | 0.819 |
-| V480 in the macro, strike bench (V) |  | 0.782 | 0.815 | 0.845 | 0.845 | 0.804 |
-| Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 3.52 | 1.86 | 1.74 | 1.67 | 1.38 |
-| Kvco at V480 (MHz/V) |  | 812 | 521 | 671 | 817 | 1012 |
+| Lock time, normal / hardened (us) | at most 3 | 1.055 / 0.555 | 1.355 / 0.755 | 1.105 / 0.605 | 1.405 / 0.305 | 0.855 / 0.505 |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 479.97 / 479.99 | 479.98 / 479.99 | 480.02 / 480.01 | 480.03 / 480.01 |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 55.6 / 44.8 | 63.1 / 56.4 | 15.3 / 11.4 | 61.1 / 37.3 | 77.2 / 47.6 |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 53.9 / 39.5 | 49.6 / 53.6 | 7.4 / 7.6 | 50.5 / 32.2 | 62.2 / 41.5 |
+| Supply current, hardened (mA) | at most 2 (row at tt) | 0.918 | 0.891 | 0.825 | 0.931 | 0.954 |
+| Hardened recovery (us) | at most 1.2 | 0.100 | 0.136 | 0.114 | 0.099 | 0.087 |
+| Normal recovery (us) |  | 0.202 | 0.256 | 0.225 | 0.203 | 0.171 |
+| Recovery ratio | at most 0.6 | 0.496 | 0.533 | 0.506 | 0.488 | 0.507 |
+| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.5 / 79.7 | 70.7 / 73.0 | 70.2 / 72.6 | 70.4 / 73.0 | 82.7 / 87.1 |
+| Model recovery, hardened (us), strike bench |  | 0.084 | 0.105 | 0.094 | 0.088 | 0.067 |
+| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.4 | 23.1 | 17.2 | 11.4 | 22.4 |
+| Hardened fn (MHz), model bench | at most 2 | 1.547 | 1.124 | 1.310 | 1.472 | 1.869 |
+| Hardened fn over Gardner's limit | at most 0.8 | 0.677 | 0.557 | 0.628 | 0.705 | 0.723 |
+| Model against analytic, hardened (%) | at most 10 | 0.0 | 19.9 | 6.8 | 0.7 | 7.3 |
+| VCO at Vc = 0.5 V (MHz) | at most 480 | 288.3 | 308.9 | 304.3 | 276.7 | 262.2 |
+| VCO at Vc = 1.1 V (MHz) | at least 480 | 618.5 | 551.2 | 577.3 | 630.0 | 608.2 |
+| f_top, Vc = vdd (MHz), project row | 530 to 660 | 619.7 | 553.3 | 580.8 | 633.9 | 609.0 |
+| V480, vco bench (V), project row | 0.65 to 0.95 | 0.799 | 0.848 | 0.879 | 0.865 | 0.814 |
+| V480 in the macro, strike bench (V) |  | 0.798 | 0.848 | 0.879 | 0.865 | 0.814 |
+| V480, block simulations against the macro (mV), project row | at most 3 | 0.10 | 0.17 | 0.20 | 0.05 | 0.09 |
+| Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 2.19 | 1.93 | 2.57 | 2.30 | 1.25 |
+| Kvco at V480 (MHz/V) |  | 838 | 497 | 674 | 847 | 1082 |
 | Routed divider's ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
-| CP mismatch, 30 samples, normal / hardened (%) | at most 3 | 1.61 / 1.42 | 1.44 / 1.23 | 2.11 / 1.88 | 1.89 / 1.64 | 1.91 / 1.68 |
-| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.5 / 79.5 | 86.1 / 79.6 / 76.5 | 86.8 / 80.7 / 80.1 | 86.9 / 79.7 / 79.8 | 86.4 / 78.9 / 78.5 |
-| Buffer tracking (mV) | at most 20 | 0.70 | 1.16 | 1.33 | 0.55 | 1.01 |
+| CP mismatch, 30 samples, normal / hardened (%) | at most 3 | 1.85 / 1.05 | 1.68 / 0.93 | 2.08 / 1.47 | 2.15 / 1.25 | 2.19 / 1.26 |
+| Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.6 / 79.8 | 85.7 / 79.8 / 77.2 | 86.6 / 80.9 / 80.4 | 86.9 / 79.8 / 80.0 | 86.5 / 79.0 / 78.8 |
+| Buffer tracking (mV) | at most 20 | 0.70 | 1.21 | 1.33 | 0.55 | 1.01 |
+| Output period's move at a mode change, vc held (%), project row | at most 1 | 0.13 | 0.08 | 0.15 | 0.18 | 0.17 |
 
-Against the CI run of f7a1619 every lock time, recovery, peak and ratio is the same within the tolerances of the step study (run-time record). The figures over the last ten cycles moved, because a lock run now ends 0.8 us after its lock edge instead of at a fixed 2.5 us (1.8 us hardened), so at the corners that lock early they are read earlier in the settling tail: the phase error by up to 19.6 ps (ss_cold, normal, 7.2 to 26.8 ps), the static phase offset by up to 4.0 ps (ss_hot, normal) and fout by 0.02 MHz (ss_cold, normal). f_top moved by 0.3 to 0.4 MHz and the divider's ratio at f_top came to 24.00 at every corner, because the vco bench now reads f_top in a deck that starts at vc = vdd on the trimmed routed divider instead of 20 ns after a step. The static phase offset is a stretch row and gates nothing. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row. The model's fn, Gardner ratio and analytic error come from the model bench, which simulates the blocks at the corner and runs the loop model.
+Against the CI run of be848cc the pump, the V-to-I and the VCO changed (design review DR20, DR23, DR27 and DR28), so most figures moved. The ring now carries its estimated wiring, and the V-to-I was re-centred for it: f_top spans 553 to 634 MHz, and Kvco and V480 lie close to their earlier values, so the recoveries moved by at most 17 ns, the peaks by at most 0.4 mV and the recovery ratio by at most 0.048 (ff_cold). The lock times moved by -0.70 to +0.25 us (normal mode at tt, 1.055 against 1.705 us). The hardened static phase offset rose from 3.4 to 25.0 ps to 7.6 to 53.6 ps, most likely because each slice's new steering drive switches its up and down currents at slightly different times, which the hardened loop has four times over; the detector bench's up_skew at tt moved from 6.1 to -11.8 ps with the drive, and the source is not traced yet (pending row `dr19-fixed-charge`). The supply current rose by 0.05 to 0.06 mA: the ring needs more current at 480 MHz with its wiring, the steering drives switch every cycle, and the pump's vco_bias leg adds 10 uA. The static phase offset is a stretch row and gates nothing. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row. The model's fn, Gardner ratio and analytic error come from the model bench, which simulates the blocks at the corner and runs the loop model.
 
-Two readings of V480 differ by 15 to 20 mV at every corner: the vco bench feeds the V-to-I from its own copy of the charge pump's reference diode and reads each frequency within 150 ns of a fresh start or a step, while the strike bench reads it inside the whole macro after 290 ns, and its value is where the loop itself settles: 0.78213 V at tt in the CI run of 700e7a2, against a cycle-averaged Vc of 0.78213 V over the last ten cycles of the normal-mode lock run at tt (`signoff sim ... lock --corner tt` on 4f87900). The cause of the difference is not isolated; both lie well inside the row's 0.65 to 0.95 V.
+The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.05 to 0.20 mV over the corners. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (single runs at tt with vc held at 0.80 V, design review DR20).
 
 ## Drawn core
 
-The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from `signoff run signoff/CELL.toml` on commit 285e5ba; in the CI runs of ae8e5a6 and 700e7a2 all four configurations ended SIGNOFF PASS (DRC, LVS, extraction and every row):
+The charge pump, its buffer, the Rp segments and the mode switch are drawn by one Magic Tcl script each in `layout/` (`make layout`), and every whole-PLL row runs on their extracted netlists (capacitance only). The other blocks are simulated as schematics, with estimated loads on the wires between blocks. Each drawn block has its own configuration of kind analog, run by CI. The figures are from the CI run, in which all four configurations ended SIGNOFF PASS (DRC, LVS, extraction and every row):
 
 | Block | Area | Row | Worst over the five corners | Centroid rows |
 |---|---|---|---|---|
-| kulm_cp | 31,851 um2 | mismatch, 30 samples, both modes, out 0.5 to 1.1 V, at most 3 % | 2.11 % (ss_cold, normal) | up and down sources and cascodes, 0.000 pitch |
+| kulm_cp | 37,919 um2 | mismatch, 30 samples, both modes, out 0.5 to 1.1 V, at most 3 % | 2.19 % (ff_cold, normal) | up and down sources and cascodes, 0.000 pitch |
 | kulm_cpbuf | 21,760 um2 | phase margin alone, Vc 0.5, 0.8, 1.1 V, at least 60 deg | 81.0 deg (ff_cold, 0.8 V) | NMOS and PMOS input pairs, 0.000 pitch |
 | kulm_rp | 175 um2 | tap ratio, 0.475 to 0.525 | 0.500 | Rseg1 about the common centre, 0.000 pitch |
 | kulm_modesw | 185 um2 | on-resistance at m within 50 mV of vss, at most 140 Ohm | 37.9 Ohm (ss_hot) | |
@@ -93,15 +95,21 @@ The divider's testbenches run in Icarus on the RTL with the kit's Verilog models
 
 In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top.
 
+## Mode change
+
+`hard` may change while the loop is locked. The idle pump slices keep their sources on pbias and ibias and steer their currents into the dummy branch, and the V-to-I has its own reference diode on vco_bias, which the mode never touches. The mode_change bench holds vc, raises and lowers `hard`, and reads every output period; row `mode_step` holds the largest move under 1 % (results table). `make mode-change` locks the whole PLL hardened, lowers `hard` at 1.5 us and raises it at 2.5 us, at tt and ss_cold:
+
+MODE_CHANGE_TABLE
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the three crossings the corner ranges allow (fast and hot at low supply, and passives against transistors). Every figure was met; the figures are in `doc/crossings.rst`.
 
 ## Run time
 
-The CI run took 72 minutes from build to verdict on 8 cores and 530 CPU minutes, against 75 minutes and 578 CPU minutes for the CI run of 0b57203 and 98 minutes for that of f7a1619. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took 523 core-minutes of ngspice CPU by the processes' own figures (faults apart): the strike bench 311, the lock bench 174, the vco bench 26, the model bench 5, and the charge pump's 300 mismatch samples 4.5, with 2.9 more for the 300 of the pump's own configuration (run-time record).
+The CI run took 90 minutes from build to verdict on 8 cores and 648 CPU minutes, against 72 minutes and 530 CPU minutes for the CI run of be848cc. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took at least 609 core-minutes of ngspice CPU by the processes' own figures, faults included (80 of the 485 logs print no figure that the tool reads): the strike bench 350, the lock bench 195, the vco bench 33, the mode-change bench 14, the model bench 9, and the charge pump's 300 mismatch samples 7 (`tools/run_time.py` on the CI run's folders; the mode-change bench's own CPU lines, because its deck printed no end time until the next commit). Most of the rise is the charge pump: its steering drives add 64 devices and their wiring to the extracted netlist, and a whole-PLL run at tt now costs 0.67 to 0.70 core-seconds a simulated nanosecond against 0.53 to 0.56. The strike bench no longer runs its two held level runs a corner, and the mode-change bench adds 14 core-minutes.
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the same CI run the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 485 of the 523 core-minutes.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
 
 ## Running it
 
