@@ -105,8 +105,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR19
      - The drawn pump adds a fixed charge per cycle: the static phase offset in normal mode is 52.7 ps at tt and 70.2 ps at ff_cold against 11.0 ps with every block a schematic.
      - stretch offset missed, phase-error margin
-     - Open. The cp bench is to print the net charge per locked cycle on the schematic and the extracted block, and the source to be mended in the layout or the circuit.
-     - Stretch row ``static_phase_offset`` at every corner (missed in normal mode); the pending row ``dr19-fixed-charge``.
+     - Open. The cp bench is to print the net charge per locked cycle on the schematic and the extracted block, and the source to be mended in the layout or the circuit. Since each pump slice has its own steering drive (DR23), the hardened offset has grown too (7.6 to 53.6 ps in the CI run of 1869548, against 3.4 to 25.0 ps), while the detector's own skew is 0.7 ps at tt.
+     - Stretch row ``static_phase_offset`` at every corner (missed in normal mode at three corners and hardened at ss_hot); the pending row ``dr19-fixed-charge``.
    * - DR20
      - The vco bench reads V480 15 to 20 mV above where the macro settles, so the model's block parameters are off.
      - model parameters, model error
