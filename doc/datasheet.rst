@@ -322,7 +322,41 @@ In a 1.2 us run of the same bench at tt, made before the VCO was re-centred, sin
 
 ``make mode-change`` locks the whole PLL hardened from vc = 0.8 V, lowers ``hard`` at 1.5 us and raises it again at 2.5 us, and ends at 3.3 us. Each divider edge is paired with the reference edge that it followed before the toggle, so a slip would read as a phase error of a whole reference period.
 
-MODE_CHANGE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and toggle
+     - Phase error, last ten cycles before (ps)
+     - Largest phase error after (ps)
+     - Cycle slips
+     - Back under 100 ps after (us)
+     - Output periods (MHz)
+   * - tt, lowered at 1.5 us
+     - 45.5
+     - 120.8
+     - 0
+     - 0.105
+     - 478.5 to 481.1
+   * - tt, raised at 2.5 us
+     - 51.7
+     - 82.4
+     - 0
+     - never over 100 ps
+     - 476.7 to 482.1
+   * - ss_cold, lowered at 1.5 us
+     - 12.0
+     - 84.7
+     - 0
+     - never over 100 ps
+     - 478.6 to 480.8
+   * - ss_cold, raised at 2.5 us
+     - 24.2
+     - 38.2
+     - 0
+     - never over 100 ps
+     - 477.7 to 481.1
+
+The runs are ``make mode-change`` on ea71d0c, the circuit of the CI run. The output periods are the frequency of each single clk_out period from the toggle to the next toggle or the end of the run.
 
 VCO
 ---
