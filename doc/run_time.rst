@@ -112,7 +112,9 @@ The four blocks still to be drawn (detector, capacitors, V-to-I and VCO) will ad
 
 The CI run of be848cc, with the charge pump's benches on a ramp (below), took 72 minutes from build to verdict and 530 CPU minutes. Its ngspice processes printed, for the PLL's configuration, 311 core-minutes for the strike bench, 174 for the lock bench, 26 for the vco bench, 5 for the model bench and 4.5 for the pump's 300 samples, with 2.9 for the 300 samples of the pump's own configuration and 6.5 for the faults (sums of each deck's ``measure.py cpu`` line; ``tools/run_time.py`` could not read that run's pump logs, whose transients printed no end time, which abb863d mends). The identical whole-PLL runs took 12 to 18 % more CPU than in the CI run of 0b57203, for example 1,389 against 1,177 s for the hardened lock run at tt with the same 126,709 time points, and the vco bench 26 against 22 core-minutes by the same sums. The machine's speed under a full load, with eight whole-PLL runs of about 640 MB each side by side, therefore moves CI by as much as the pump's saving of 92 core-minutes.
 
-The strike bench's two runs with vc held at fixed levels could go once the vco bench's V480 agrees with the macro's within 3 mV; they are 0.6 of its 6.6 simulated microseconds a corner.
+The strike bench's two runs with vc held at fixed levels went once the block simulations' V480 agreed with the macro's within 3 mV (0.05 to 0.20 mV over the corners in the CI run of 1869548); they were 0.6 of its 6.6 simulated microseconds a corner.
+
+The CI run of 1869548 took 90 minutes from build to verdict and 648 CPU minutes, while four whole-PLL runs outside CI took about one core beside it at nice 19. By ``tools/run_time.py`` its ngspice processes took at least 609 core-minutes: 350 for the strike bench, 195 for the lock bench, 33 for the vco bench, 9 for the model bench, 7 for the pump's 300 samples and 11 for the faults, and the new mode-change bench 14 by its own CPU lines (its deck printed no end time in that run). Between the two runs the charge pump gained a steering drive in each slice (64 devices and their wiring in the extracted netlist) and the vco bench and block decks gained the pump as the V-to-I's reference. A whole-PLL run at tt now costs 0.67 to 0.70 core-seconds a simulated nanosecond against 0.53 to 0.56 in the CI run of be848cc: the strike bench at tt 6.0 simulated microseconds for 68.9 core-minutes against 6.6 for 61.6, and the hardened lock run at tt the same 1.355 us for 15.9 against 12.0 core-minutes. How much of that rise is the larger netlist and how much the machine's speed under load was not separated.
 
 The pump's sweeps
 -----------------
