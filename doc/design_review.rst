@@ -66,7 +66,7 @@ The plan was read against the specification before any circuit existed, by revie
      - A start from reset begins at the VCO's top frequency, where a routed divider may miss counts and hold vc at the rail.
      - PLL never locks from reset
      - f_top bounded to 530 to 660 MHz by a clamp mirrored from ibias; the divider is routed by the kit's stock OpenROAD flow, closed at 1.36 ns with a 5 % derate, and its routed netlist, with each net's extracted capacitance to ground (``tools/div_routed.tcl``), replaces the synthesised one in the vco bench; a lock run from reset at ss_cold. In the lock and strike benches the routed netlist kept CI from finishing in two hours, so they run the synthesised one (pending list, design failures).
-     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner on the routed netlist; rows ``divider_period`` and ``divider_setup_slack``; the lock and strike benches at every corner on the routed netlist once, in the CI run of 530e8f7 (datasheet); ``make lock-from-reset`` at ss_cold in both modes (README: 2.805 us normal, 1.205 us hardened after the release, on the synthesised netlist).
+     - Rows ``vco_top`` and ``divider_at_vco_top`` at every corner on the routed netlist; rows ``divider_period`` and ``divider_setup_slack``; the lock and strike benches at every corner on the routed netlist once, in the CI run of 530e8f7 (datasheet); ``make lock-from-reset`` at ss_cold in both modes (README: 2.555 us normal, 1.205 us hardened after the release, on the synthesised netlist, cf1e162).
    * - DR12
      - A slow chip at 1.98 V and -40 C cannot reach 480 MHz when the V-to-I current does not follow vdd.
      - lock fails at high supply

@@ -95,6 +95,19 @@ The divider's testbenches run in Icarus on the RTL with the kit's Verilog models
 
 Both runs are on the circuit of the CI run (2026-12-24). In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top. Against the runs before the pump's and V-to-I's changes (ae8e5a6 and 700e7a2), the normal-mode lock came 0.25 us sooner and the hardened one at the same 1.205 us.
 
+## Mode change
+
+`hard` may change while the loop is locked. The idle pump slices keep their sources on pbias and ibias and steer their currents into the dummy branch, and the V-to-I has its own reference diode on vco_bias, which the mode never touches. The mode_change bench holds vc, raises and lowers `hard`, and reads every output period; row `mode_step` holds the largest move under 1 % (results table). `make mode-change` locks the whole PLL hardened, lowers `hard` at 1.5 us and raises it at 2.5 us, at tt and ss_cold:
+
+| Corner | Toggle | Phase error before (ps) | Largest phase error after (ps) | Cycle slips | Back under 100 ps after | Output periods (MHz) |
+|---|---|---|---|---|---|---|
+| tt | lowered at 1.5 us | 45.5 | 120.8 | 0 | 0.105 us | 478.5 to 481.1 |
+| tt | raised at 2.5 us | 51.7 | 82.4 | 0 | never over | 476.7 to 482.1 |
+| ss_cold | lowered at 1.5 us | 12.0 | 84.7 | 0 | never over | 478.6 to 480.8 |
+| ss_cold | raised at 2.5 us | 24.2 | 38.2 | 0 | never over | 477.7 to 481.1 |
+
+The phase error before a toggle is the largest over its last ten reference cycles. The runs are `make mode-change` on ea71d0c, the circuit of the CI run (2026-12-24). Before the repair, raising `hard` while locked at tt sent the VCO to 65 MHz and then to 694 MHz, and the divider's edges slipped by half a reference period.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the three crossings the corner ranges allow (fast and hot at low supply, and passives against transistors). Every figure was met; the figures are in `doc/crossings.rst`.
