@@ -318,7 +318,7 @@ Mode change
      - 0.13 / 0.18
      - 0.13 / 0.17
 
-In a 1.2 us run of the same bench at tt, made before the VCO was re-centred, single periods with the mode still spread over 0.075 % (467.29 to 467.64 MHz), so much of each move is the reading's own spread. Before the idle slices were kept biased, the move was 79.8 % at tt.
+In a 1.2 us version of the same bench at tt, run on the circuit of 811d2f2 before the VCO was re-centred and not committed, single periods with the mode still spread over 0.075 % (467.29 to 467.64 MHz), so much of each move is the reading's own spread. Before the idle slices were kept biased, the move was 79.8 % at tt.
 
 ``make mode-change`` locks the whole PLL hardened from vc = 0.8 V, lowers ``hard`` at 1.5 us and raises it again at 2.5 us, and ends at 3.3 us. Each divider edge is paired with the reference edge that it followed before the toggle, so a slip would read as a phase error of a whole reference period.
 

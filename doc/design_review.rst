@@ -110,7 +110,7 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR20
      - The vco bench reads V480 15 to 20 mV above where the macro settles, so the model's block parameters are off.
      - model parameters, model error
-     - Most of the gap went with DR27's repair. What was left was isolated at tt with vc held at 0.80 V: fed from an ideal 10 uA, the VCO ran 1.87 MHz slower than fed by the pump's own leg (2.3 mV of V480), the macro's wire loads took 0.5 MHz off, and the deck's settling moved V480 by 0.13 mV. The VCO deck of the block simulations now takes its reference from the pump's leg, with the pump idle, and carries the macro's wire loads; its V480 reads 0.79536 V at tt against 0.7953 V for the macro. The strike bench takes its first V480 from that deck in place of two held runs a corner.
+     - Most of the gap went with DR27's repair. What was left was isolated at tt with vc held at 0.80 V, in scratch decks on the circuit of 811d2f2 (before the ring's wiring) that are not kept in the project: fed from an ideal 10 uA, the VCO ran 1.87 MHz slower than fed by the pump's own leg (2.3 mV of V480), the macro's wire loads took 0.5 MHz off, and the deck's settling moved V480 by 0.13 mV. The VCO deck of the block simulations now takes its reference from the pump's leg, with the pump idle, and carries the macro's wire loads; its V480 reads 0.79536 V at tt against 0.7953 V for the macro. The strike bench takes its first V480 from that deck in place of two held runs a corner.
      - Row ``v480_agreement`` (``v480_gap_mv``, printed by the strike bench at every corner); row ``model_agreement``.
    * - DR21
      - model_analytic is missed at ss_hot, where the 3 mV band sits on the tail of the response.

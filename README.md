@@ -51,7 +51,7 @@ Every figure below is from one `.ci/run` on a clean clone of commit 1869548 with
 
 Against the CI run of be848cc the pump, the V-to-I and the VCO changed (design review DR20, DR23, DR27 and DR28), so most figures moved. The ring now carries its estimated wiring, and the V-to-I was re-centred for it: f_top spans 553 to 634 MHz, and Kvco and V480 lie close to their earlier values, so the recoveries moved by at most 17 ns, the peaks by at most 0.4 mV and the recovery ratio by at most 0.048 (ff_cold). The lock times moved by -0.70 to +0.25 us (normal mode at tt, 1.055 against 1.705 us). The hardened static phase offset rose from 3.4 to 25.0 ps to 7.6 to 53.6 ps, and the cause is not traced yet (pending row `dr19-fixed-charge`). The detector's own up/down skew reads 0.7 ps at tt (`signoff sim ... pfd --corner tt` on 1869548), so the charge most likely comes from the pump, whose slices now switch through steering drives of their own, four of them in hardened mode. The supply current rose by 0.05 to 0.06 mA: the ring needs more current at 480 MHz with its wiring, the steering drives switch every cycle, and the pump's vco_bias leg adds 10 uA. The static phase offset is a stretch row and gates nothing. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row. The model's fn, Gardner ratio and analytic error come from the model bench, which simulates the blocks at the corner and runs the loop model.
 
-The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.05 to 0.20 mV over the corners. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (single runs at tt with vc held at 0.80 V, design review DR20).
+The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.05 to 0.20 mV over the corners. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (scratch decks at tt with vc held at 0.80 V, on the circuit of 811d2f2 before the ring's wiring; the decks are not kept in the project; design review DR20).
 
 ## Drawn core
 
