@@ -51,7 +51,7 @@ xtb6 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
-xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 65 uA at about 2.7 uA/sq
+xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 64 uA at about 2.7 uA/sq
 xpa xa pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnx xa xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries up to itop
 xnx2 py xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
