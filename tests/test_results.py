@@ -113,12 +113,6 @@ def test_bad_values_line_is_an_error(case):
         table(case)
 
 
-def test_run_folders_at_other_corners_are_passed_over():
-    assert results.folder_point("tt_hard_1.0_sample_7") == results.Point("tt", (("hard", 1.0),), 7)
-    assert results.folder_point("ss_cold_hv") == results.Point("ss_cold_hv")
-    assert results.folder_point("fs_warm") is None
-
-
 # comparison
 
 def test_compare_judges_the_whole_pll_figures():

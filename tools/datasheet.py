@@ -6,8 +6,8 @@
 ROOT is the output folder of one configuration (build/signoff/kulm_clock). A table to refill
 follows a comment line `.. table NAME, filled by tools/datasheet.py`; the list-table after it,
 up to the first blank line after its rows, is written afresh and every other line is kept. The
-figures are read as tools/results.py reads them, and a figure that the run lacks is written as
-missing. With --check the file is left alone and the change is printed as a diff.
+figures are read by tools/runs.py, and a figure that the run lacks is written as missing. With
+--check the file is left alone and the change is printed as a diff.
 
 Exit 1 when a marker names no known table, a figure is missing, or with --check when the file
 would change; 2 when an input can't be read.
@@ -21,8 +21,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import results  # noqa: E402
-from results import CORNERS, Figure  # noqa: E402
+import runs  # noqa: E402
+from runs import CORNERS, Figure  # noqa: E402
 
 MARKER = re.compile(r"^\.\. table (\w+), filled by tools/datasheet\.py$")
 
@@ -53,7 +53,7 @@ def strike(*names):
 
 
 def modes(name, row):
-    return (results.lock(name, row, 0), results.lock(name, row, 1))
+    return (runs.lock(name, row, 0), runs.lock(name, row, 1))
 
 
 TABLES = {
@@ -108,20 +108,20 @@ TABLES = {
              Figure("model", "analytic_error_normal_pct")), 1),
     )),
     "vco": Table("Figure", (
-        Row("At vc = 0.5 V (MHz), at most 480", (results.vco("f_vc_low_mhz", "vco_low_end"),), 1),
-        Row("At vc = 1.1 V (MHz), at least 480", (results.vco("f_vc_high_mhz", "vco_high_end"),), 1),
-        Row("f_top, vc = vdd (MHz), 530 to 660", (results.vco("f_top_mhz", "vco_top"),), 1),
-        Row("V480 (V), 0.65 to 0.95", (results.vco("v480_v", "vco_v480"),), 3),
-        Row("Kvco at V480 (MHz/V)", (results.vco("kvco_mhz_per_v"),), 0),
+        Row("At vc = 0.5 V (MHz), at most 480", (runs.vco("f_vc_low_mhz", "vco_low_end"),), 1),
+        Row("At vc = 1.1 V (MHz), at least 480", (runs.vco("f_vc_high_mhz", "vco_high_end"),), 1),
+        Row("f_top, vc = vdd (MHz), 530 to 660", (runs.vco("f_top_mhz", "vco_top"),), 1),
+        Row("V480 (V), 0.65 to 0.95", (runs.vco("v480_v", "vco_v480"),), 3),
+        Row("Kvco at V480 (MHz/V)", (runs.vco("kvco_mhz_per_v"),), 0),
         Row("Frequency over 1.62 to 1.98 V at V480 (%), at most 5",
-            (results.vco("supply_shift_pct", "vco_supply"),), 2),
+            (runs.vco("supply_shift_pct", "vco_supply"),), 2),
         Row("Routed divider's ratio at f_top, 23.9 to 24.1",
-            (results.vco("div_ratio_top", "divider_at_vco_top"),), 3),
+            (runs.vco("div_ratio_top", "divider_at_vco_top"),), 3),
     )),
     "charge_pump": Table("Figure", (
-        Row("CP mismatch, normal / hardened (%), at most 3", (results.cp(0), results.cp(1)), 2),
+        Row("CP mismatch, normal / hardened (%), at most 3", (runs.cp(0), runs.cp(1)), 2),
         Row("Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60",
-            (results.buffer(0.5), results.buffer(0.8), results.buffer(1.1)), 1),
+            (runs.buffer(0.5), runs.buffer(0.8), runs.buffer(1.1)), 1),
         Row("Buffer tracking (mV), at most 20", (Figure("buffer", "track_error_mv", "buffer_tracking"),), 2),
     )),
 }
@@ -143,7 +143,7 @@ def fill(name, rows, printed, missing):
         for corner in CORNERS:
             cells = []
             for figure in row.figures:
-                value = results.value(figure, corner, rows, printed)
+                value = runs.value(figure, corner, rows, printed)
                 if value is None:
                     missing.append(f"table {name}, '{row.title}': "
                                    f"{figure.bench}.{figure.name} at {where(figure, corner)}")
@@ -209,9 +209,9 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="print the diff and leave the file alone")
     args = parser.parse_args(argv)
     try:
-        rows, printed = results.read_roots([args.root])
+        rows, printed = runs.read_roots([args.root])
         text = args.datasheet.read_text()
-    except (results.InputError, OSError) as error:
+    except (runs.InputError, OSError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 2
     lines = text.splitlines()
@@ -220,6 +220,9 @@ def main(argv=None):
     except DatasheetError as error:
         print(f"datasheet.py: {args.datasheet}: {error}", file=sys.stderr)
         return 1
+    except runs.InputError as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 2
     new_text = "\n".join(new_lines) + ("\n" if text.endswith("\n") else "")
     for one in missing:
         print(f"datasheet.py: missing {one}", file=sys.stderr)

@@ -159,6 +159,7 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 | `tools/div_flow.sh`, `tools/div_routed.tcl` | the divider's flow and its routed netlist for ngspice |
 | `tools/div_clock_load.py` | the cells and wiring on the routed divider's clock net, the load of the vco bench's sweep and the block benches' ring |
 | `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches, and the lock run's continuation |
+| `tools/runs.py` | the figures in a sign-off's run folders, read once for the results table and the datasheet |
 | `tools/results.py` | the results table above from a sign-off's run folders |
 | `tools/centroid.py` | centroid offsets of matched groups, read from a drawn layout |
 | `tools/snapshot.py` | every node voltage of the macro at one instant of a run, as `.ic` lines for the strike bench |
