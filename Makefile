@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change step-study routed-pll test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
+.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change routed-pll test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -48,11 +48,6 @@ lock-from-reset: div layout
 # the locked loop's mode lowered and raised, outside CI
 mode-change: div layout
 	signoff sim $(CONFIG) mode_change_pll --corner tt,ss_cold --out build/mode_change
-
-# the whole-PLL benches under each step setting against a 5 ps reference, at tt and ff_cold
-# (STUDY_CORNERS); hours on 8 cores, and taken up where it stopped
-step-study: div layout
-	tclsh tools/step_study.tcl $(SETTINGS)
 
 crossings: div layout
 	bash tools/crossings.sh

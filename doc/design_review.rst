@@ -136,7 +136,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The levers of the plan reach about 0.64 of the cost where 45 minutes needs 0.45.
      - CI budget, room for the blocks still to be drawn
      - The study tried device bypass, a 50 ps step limit and a looser tolerance on the lock bench, and 50 and 100 ps step limits on the strike bench; none held against the 5 ps reference (design failures). The vco bench runs the routed divider only at vc = vdd. The routed divider's clock tree and port buffers were trimmed (54 cells to 39) with its timing closed. The routed divider stays out of the whole-PLL benches in CI, whose profile leaves no room for it, and ``make routed-pll`` runs them on it.
-     - ``make step-study`` (``tools/step_study.tcl``, ``tools/step_compare.py``) and its table in the run-time record; the profile and budget there; the pending row ``divider-routed-pll``.
+     - The step study's tables in the run-time record, run by ``tools/step_study.tcl`` (held by commit b71de9c) and compared by ``tools/step_compare.py``; the profile and budget there; the pending row ``divider-routed-pll``.
    * - DR26
      - Loose study tolerances could pass a setting that fails model_agreement, and a lock time moves in 50 ns steps.
      - a wrong setting chosen

@@ -137,7 +137,7 @@ The vco bench sweeps vc on the V-to-I and ring with clk_div loaded by the cells 
 Step study
 ----------
 
-``make step-study`` runs the lock bench in both modes and the strike bench under named settings at tt and ff_cold, and ``tools/step_compare.py`` compares each with a reference run of a 5 ps step limit and a relative tolerance of 1e-4. A setting holds where, over the reference's locked tail (from its lock edge to the shorter run's end), every cycle's phase error lies within 2 ps and every cycle average within 0.2 mV of the reference's, the lock time is the same cycle (or one cycle apart where the reference's deciding cycle lies within those tolerances of 100 ps or 3 mV), and the last-ten-cycle phase error, offset and fout lie within 2 ps, 2 ps and 0.01 MHz. For the strike bench, recovery must lie within 1 ns and the peak within 1 mV.
+The study ran the lock bench in both modes and the strike bench under named settings at tt and ff_cold with ``make step-study``, whose driver ``tools/step_study.tcl`` ran each bench and setting as a ``signoff sim`` into ``build/step_study/SETTING/BENCH/CORNER``. ``tools/step_compare.py`` compared each run with a reference run of a 5 ps step limit and a relative tolerance of 1e-4. The driver and its make target were removed once the study was recorded here; commit b71de9c holds them (``git show b71de9c:tools/step_study.tcl``). A setting holds where, over the reference's locked tail (from its lock edge to the shorter run's end), every cycle's phase error lies within 2 ps and every cycle average within 0.2 mV of the reference's, the lock time is the same cycle (or one cycle apart where the reference's deciding cycle lies within those tolerances of 100 ps or 3 mV), and the last-ten-cycle phase error, offset and fout lie within 2 ps, 2 ps and 0.01 MHz. For the strike bench, recovery must lie within 1 ns and the peak within 1 mV.
 
 The lock bench was studied on b568c7e. Settings other than the present one were compared at tt only, because each failed there. The runs shared the machine unevenly, so cost is given as time points, which is what a setting changes; settings without bypass evaluate every device at every point and cost about the same per point.
 

@@ -162,7 +162,7 @@ def show(setting, bench, run, cost, reference_cost, rows):
 
 
 def setting(root):
-    """The setting's name from SETTING/BENCH/CORNER, as make step-study lays its runs out."""
+    """The setting's name from SETTING/BENCH/CORNER, as the step study laid its runs out."""
     return root.parent.parent.name if len(root.parts) >= 3 else root.name
 
 

@@ -116,7 +116,7 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 The CI run took 90 minutes from build to verdict on 8 cores and 648 CPU minutes, against 72 minutes and 530 CPU minutes for the CI run of be848cc. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took at least 609 core-minutes of ngspice CPU by the processes' own figures, faults included (80 of the 485 logs print no figure that the tool reads): the strike bench 350, the lock bench 195, the vco bench 33, the mode-change bench 14, the model bench 9, and the charge pump's 300 mismatch samples 7 (`tools/run_time.py` on the CI run's folders; the mode-change bench's own CPU lines, because its deck printed no end time until the next commit). Most of the rise is the charge pump: its steering drives add 64 devices and their wiring to the extracted netlist, and a whole-PLL run at tt now costs 0.67 to 0.70 core-seconds a simulated nanosecond against 0.53 to 0.56. The strike bench no longer runs its two held level runs a corner, and the mode-change bench adds 14 core-minutes.
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
 
 ## Running it
 
@@ -138,7 +138,6 @@ The tests of the measurement, loop, centroid and snapshot code:
 | `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/` |
 | `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
 | `make crossings` | the crossing runs, outside CI |
-| `make step-study` | the whole-PLL benches under each step setting against a 5 ps reference, outside CI (`SETTINGS=`, `STUDY_CORNERS=`) |
 | `make routed-pll` | the lock and strike rows on the routed divider at every corner, outside CI |
 | `make layout-png` | the pictures in `doc/img/` |
 
@@ -165,7 +164,7 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 | `tools/snapshot.py` | every node voltage of the macro at one instant of a run, as `.ic` lines for the strike bench |
 | `tools/crossings.sh` | the crossing runs of `make crossings` |
 | `tools/run_time.py` | the run-time profile of a sign-off, from the CPU and time points that each deck prints |
-| `tools/step_study.tcl`, `tools/step_compare.py` | the step study of `make step-study` and its comparison with the reference |
+| `tools/step_compare.py` | two whole-PLL runs compared cycle by cycle, as the step study compared each setting with its reference |
 | `tests/` | pytest cases of the Python tools and their inputs, the divider's testbenches, and planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
