@@ -45,3 +45,23 @@ def test_gated_clock_is_refused(tmp_path):
     cells, capacitance = div_clock_load.read_routed(routed)
     with pytest.raises(ValueError, match="gates the clock net"):
         div_clock_load.clock_load(cells, capacitance, PINS)
+
+
+def test_output_buffer_from_its_flop(tmp_path):
+    routed = tmp_path / "routed.spice"
+    routed.write_text(ROUTED.replace("vdd div_out sky130", "vdd div_q sky130").replace(
+        ".ends", "x5 div_q vss vss vdd vdd div_out sky130_fd_sc_hd__clkbuf_8\ncw5 div_q vss 0.2f\ncw6 div_out vss 0.7f\n.ends"))
+    cells, capacitance = div_clock_load.read_routed(routed)
+    assert div_clock_load.output_buffer(cells, capacitance, PINS) == [
+        "x5 q vss vss vdd vdd div_out sky130_fd_sc_hd__clkbuf_8",
+        "cw_q q vss 0.2f",
+        "cw_div_out div_out vss 0.7f",
+    ]
+
+
+def test_output_without_one_buffer_is_refused(tmp_path):
+    routed = tmp_path / "routed.spice"
+    routed.write_text(ROUTED)
+    cells, capacitance = div_clock_load.read_routed(routed)
+    with pytest.raises(ValueError, match="not one"):
+        div_clock_load.output_buffer(cells, capacitance, PINS)

@@ -1,11 +1,13 @@
-"""The load that the routed divider puts on its clock input, as a subcircuit.
+"""The load that the routed divider puts on its clock input, and the buffer that drives its
+output, as two subcircuits.
 
     div_clock_load.py ROUTED OUT
 
 From ROUTED (build/div/kulm_div_routed.spice), every kit cell that the clock net drives, through
 the clock tree's buffers down to the flops' clock pins, with the extracted capacitance of each of
 those nets. The flops' other inputs are tied to a rail, and their outputs keep only their own
-net's capacitance.
+net's capacitance. The second subcircuit is the single-input cell that drives div_out, from its
+input port q, with the extracted capacitance of both nets; a co-simulated divider drives q.
 """
 
 import os
@@ -90,6 +92,30 @@ def clock_load(cells, capacitance, pins):
     return lines, wires, sum(role == "leaf" for _, _, role in loads.values())
 
 
+def output_buffer(cells, capacitance, pins):
+    drivers = []
+    for name, kind, nodes in cells:
+        if kind not in pins:
+            raise ValueError(f"cell {name}: {kind} is not a sky130_fd_sc_hd cell")
+        named = dict(zip(pins[kind], nodes))
+        if any(pin in OUTPUTS and named[pin] == "div_out" for pin in named):
+            drivers.append((name, kind, named))
+    if len(drivers) != 1:
+        raise ValueError(f"div_out is driven by {len(drivers)} cells, not one")
+    name, kind, named = drivers[0]
+    inputs = [pin for pin in named if pin not in SUPPLIES and pin not in OUTPUTS]
+    if len(inputs) != 1:
+        raise ValueError(f"cell {name} ({kind}) driving div_out has {len(inputs)} inputs, not one")
+    source = named[inputs[0]]
+    nodes = [SUPPLIES.get(pin, "q" if named[pin] == source and pin not in OUTPUTS else named[pin]) for pin in pins[kind]]
+    lines = [f"{name} {' '.join(nodes)} {kind}"]
+    for net, node in ((source, "q"), ("div_out", "div_out")):
+        if net not in capacitance:
+            raise ValueError(f"net {net} has no extracted capacitance")
+        lines.append(f"cw_{node} {node} vss {capacitance[net]}")
+    return lines
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__.strip(), file=sys.stderr)
@@ -97,7 +123,9 @@ def main(argv):
     routed, out = Path(argv[1]), Path(argv[2])
     try:
         cells, capacitance = read_routed(routed)
-        lines, wires, flops = clock_load(cells, capacitance, kit_pins())
+        pins = kit_pins()
+        lines, wires, flops = clock_load(cells, capacitance, pins)
+        buffer = output_buffer(cells, capacitance, pins)
     except (OSError, ValueError, KeyError) as error:
         print(f"div_clock_load.py: {error}", file=sys.stderr)
         return 1
@@ -112,6 +140,11 @@ def main(argv):
         *lines,
         *wires,
         ".ends kulm_div_clock_load",
+        "",
+        "* the cell that drives div_out, from the flop output q",
+        ".subckt kulm_div_output_buffer q div_out vdd vss",
+        *buffer,
+        ".ends kulm_div_output_buffer",
     ]
     out.write_text("\n".join(text) + "\n")
     print(f"{out.name}: {len(lines) - flops} tree cells, {flops} flops, {len(wires)} net capacitors")
