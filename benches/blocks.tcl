@@ -74,6 +74,14 @@ proc simulate {names {may_fail {}}} {
     foreach name $names {
         set rc [string trim [read_file [file join $::dir $name.rc]]]
         set log [read_file [file join $::dir $name.log]]
+
+        # the co-simulated divider's late clock edges (DR37), counted and then no failure
+        set ::reversals($name) {}
+        foreach {line from to} [regexp -all -line -inline \
+                {^Error: time reversal \(([-+.eE0-9]+)->([-+.eE0-9]+)\) in Icarus Shim VPI!$} $log] {
+            lappend ::reversals($name) [expr {$from - $to}]
+        }
+        regsub -all -line {^Error: time reversal \(.*$} $log "" log
         foreach measure $may_fail {
             regsub -all -line "^Error: measure +$measure +.*$" $log "" log
         }
@@ -81,6 +89,63 @@ proc simulate {names {may_fail {}}} {
             fail "$name failed (exit $rc), see $::dir/$name.log"
         }
     }
+}
+
+# The routed divider's clk_div to div_out delay at each corner, in seconds, and d_cosim's own
+# delay, which makes the co-simulated divider's the same (DR33). Both were read from the two
+# dividers side by side on one 480 MHz clock with 100 ps edges, d_cosim's delay at 1 ns.
+array set div_delay {
+    tt         0.718e-9
+    ss_hot     1.357e-9
+    ss_cold    1.481e-9
+    ss_cold_hv 0.843e-9
+    ff_cold    0.444e-9
+}
+array set div_cosim_delay {
+    tt         0.304n
+    ss_hot     0.868n
+    ss_cold    0.998n
+    ss_cold_hv 0.404n
+    ff_cold    0.043n
+}
+
+# the divider of a whole-PLL deck: co-simulated (1) or the routed netlist's transistors (0),
+# KULM_DIVIDER=cosim or transistors overriding the bench's choice
+proc divider_cosim {default} {
+    if {![info exists ::env(KULM_DIVIDER)]} {return $default}
+    switch -- $::env(KULM_DIVIDER) {
+        cosim {return 1}
+        transistors {return 0}
+    }
+    fail "KULM_DIVIDER is cosim or transistors, not $::env(KULM_DIVIDER)"
+}
+
+# the divider's parameters in a deck, and for the co-simulated one the compiled netlist beside
+# the deck, where d_cosim looks for it
+proc divider_params {cosim} {
+    set corner $::env(SIGNOFF_CORNER)
+    if {![info exists ::div_cosim_delay($corner)]} {fail "no co-simulation delay for corner $corner"}
+    if {$cosim} {
+        set vvp [file join $::root build div kulm_div_cosim.vvp]
+        if {![file exists $vvp]} {fail "$vvp is missing, run make div"}
+        file delete [file join $::dir kulm_div_cosim.vvp]
+        file link -symbolic [file join $::dir kulm_div_cosim.vvp] $vvp
+    }
+    return ".param div_cosim=$cosim div_cosim_delay=$::div_cosim_delay($corner)\n"
+}
+
+# netlists that the co-simulated divider adds to a deck
+proc divider_includes {cosim} {
+    if {!$cosim} {return {}}
+    return [list [file join $::root build div kulm_div_clock_load.spice] [file join $::root benches kulm_div_cosim.spice]]
+}
+
+# late clock edges of the co-simulated divider over the named decks: how many, and the largest
+proc reversal_figures {names} {
+    set all {}
+    foreach name $names {lappend all {*}$::reversals($name)}
+    set largest [expr {[llength $all] ? [tcl::mathfunc::max {*}$all] : 0}]
+    return "div_reversals = [llength $all]\ndiv_reversal_max_ps = [format %.3f [expr {$largest * 1e12}]]"
 }
 
 # a figure printed as "name = value" by a deck

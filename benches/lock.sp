@@ -42,7 +42,7 @@ cdiv div_out 0 5f
 .ic v(xpll.xpfd.xfup.s1)={vdd} v(xpll.xpfd.xfup.s2)={vdd} v(xpll.xpfd.xfup.s3)={vdd} v(xpll.xpfd.xfup.s4)=0 v(xpll.xpfd.xfup.qb)={vdd}
 .ic v(xpll.xpfd.xfdn.s1)={vdd} v(xpll.xpfd.xfdn.s2)={vdd} v(xpll.xpfd.xfdn.s3)={vdd} v(xpll.xpfd.xfdn.s4)=0 v(xpll.xpfd.xfdn.qb)={vdd}
 
-* step settings, which make step-study varies
+* step settings (the run-time record has their study)
 .param tmax=20p bypass=0 rtol=1e-3 gear=0
 .csparam step_limit={tmax}
 .csparam device_bypass={bypass}
@@ -90,6 +90,5 @@ end
 let tran_end_ns = time[length(time) - 1] * 1e9
 echo "tran_end_ns $&tran_end_ns"
 rusage time tranpoints accept rejected
-shell python3 $ROOT/tools/measure.py cpu
 .endc
 .end

@@ -57,6 +57,5 @@ let vclk = v(clk_out)
 let idd = i(vmacro)
 wrdata lock.dat vref vdiv vctl vclk idd
 rusage time tranpoints accept rejected
-shell python3 $ROOT/tools/measure.py cpu
 .endc
 .end

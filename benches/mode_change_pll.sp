@@ -57,6 +57,5 @@ wrdata mode_change_pll.dat vref vdiv vctl vclk vhard
 let tran_end_ns = time[length(time) - 1] * 1e9
 echo "tran_end_ns $&tran_end_ns"
 rusage time tranpoints accept rejected
-shell python3 $ROOT/tools/measure.py cpu
 .endc
 .end

@@ -1,16 +1,3 @@
-# KULM-CLOCK strike bench: both modes from the locked state, strike at 0.2 us, 2.5 us each
-#
-# Started by signoff in the project's root at one corner. Steps:
-#   1. the model's block parameters (benches/blocks.tcl), V480 among them from the VCO fed by
-#      the pump's own leg
-#   2. in each mode, a run of the macro with vc held at that V480 and the detector's reference
-#      input tied to div_out, so the detector and pump do what they do in lock; every node is
-#      read 5 ns before a div_out edge after 200 ns (tools/snapshot.py)
-#   3. the two modes in parallel from their snapshots, with vc at the macro's own V480 after one
-#      Newton step from the held run's frequency, x = m = 0 and the reference edges at
-#      5 ns + k x 50 ns, then tools/measure.py
-#   4. the loop model with the block parameters, and its recovery against the transistors'
-
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
@@ -20,18 +7,10 @@ set vdd $env(SIGNOFF_VDD)
 set target_mhz 480.0
 set release 2e-9
 
-# step settings of the whole-PLL decks, which make step-study varies
-set settings {tmax 20p bypass 0 rtol 1e-3 gear 0}
-foreach {name default} $settings {
-    set key SIGNOFF_[string toupper $name]
-    set step($name) [expr {[info exists env($key)] ? $env($key) : $default}]
-}
+# step settings of the whole-PLL decks (the run-time record has their study)
+set step(tmax) 20p
 proc step_options {} {
-    global step
-    set text "option reltol=$step(rtol)\n"
-    if {$step(bypass)} {append text "option bypass=1\n"}
-    if {$step(gear)} {append text "option method=gear\n"}
-    return $text
+    return "option reltol=1e-3\n"
 }
 
 # after each transient, for the run-time profile
@@ -41,10 +20,14 @@ rusage time tranpoints accept rejected}
 source [file join $root benches blocks.tcl]
 spice_init
 
+# the divider co-simulated at every corner, in the held runs too, whose clk_div edges time
+# the strike runs' release
+set cosim [divider_cosim 1]
+
 # the macro and its bench surroundings, shared by every deck
-proc macro {hard {snapshot ""}} {
-    global root release
-    set text ".include $root/cells/kulm_clock.spice\n"
+proc macro {hard {snapshot ""} {start 0}} {
+    global root release cosim
+    set text "[divider_params $cosim].include $root/cells/kulm_clock.spice\n"
     append text {
 vbench vdd_bench 0 {vdd}
 vmacro vdd_bench vdd 0
@@ -66,7 +49,7 @@ cdiv div_out 0 5f
         append text "vrst rst_src 0 pwl(0 0 [format %.4gn [expr {$release * 1e9}]] 0 [format %.4gn [expr {$release * 1e9 + 0.1}]] {vdd})\n"
         append text "[ring_start]\n"
     } else {
-        append text "vrst rst_src 0 {vdd}\n.include $snapshot\n"
+        append text "vrst rst_src 0 pwl(0 0 [format %.4gn [expr {$start * 1e9}]] 0 [format %.4gn [expr {$start * 1e9 + 0.1}]] {vdd})\n.include $snapshot\n"
     }
     append text "rrst rst_src rst_n 1k\n"
     return $text
@@ -94,59 +77,41 @@ proc detector_start {} {
 # lock, and the frequency holds within 0.03 % from the first whole divider period, which ends
 # 110 to 145 ns into the run at every corner. With the reference held low instead, the down
 # current stayed on from the first div_out edge and the VCO took 300 ns to settle. Every node
-# is written to the raw file from 180 ns on.
+# is written to the raw file from 180 ns on, and div_out and clk_div to 320 ns, past the div_out
+# edge 55 ns after the snapshot, for the release.
 proc held {name vc hard raw} {
     set half [expr {$::vdd / 2}]
     write_deck $name "strike bench" "[macro $hard]
 rtie div_out ref 100
 vhold xpll.vc 0 $vc
 .control
-[step_options]tran 5p 300n 180n $::step(tmax)
+[step_options]tran 5p 320n 180n $::step(tmax)
 $::usage
 meas tran ta when v(div_out)=$half rise=1 td=150n
 meas tran tb when v(div_out)=$half rise=2 td=150n
 let f_mhz = 24/(tb - ta)/1e6
 print f_mhz
 set wr_singlescale
+set wr_vecnames
 let vdiv = v(div_out)
-wrdata $name.div vdiv
+let vclk = v(xpll.clk_div)
+wrdata $name.div vdiv vclk
 write $raw
-.endc"
+.endc" [divider_includes $::cosim]
 }
 
-# output frequency over each whole divider period of a held run, and its end time
-proc settling {name} {
-    set rises {}
-    set last {}
-    foreach line [split [read_file [file join $::dir $name.div]] \n] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]} continue
-        lassign $line time level
-        if {$last ne "" && [lindex $last 1] < $::vdd / 2 && $level >= $::vdd / 2} {
-            lassign $last t0 v0
-            lappend rises [expr {$t0 + ($::vdd / 2 - $v0) * ($time - $t0) / ($level - $v0)}]
-        }
-        set last $line
-    }
-    set text "settling of $name, MHz over each divider period (edge ns):"
-    foreach t0 [lrange $rises 0 end-1] t1 [lrange $rises 1 end] {
-        append text [format " %.3f (%.1f)" [expr {24 / ($t1 - $t0) / 1e6}] [expr {$t1 * 1e9}]]
-    }
-    puts $text
-}
-
-# 1. block parameters, the first estimate of V480 among them
+# block parameters, the first estimate of V480 among them
 set blocks [block_parameters]
 set estimate [dict get $blocks v480]
 set slope [expr {[dict get $blocks kvco] / 1e6}]
 set highest [expr {[dict get $blocks f_top] / 1e6}]
 
-# 2. a snapshot of each mode at the estimate, and one Newton step from its own frequency
+# a snapshot of each mode at the estimate, and one Newton step from its own frequency
 foreach mode {hard normal} hard {1 0} {
     held snap_$mode $estimate $hard snap_$mode.raw
 }
 simulate {snap_hard snap_normal}
 foreach mode {hard normal} {
-    settling snap_$mode
     set f [figure snap_$mode f_mhz]
     # a frequency at the clamp has no V480
     if {abs($f - $target_mhz) > 0.02 * $target_mhz || ($target_mhz > $highest && $f <= $highest)} {
@@ -160,12 +125,24 @@ foreach mode {hard normal} {
     file delete [file join $dir snap_$mode.raw]
     puts "v480_${mode}_v = [format %.5f $v480($mode)]"
     puts "snapshot_${mode}_ns = [format %.3f [expr {$taken * 1e9}]]"
+    if {[catch {exec python3 [file join $root tools measure.py] held $dir snap_$mode $taken \
+            $div_delay($env(SIGNOFF_CORNER)) 2>@ stderr} held]} {
+        fail "measure.py: $held"
+    }
+    regexp -line {^settling .*$} $held settling
+    puts $settling
+    if {![regexp -line {^release_ns = (\S+)$} $held -> start] || ![string is double -strict $start]} {
+        fail "no release time for $mode"
+    }
+    set start_ns($mode) $start
+    puts "release_${mode}_ns = $start"
 }
 
-# 3. both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain
+# both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain; the divider
+# held in reset and the reference still until 55 ns (DR32)
 foreach mode {hard normal} hard {1 0} {
-    write_deck strike_$mode "strike bench" "[macro $hard [file join $dir snap_$mode.ic]]
-vref ref_src 0 pulse(0 {vdd} 4.95n 100p 100p 24.9n 50n)
+    write_deck strike_$mode "strike bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
+vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
 rref ref_src ref 100
 * 0.2 pc: 1.333 ma x (200 ps - 50 ps)
 istrike xpll.vc 0 exp(0 1.3333m 200n 50p 200n 200p)
@@ -180,9 +157,11 @@ let vref = v(ref)
 let vdiv = v(div_out)
 let vctl = v(xpll.vc)
 wrdata strike_$mode.dat vref vdiv vctl
-.endc"
+.endc" [divider_includes $cosim]
 }
 simulate {strike_hard strike_normal}
+puts "div_cosim = $cosim"
+if {$cosim} {puts [reversal_figures {snap_hard snap_normal strike_hard strike_normal}]}
 
 if {[catch {exec python3 [file join $root tools measure.py] strike $dir 2>@ stderr} measured]} {
     fail "measure.py: $measured"
@@ -198,7 +177,7 @@ foreach mode {hard normal} {
 puts "v480_block_v = [format %.5f $v480_block]"
 puts "v480_gap_mv = [format %.3f [expr {$gap * 1e3}]]"
 
-# 4. the loop model with this bench's own block parameters, V480 and Ip at the macro's V480
+# the loop model with this bench's own block parameters, V480 and Ip at the macro's V480
 dict set blocks v480 $v480(hard)
 foreach mode {hard normal} {
     dict set blocks ip_up_$mode [at_level [file join $dir blk_pump_$mode.up] $v480(hard)]

@@ -3,6 +3,8 @@
 
     measure.py lock DIR                     lock.dat in DIR
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
+    measure.py held DIR NAME TAKEN DELAY    NAME.div in DIR, a held run snapshot at TAKEN s, the
+                                            divider's clk_div to div_out delay DELAY s
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
@@ -29,6 +31,12 @@ STRIKE_TIME = 0.2e-6
 RESET_RELEASE = 1e-6
 PRESTRIKE_BAND = 1e-3
 
+# A strike run holds the divider in reset and the reference still until its first reference
+# edge, and releases the divider so that its first div_out edge, on the ninth clk_div edge after
+# the release, meets that reference edge.
+STRIKE_START = 55e-9
+RELEASE_EDGES = 9
+
 # The lock run pauses at each stop and goes on until its locked tail is 0.3 us longer than
 # the ten-cycle window, as a fixed 2.5 us run had for the slowest lock seen, or to 3.5 us,
 # where a lock at the row's 3 us still has its window.
@@ -38,6 +46,7 @@ LOCK_STEP = 0.1e-6
 
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
+HELD_COLUMNS = ("time", "vdiv", "vclk")
 MODE_COLUMNS = ("time", "vclk", "vhard")
 MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
 
@@ -229,7 +238,40 @@ def strike_figures(waves, strike_time=STRIKE_TIME):
     time = waves["time"]
     threshold = float(np.max(waves["vref"])) / 2
     ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
-    return strike_figures_at(time, waves["vctl"], ref_edges, div_edges, strike_time)
+    figures = strike_figures_at(time, waves["vctl"], ref_edges, div_edges, strike_time)
+    figures["firstedge_ps"] = float(div_edges[0] - STRIKE_START) * 1e12 if len(div_edges) else None
+    return figures
+
+
+def held_figures(waves, taken, delay, start=STRIKE_START, edges=RELEASE_EDGES, ratio=24):
+    """Release time of a strike run from the held run that made its snapshot, and the held run's
+    output frequency over each divider period.
+
+    The strike run starts at taken. Its first div_out edge must fall where the held run's does,
+    start after taken; that edge is launched by the clk_div edge nearest delay before it, and
+    the release falls midway between the two clk_div edges that come edges and edges - 1 before
+    the launching one.
+    """
+    time = waves["time"]
+    threshold = float(np.max(waves["vdiv"])) / 2
+    div = rising_edges(time, waves["vdiv"], threshold)
+    clock = rising_edges(time, waves["vclk"], threshold)
+    if len(div) < 2 or len(clock) < edges + 1:
+        raise WaveformError("too few div_out or clk_div edges in the held run")
+    wanted = div[np.abs(div - (taken + start)).argmin()]
+    if abs(wanted - (taken + start)) > REF_PERIOD / 10:
+        raise WaveformError(f"no div_out edge near {(taken + start) * 1e9:.3f} ns in the held run")
+    launch = int(np.abs(clock - (wanted - delay)).argmin())
+    if launch < edges or abs(clock[launch] - (wanted - delay)) > (clock[launch] - clock[launch - 1]) / 2:
+        raise WaveformError(f"no clk_div edge launches the div_out edge at {wanted * 1e9:.3f} ns")
+    release = (clock[launch - edges] + clock[launch - edges + 1]) / 2 - taken
+    if release <= 0:
+        raise WaveformError(f"the release falls before the snapshot, {release * 1e9:.3f} ns")
+    return {
+        "release_ns": release * 1e9,
+        "settling_mhz": [ratio / (t1 - t0) / 1e6 for t0, t1 in zip(div[:-1], div[1:])],
+        "settling_ns": [t1 * 1e9 for t1 in div[1:]],
+    }
 
 
 def strike_figures_at(time, vctl, ref_edges, div_edges, strike_time=STRIKE_TIME):
@@ -464,6 +506,17 @@ def main(argv):
             print("measure.py cpu: not started by ngspice", file=sys.stderr)
             return 1
         print(f"ngspice_cpu_s {used:.2f}")
+        return 0
+    if len(argv) == 6 and argv[1] == "held":
+        try:
+            figures = held_figures(read_waveforms(Path(argv[2]) / f"{argv[3]}.div", HELD_COLUMNS),
+                                   float(argv[4]), float(argv[5]))
+        except (WaveformError, ValueError) as error:
+            print(f"measure.py: {error}", file=sys.stderr)
+            return 1
+        periods = " ".join(f"{f:.3f} ({t:.1f})" for f, t in zip(figures["settling_mhz"], figures["settling_ns"]))
+        print(f"settling of {argv[3]}, MHz over each divider period (edge ns): {periods}")
+        show("release_ns", figures["release_ns"])
         return 0
     if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change",
                                                   "mode_change_pll"):
