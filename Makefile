@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change routed-pll test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
+.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change transistor-divider test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -65,9 +65,12 @@ test:
 lock-tt: div layout
 	signoff sim $(CONFIG) lock --corner tt --at hard=0,1
 
-# the lock and strike rows on the routed divider at every corner, outside CI
-routed-pll: div layout
-	signoff sim $(CONFIG) lock strike -D divider=build/div/kulm_div_pll.spice --out build/routed_pll
+# a whole-PLL bench with the routed divider as transistors where it is co-simulated, for
+# example make transistor-divider BENCH=strike CORNER=ss_cold
+BENCH ?= strike
+CORNER ?= tt
+transistor-divider: div layout
+	KULM_DIVIDER=transistors signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/transistor_divider/$(BENCH)_$(CORNER)
 
 strike-tt: div layout
 	signoff sim $(CONFIG) strike --corner tt

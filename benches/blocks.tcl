@@ -120,18 +120,29 @@ proc divider_cosim {default} {
     fail "KULM_DIVIDER is cosim or transistors, not $::env(KULM_DIVIDER)"
 }
 
-# the divider's parameters in a deck, and for the co-simulated one the compiled netlist beside
-# the deck, where d_cosim looks for it
+# The divider's delay parameter in a deck. For the co-simulated divider, the compiled netlist
+# goes beside the deck, where d_cosim looks for it, and the decks read a copy of the cells'
+# netlist whose routed kulm_div is renamed, so that benches/kulm_div_cosim.spice stands in
+# under its name. ngspice's .if would choose the same in the macro, but with the kit's models
+# it leaves their parameters undefined.
 proc divider_params {cosim} {
     set corner $::env(SIGNOFF_CORNER)
     if {![info exists ::div_cosim_delay($corner)]} {fail "no co-simulation delay for corner $corner"}
-    if {$cosim} {
+    if {$cosim && [file tail $::netlist] ne "cells_cosim.spice"} {
         set vvp [file join $::root build div kulm_div_cosim.vvp]
         if {![file exists $vvp]} {fail "$vvp is missing, run make div"}
         file delete [file join $::dir kulm_div_cosim.vvp]
         file link -symbolic [file join $::dir kulm_div_cosim.vvp] $vvp
+
+        set text [read_file $::netlist]
+        set renamed [regsub -all -line {^(\.subckt|\.ends)\s+kulm_div(\s|$)} $text {\1 kulm_div_transistors\2} text]
+        if {$renamed != 2} {fail "$::netlist holds no single kulm_div subcircuit with a named .ends"}
+        set ::netlist [file join $::dir cells_cosim.spice]
+        set handle [open $::netlist w]
+        puts -nonewline $handle $text
+        close $handle
     }
-    return ".param div_cosim=$cosim div_cosim_delay=$::div_cosim_delay($corner)\n"
+    return ".param div_cosim_delay=$::div_cosim_delay($corner)\n"
 }
 
 # netlists that the co-simulated divider adds to a deck

@@ -1,6 +1,7 @@
 * the routed divider's logic in Icarus through d_cosim, with what an analog node sees of it
-* as transistors: its clock net's cells and wiring, and the output buffer
-.subckt kulm_div_cosim clk rst_n n4 n3 n2 n1 n0 div_out vdd vss
+* as transistors: its clock net's cells and wiring, and the output buffer. It takes the routed
+* netlist's name, kulm_div, in the decks that co-simulate.
+.subckt kulm_div clk rst_n n4 n3 n2 n1 n0 div_out vdd vss
 xload clk vdd vss kulm_div_clock_load
 
 * inputs at half the supply

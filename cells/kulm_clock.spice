@@ -9,13 +9,7 @@ xsw vdd vss m hard kulm_modesw
 * the v-to-i's own reference, which the mode switch never touches
 xvtoi vdd vss vc vco_bias pbias nbias kulm_vtoi
 xvco vdd vss pbias nbias clk_out clk_div kulm_vco
-* the divider as transistors, or its logic co-simulated where no row reads its transistors;
-* the deck sets div_cosim
-.if (div_cosim == 1)
-xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd vss kulm_div_cosim
-.else
 xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd vss kulm_div
-.endif
 
 * wire loads between blocks, about 0.1 fF/um of met1-met2 over the planned floorplan
 * the drawn blocks' own wiring is in their extracted netlists

@@ -127,6 +127,16 @@ def test_lock_figures_known_answers():
     assert figures["lock_time_us"] == pytest.approx(0.805, abs=1e-6)
 
 
+def test_lock_shortest_period():
+    waves = lock_run()
+    assert measure.lock_figures(waves)["vco_fmax_mhz"] == pytest.approx(480.0, abs=0.05)
+
+    # one short period, 1.5 ns, early in the run
+    time = waves["time"]
+    waves["vclk"] = np.where((time > 100.1e-9) & (time < 100.6e-9), 0.0, waves["vclk"])
+    assert measure.lock_figures(waves)["vco_fmax_mhz"] > 480.5
+
+
 def test_lock_time_follows_vc_band():
     figures = measure.lock_figures(lock_run(tau=0.6e-6))
     edges = FIRST_EDGE + REF * np.arange(1, 70)

@@ -183,7 +183,7 @@ def lock_figures(waves):
     ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
     centres, averages = cycle_averages(time, waves["vctl"], ref_edges)
     errors = phase_errors(centres, div_edges)
-    figures = dict.fromkeys(("lock_time_us", "phase_error_ps", "fout_mhz", "spo_ps", "idd_ma"))
+    figures = dict.fromkeys(("lock_time_us", "phase_error_ps", "fout_mhz", "spo_ps", "idd_ma", "vco_fmax_mhz"))
 
     value = lock_value(averages)
     if value is not None:
@@ -202,6 +202,11 @@ def lock_figures(waves):
         if len(clock) > 2:
             figures["fout_mhz"] = (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6
         figures["idd_ma"] = abs(window_mean(time, waves["idd"], start, stop)) * 1e3
+
+    # the shortest single output period of the whole run, which the divider must count (DR38)
+    periods = np.diff(rising_edges(time, waves["vclk"], threshold))
+    if len(periods):
+        figures["vco_fmax_mhz"] = 1 / float(np.min(periods)) / 1e6
     return figures
 
 
