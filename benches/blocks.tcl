@@ -14,10 +14,13 @@ proc fail {message} {
     exit 1
 }
 
-# ngspice's own settings, as signoff gives them to its decks
+# ngspice's own settings, as signoff gives them to its decks. With any XSPICE device in a deck
+# ngspice lowers the truncation tolerance from 7 to 1 unless xtrtol is set; the co-simulated
+# divider's bridges would then cost its decks as much as the divider's transistors save, and
+# they would be solved more finely than the transistor decks that they stand in for.
 proc spice_init {} {
     set init [open [file join $::dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1"
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\nset xtrtol=7"
     close $init
 }
 
