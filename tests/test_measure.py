@@ -521,3 +521,34 @@ def test_divider_one_period_late_is_a_cycle_slip():
     figures = measure.mode_change_pll_figures(mode_pll_run(lambda t: 50e-9 if t > 1.7e-6 else 0.0))
     assert figures["cycle_slips_lower"] == 1
     assert figures["settle_lower_us"] is None
+
+
+def held_run(delay=1.4e-9, launch=10):
+    """clk_div at 480 MHz from 180 ns, and div_out rising delay after every 24th clk_div edge."""
+    period = 1 / 480e6
+    time = grid(320e-9)
+    first = 180.1e-9
+    clk = clock(time, period, first)
+    ticks = first + period * np.arange(200)
+    edges = ticks[launch::24] + delay
+    div = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / RISE + 0.5, 0.0, 1.0)
+        fall = np.clip((time - edge - 12 * period) / RISE + 0.5, 0.0, 1.0)
+        div += VDD * (rise - fall)
+    return {"time": time, "vdiv": div, "vclk": clk}, ticks, edges
+
+
+def test_release_nine_edges_before_the_launch():
+    waves, ticks, edges = held_run()
+    taken = edges[0] - 5e-9
+    figures = measure.held_figures(waves, taken, 1.4e-9)
+    # the div_out edge 55 ns after the snapshot is launched by clk_div edge 34; release between 25 and 26
+    assert figures["release_ns"] == pytest.approx(((ticks[25] + ticks[26]) / 2 - taken) * 1e9, abs=1e-3)
+    assert figures["settling_mhz"][0] == pytest.approx(480.0, abs=0.01)
+
+
+def test_release_needs_the_launching_edge():
+    waves, ticks, edges = held_run()
+    with pytest.raises(measure.WaveformError):
+        measure.held_figures(waves, edges[-1] - 5e-9, 1.4e-9)
