@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Whole-PLL figures of one step setting against the reference setting.
+"""Whole-PLL figures of one run against a reference run of the same circuit.
 
     step_compare.py REFERENCE CANDIDATE [CANDIDATE ...]
 
 Each folder is a `signoff sim --out` folder of the lock bench (both modes) and of the
-strike bench at the same corners. Differences are printed against the study's tolerances,
-and a setting holds where every difference is inside them.
+strike bench at the same corners: a step setting against the reference setting, or the
+co-simulated divider against its transistors. Differences are printed against the step
+study's tolerances, and a candidate holds where every difference is inside them. Every
+reference cycle whose phase error differs by more than 2 ps is listed, with the co-simulated
+divider's late clock edges ("time reversal") in the reference period before it.
 """
 
 import re
@@ -30,6 +33,7 @@ CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
 POINTS = re.compile(r"^Transient timepoints = (\d+)", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SETTING = re.compile(r"_(tmax|bypass|rtol|gear)_[^_]+")
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.eE0-9]+)->([-+.eE0-9]+)\) in Icarus Shim VPI!$", re.M)
 
 
 class StudyError(Exception):
@@ -67,12 +71,47 @@ def cycles(waves):
     return centres, averages, measure.phase_errors(centres, div_edges)
 
 
+def first_edge(waves):
+    time = waves["time"]
+    edges = measure.rising_edges(time, waves["vdiv"], float(np.max(waves["vref"])) / 2)
+    return float(edges[0]) if len(edges) else None
+
+
+def reversals(log):
+    """Times and sizes, in seconds, of the co-simulated divider's late clock edges in one log."""
+    if not log.is_file():
+        return []
+    return [(float(before), float(before) - float(after)) for before, after in REVERSAL.findall(log.read_text(errors="replace"))]
+
+
 def lock_run(folder):
     waves = measure.read_waveforms(folder / "lock.dat", measure.LOCK_COLUMNS)
     figures = measure.lock_figures(waves)
     centres, averages, errors = cycles(waves)
     return {"figures": figures, "centres": centres, "averages": averages, "errors": errors,
-            "end_us": float(waves["time"][-1]) * 1e6, "cost": cost(folder, ["run.log"])}
+            "first_edge": first_edge(waves), "reversals": reversals(folder / "lock.log"),
+            "end_us": float(waves["time"][-1]) * 1e6, "cost": cost(folder, ["run.log", "lock.log"])}
+
+
+def differing_cycles(reference, candidate, late):
+    """Reference cycles whose phase error differs by more than the tolerance, each with the late
+    clock edges of the reference period before it."""
+    count = min(len(reference["centres"]), len(candidate["centres"]))
+    listed = []
+    for index in range(count):
+        a, b = reference["errors"][index], candidate["errors"][index]
+        if not (np.isfinite(a) and np.isfinite(b)) or abs(b - a) * 1e12 <= PHASE_PS:
+            continue
+        centre = reference["centres"][index]
+        near = [(t, size) for t, size in late if centre - measure.REF_PERIOD < t <= centre]
+        listed.append((centre, (b - a) * 1e12, near))
+    return listed
+
+
+def show_cycles(listed):
+    for centre, difference, near in listed:
+        late = ", ".join(f"{t * 1e9:.3f} ns ({size * 1e12:.2f} ps)" for t, size in near) or "none"
+        print(f"    cycle at {centre * 1e9:9.3f} ns: phase error differs by {difference:+8.2f} ps; late clock edges: {late}")
 
 
 def compare_lock(reference, candidate):
@@ -90,6 +129,8 @@ def compare_lock(reference, candidate):
     averages = np.abs(candidate["averages"][tail] - reference["averages"][tail]) * 1e3
     rows["phase_ps"] = float(np.max(errors))
     rows["average_mv"] = float(np.max(averages))
+    a, b = reference["first_edge"], candidate["first_edge"]
+    rows["first_edge_ps"] = None if a is None or b is None else abs(b - a) * 1e12
 
     # acquisition, for the record only
     head = np.arange(tail[0])
@@ -111,6 +152,7 @@ def compare_lock(reference, candidate):
         a, b = reference["figures"][name], candidate["figures"][name]
         rows[name] = None if a is None or b is None else abs(b - a)
     holds = (rows["phase_ps"] <= PHASE_PS and rows["average_mv"] <= AVERAGE_MV
+             and rows["first_edge_ps"] is not None and rows["first_edge_ps"] <= PHASE_PS
              and (cycles_apart == 0 or (abs(cycles_apart) == 1 and near))
              and rows["spo_ps"] is not None and rows["spo_ps"] <= SPO_PS
              and rows["phase_error_ps"] is not None and rows["phase_error_ps"] <= PHASE_PS
@@ -124,12 +166,19 @@ def strike_run(folder):
     if not log.is_file():
         raise StudyError(f"{folder}: no command.log")
     figures = {name: value for name, value in FIGURE.findall(log.read_text(errors="replace"))}
-    return {"figures": figures, "cost": cost(folder, ["held_*.log", "snap_*.log", "strike_*.log"])}
+    run = {"figures": figures, "cost": cost(folder, ["held_*.log", "snap_*.log", "strike_*.log"])}
+    for mode in ("hard", "normal"):
+        waves = measure.read_waveforms(folder / f"strike_{mode}.dat", measure.STRIKE_COLUMNS)
+        centres, averages, errors = cycles(waves)
+        run[mode] = {"centres": centres, "averages": averages, "errors": errors,
+                     "reversals": reversals(folder / f"strike_{mode}.log")}
+    return run
 
 
 def compare_strike(reference, candidate):
     rows = {}
-    tolerances = {"recovery_hard_us": RECOVERY_NS * 1e-3, "recovery_normal_us": RECOVERY_NS * 1e-3,
+    tolerances = {"firstedge_hard_ps": PHASE_PS, "firstedge_normal_ps": PHASE_PS,
+                  "recovery_hard_us": RECOVERY_NS * 1e-3, "recovery_normal_us": RECOVERY_NS * 1e-3,
                   "peak_hard_mv": PEAK_MV, "peak_normal_mv": PEAK_MV}
     holds = True
     for name, tolerance in tolerances.items():
@@ -141,6 +190,10 @@ def compare_strike(reference, candidate):
             continue
         rows[name] = abs(b - a) * (1e3 if name.endswith("_us") else 1)
         holds = holds and abs(b - a) <= tolerance
+    for mode in ("hard", "normal"):
+        listed = differing_cycles(reference[mode], candidate[mode], candidate[mode]["reversals"])
+        rows[f"cycles_{mode}"] = listed
+        rows[f"late_edges_{mode}"] = len(candidate[mode]["reversals"])
     rows["verdict"] = "holds" if holds else "fails"
     return rows
 
@@ -155,10 +208,14 @@ def runs(root, bench):
 
 def show(setting, bench, run, cost, reference_cost, rows):
     parts = [f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
-             for key, value in rows.items() if key != "verdict"]
+             for key, value in rows.items() if key != "verdict" and not key.startswith("cycles")]
     (seconds, points), (_, reference_points) = cost, reference_cost
     print(f"{setting:14s} {bench:6s} {run:14s} {points:8.0f} points ({points / reference_points:5.2f} of reference), "
           f"analysis {seconds:7.1f} s  {rows['verdict']:6s} {' '.join(parts)}")
+    for key, listed in rows.items():
+        if key.startswith("cycles") and listed:
+            print(f"  {key}:")
+            show_cycles(listed)
 
 
 def setting(root):
@@ -189,6 +246,8 @@ def main(argv):
                     if bench == "lock":
                         rows["end_us"] = candidate["end_us"]
                         rows["lock_time_us"] = candidate["figures"]["lock_time_us"]
+                        rows["late_edges"] = len(candidate["reversals"])
+                        rows["cycles"] = differing_cycles(reference, candidate, candidate["reversals"])
                     show(setting(root), bench, name, candidate["cost"], reference["cost"], rows)
                 except (StudyError, measure.WaveformError) as error:
                     print(f"{setting(root):14s} {bench:6s} {name:14s} error: {error}")
