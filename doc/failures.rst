@@ -128,3 +128,13 @@ Kvco lost to the offset
 -----------------------
 
 The first re-centring after the ring's wiring raised the V-to-I's fixed offset from 1.35 to 1.78 units to hold V480 at 0.795 V at tt. The vc branch then carried less current at V480, where its transconductance is lower, so Kvco fell from 811 to 690 MHz/V at tt and from 521 to 412 MHz/V at ss_hot. The damping fell with it (zeta 0.75 at tt and 0.68 at ff_cold, hardened), and the model's recovery moved away from the analytic second-order response at four corners instead of one: 13.3 % at tt, 62.1 % at ss_hot, 22.7 % at ss_cold and 17.2 % at ff_cold (``signoff sim ... model`` on 908e465). The vc branch's degeneration was cut from 20 to 16 squares and the offset to 1.42 units, which restores Kvco to 838 MHz/V at tt (497 to 1,083 MHz/V over the corners) with V480 at 0.799 V, and row model_analytic then misses only at ss_hot, as before the wiring (19.9 %, ``signoff sim ... vco model`` on ea71d0c).
+
+Co-simulated divider chosen inside the macro
+--------------------------------------------
+
+The first co-simulated decks chose the divider with ``.if (div_cosim == 1)`` around the divider's instance in ``cells/kulm_clock.spice``. With the kit's models included, every deck that reached the ``.if`` reported the capacitor and resistor models' parameters as undefined (``crdlm3``, ``cp1f`` and others), and the lock deck at ss_cold stopped with a fatal error (``signoff sim ... lock --corner ss_cold --at hard=1`` on c946f9b). The same deck with the ``.if`` removed ran. The macro now always instantiates ``kulm_div``, and a co-simulated deck reads a copy of the cells' netlist in which the routed ``kulm_div`` is renamed, so that ``benches/kulm_div_cosim.spice`` stands in under that name.
+
+Co-simulation as dear as the transistors
+----------------------------------------
+
+The first co-simulated run of 400 ns of the lock deck at tt in normal mode took 333 s of CPU against 349 s with the routed divider's transistors (one core each, side by side on a shared machine). ngspice lowers the transient's truncation tolerance from 7 to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so the bridges made every analog step finer and took back what the divider's transistors had cost. With ``set xtrtol=7`` the same run took 160 s, 0.46 of the transistor run's. Every whole-PLL deck of the Tcl benches now sets it, which also keeps the co-simulated decks at the tolerance of the transistor decks that they are compared with.
