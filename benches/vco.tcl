@@ -83,6 +83,9 @@ if v480 > 0
   let tran_end_ns = time[length(time) - 1] * 1e9
   echo "tran_end_ns $&tran_end_ns"
   rusage time tranpoints accept rejected
+  let clk = v(clk_div)
+  let vsup = v(vdd)
+  wrdata clk_div_480.dat clk vsup
   let half = v(vdd)[0] / 2
   let tar0 = -1
   let tbr0 = -1
@@ -205,7 +208,9 @@ xload clk_div vdd 0 kulm_div_clock_load
 
 .control
 set num_threads=1
-save v(clk_out) v(vdd)
+set wr_singlescale
+set wr_vecnames
+save v(clk_out) v(clk_div) v(vdd)
 
 * range steps
 tran 5p 350n 0 20p
@@ -239,9 +244,14 @@ cdiv div_out 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(clk_out) v(clk_div) v(div_out) v(vdd)
 tran 5p 230n 0 20p
 [tran_profile]
+let clk = v(clk_div)
+let vsup = v(vdd)
+wrdata clk_div_top.dat clk vsup
 let half = v(vdd)\[0\] / 2
 let tat = -1
 let tbt = -1
@@ -282,6 +292,13 @@ foreach line [split $log \n] {
     if {[regexp {^(f_vc_low_mhz|f_vc_high_mhz|f_top_mhz|div_ratio_top) = \S+$} $line]} {puts $line}
 }
 if {[catch {exec python3 [file join $root tools measure.py] vco $dir 2>@ stderr} measured]} {
+    fail "measure.py: $measured"
+}
+puts $measured
+
+# clk_div at the flops' clock pins, which sit on the clock net itself because the routed
+# netlist carries capacitance only
+if {[catch {exec python3 [file join $root tools measure.py] clk_div $dir 2>@ stderr} measured]} {
     fail "measure.py: $measured"
 }
 puts $measured

@@ -391,6 +391,93 @@ def test_vco_command_fails_on_a_garbled_point(tmp_path):
     assert measure.main(["measure.py", "vco", str(tmp_path)]) == 1
 
 
+# divider clock edges and duty
+
+def trapezoid_clock(time, period, low, rise, fall, supply=VDD, slow=None):
+    """Clock rising through mid-supply at k period with full-swing ramps of the given lengths.
+
+    The low phase is the given part of each period; slow replaces the rise of one cycle.
+    """
+    points = []
+    for k in range(int(time[-1] / period) + 2):
+        edge = k * period
+        ramp = slow if slow is not None and k == 3 else rise
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, supply)]
+        down = edge + (1 - low) * period
+        points += [(down - fall / 2, supply), (down + fall / 2, 0.0)]
+    at, level = np.array(points).T
+    return np.interp(time, at, level)
+
+
+def clock_waves(period=1 / 480e6, low=0.45, rise=100e-12, fall=50e-12, supply=VDD, stop=120e-9, slow=None):
+    time = np.arange(0.0, stop, 1e-12)
+    return {"time": time, "clk": trapezoid_clock(time, period, low, rise, fall, supply, slow),
+            "vsup": np.full(len(time), supply)}
+
+
+def test_clock_transitions_and_low_phase():
+    figures = measure.clock_figures(clock_waves(), 60e-9, 100e-9)
+    assert figures["rise_ps"] == pytest.approx(60.0, abs=0.1)
+    assert figures["fall_ps"] == pytest.approx(30.0, abs=0.1)
+    assert figures["low_pct"] == pytest.approx(45.0, abs=0.01)
+    assert figures["mhz"] == pytest.approx(480.0, rel=1e-4)
+
+
+def test_clock_thresholds_follow_the_supply():
+    figures = measure.clock_figures(clock_waves(low=0.55, rise=40e-12, fall=80e-12, supply=1.6), 60e-9, 100e-9)
+    assert figures["rise_ps"] == pytest.approx(24.0, abs=0.1)
+    assert figures["fall_ps"] == pytest.approx(48.0, abs=0.1)
+    assert figures["low_pct"] == pytest.approx(55.0, abs=0.01)
+
+
+def test_clock_takes_the_slowest_edge():
+    waves = clock_waves(period=2e-9, stop=20e-9, slow=200e-12)
+    assert measure.clock_figures(waves, 0.5e-9, 20e-9)["rise_ps"] == pytest.approx(120.0, abs=0.1)
+    assert measure.clock_figures(waves, 7e-9, 20e-9)["rise_ps"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_clock_without_cycles_fails():
+    waves = clock_waves(stop=20e-9)
+    waves["clk"] = np.full(len(waves["time"]), VDD)
+    with pytest.raises(measure.WaveformError, match="cycles"):
+        measure.clock_figures(waves, 5e-9, 20e-9)
+    with pytest.raises(measure.WaveformError, match="no samples"):
+        measure.clock_figures(clock_waves(stop=20e-9), 60e-9, 100e-9)
+
+
+def test_clk_div_command_prints_both_points(tmp_path, capsys):
+    keep = slice(None, None, 5)
+    for point, period, low in (("480", 1 / 480e6, 0.48), ("top", 1 / 600e6, 0.46)):
+        waves = clock_waves(period=period, low=low, rise=90e-12 if point == "top" else 70e-12, stop=240e-9)
+        write_waves(tmp_path / f"clk_div_{point}.dat", {name: values[keep] for name, values in waves.items()},
+                    measure.CLOCK_COLUMNS)
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["clk_div_rise_ps_480"] == pytest.approx(42.0, abs=0.5)
+    assert printed["clk_div_rise_ps_top"] == pytest.approx(54.0, abs=0.5)
+    assert printed["clk_div_fall_ps_top"] == pytest.approx(30.0, abs=0.5)
+    assert printed["clk_div_rise_ps"] == pytest.approx(54.0, abs=0.5)
+    assert printed["clk_div_fall_ps"] == pytest.approx(30.0, abs=0.5)
+    assert printed["clk_div_low_pct_480"] == pytest.approx(48.0, abs=0.05)
+    assert printed["clk_div_low_pct_top"] == pytest.approx(46.0, abs=0.05)
+    assert printed["clk_div_mhz_480"] == pytest.approx(480.0, rel=1e-4)
+
+
+def test_clk_div_command_fails_without_a_file(tmp_path, capsys):
+    waves = clock_waves(stop=240e-9)
+    write_waves(tmp_path / "clk_div_480.dat", waves, measure.CLOCK_COLUMNS)
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
+    assert "clk_div_top.dat" in capsys.readouterr().err
+
+
+def test_clk_div_command_fails_on_a_garbled_file(tmp_path, capsys):
+    for point in ("480", "top"):
+        (tmp_path / f"clk_div_{point}.dat").write_text("time clk vsup\n0 0 1.8\n1e-12 0.1? 1.8\n")
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
 def test_lock_from_reset_counts_from_the_release():
     waves = lock_run()
     plain = measure.lock_figures(waves)

@@ -4,6 +4,7 @@
     measure.py lock DIR                     lock.dat in DIR
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
+    measure.py clk_div DIR                  clk_div_480.dat and clk_div_top.dat in DIR, the divider's clock
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
@@ -40,6 +41,16 @@ LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
 MODE_COLUMNS = ("time", "vclk", "vhard")
 MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
+CLOCK_COLUMNS = ("time", "clk", "vsup")
+
+# the kit's slew thresholds, in parts of the supply
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# windows of the vco bench's clk_div files: the refine run's middle level, and the top run
+# from after the divider's reset
+CLOCK_WINDOWS = {"480": (60e-9, 100e-9), "top": (40e-9, 230e-9)}
+CLOCK_CYCLES = 5
 
 # the frequency before a toggle is the mean over this window, which ends at the toggle
 MODE_REFERENCE = 100e-9
@@ -433,6 +444,65 @@ def vco_figures(points, supplies):
     return {"v480_v": centre, "kvco_mhz_per_v": kvco(points, centre), "supply_shift_pct": supply_shift(supplies)}
 
 
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def transitions(starts, ends):
+    """Time from each end crossing back to the latest start crossing before it."""
+    index = np.searchsorted(starts, ends) - 1
+    keep = index >= 0
+    return ends[keep] - starts[index[keep]]
+
+
+def clock_figures(waves, start, stop, cycles=CLOCK_CYCLES):
+    """Worst 20-80 % rise and fall and the shortest low phase of a clock within [start, stop].
+
+    The thresholds are parts of the supply sampled in the window. The low phase is taken per
+    cycle, from a falling mid-supply crossing to the next rise, over that cycle's rise-to-rise
+    period, in percent. Fewer than the given number of whole cycles is an error.
+    """
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples within {start * 1e9:g} to {stop * 1e9:g} ns")
+    time, clk = waves["time"][inside], waves["clk"][inside]
+    supply = float(np.median(waves["vsup"][inside]))
+    low, mid, high = SLEW_LOW * supply, supply / 2, SLEW_HIGH * supply
+
+    rises = transitions(rising_edges(time, clk, low), rising_edges(time, clk, high))
+    falls = transitions(falling_edges(time, clk, high), falling_edges(time, clk, low))
+    up, down = rising_edges(time, clk, mid), falling_edges(time, clk, mid)
+    lows = []
+    for first, second in zip(up[:-1], up[1:]):
+        between = down[(down > first) & (down < second)]
+        if len(between) != 1:
+            raise WaveformError(f"{len(between)} falling edges in the cycle from {first * 1e9:.3f} ns")
+        lows.append((second - between[0]) / (second - first))
+    if min(len(rises), len(falls), len(lows)) < cycles:
+        raise WaveformError(f"fewer than {cycles} whole clock cycles within {start * 1e9:g} to {stop * 1e9:g} ns")
+    return {
+        "rise_ps": float(np.max(rises)) * 1e12,
+        "fall_ps": float(np.max(falls)) * 1e12,
+        "low_pct": 100 * min(lows),
+        "mhz": (len(up) - 1) / (up[-1] - up[0]) / 1e6,
+    }
+
+
+def clk_div_figures(folder, windows=CLOCK_WINDOWS):
+    """clk_div at the flops' clock pins near 480 MHz and at f_top, and the worst transitions of both."""
+    figures = {}
+    for point, (start, stop) in windows.items():
+        clock = clock_figures(read_waveforms(folder / f"clk_div_{point}.dat", CLOCK_COLUMNS), start, stop)
+        figures[f"clk_div_rise_ps_{point}"] = clock["rise_ps"]
+        figures[f"clk_div_fall_ps_{point}"] = clock["fall_ps"]
+        figures[f"clk_div_low_pct_{point}"] = clock["low_pct"]
+        if point == "480":
+            figures["clk_div_mhz_480"] = clock["mhz"]
+    figures["clk_div_rise_ps"] = max(figures[f"clk_div_rise_ps_{point}"] for point in windows)
+    figures["clk_div_fall_ps"] = max(figures[f"clk_div_fall_ps_{point}"] for point in windows)
+    return figures
+
+
 def ngspice_cpu(pid=None, proc=Path("/proc")):
     """User and system seconds of the nearest ngspice process above this one.
 
@@ -465,14 +535,17 @@ def main(argv):
             return 1
         print(f"ngspice_cpu_s {used:.2f}")
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change",
-                                                  "mode_change_pll"):
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div",
+                                         "mode_change", "mode_change_pll"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
     try:
         if argv[1] == "vco":
             for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
+                show(name, value)
+        elif argv[1] == "clk_div":
+            for name, value in clk_div_figures(folder).items():
                 show(name, value)
         elif argv[1] == "mode_change":
             for name, value in mode_change_figures(read_waveforms(folder / "mode_change.dat", MODE_COLUMNS)).items():
