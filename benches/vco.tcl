@@ -246,12 +246,14 @@ cdiv div_out 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_out) v(clk_div) v(div_out) v(vdd)
+save v(clk_out) v(clk_div) v(div_out) v(vdd) v(xdiv.prescaler_toggle)
 tran 5p 230n 0 20p
 [tran_profile]
 let clk = v(clk_div)
 let vsup = v(vdd)
-wrdata clk_div_top.dat clk vsup
+let toggle = v(xdiv.prescaler_toggle)
+let div = v(div_out)
+wrdata clk_div_top.dat clk vsup toggle div
 let half = v(vdd)\[0\] / 2
 let tat = -1
 let tbt = -1

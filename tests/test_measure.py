@@ -445,12 +445,63 @@ def test_clock_without_cycles_fails():
         measure.clock_figures(clock_waves(stop=20e-9), 60e-9, 100e-9)
 
 
+def ramps(time, edges, supply=VDD, ramp=60e-12):
+    """A level that starts low and changes at each given mid-supply crossing, rising first."""
+    points = [(time[0], 0.0)]
+    for number, edge in enumerate(edges):
+        start, stop = (0.0, supply) if number % 2 == 0 else (supply, 0.0)
+        points += [(edge - ramp / 2, start), (edge + ramp / 2, stop)]
+    at, level = np.array(points).T
+    return np.interp(time, at, level)
+
+
+def divider_waves(period=1 / 600e6, toggle_delay=0.8e-9, rise_delay=2.1e-9, fall_delay=2.3e-9, stop=240e-9,
+                  ratio=24):
+    """clk_div, the prescaler's toggle rising on every second clock edge, and div rising on every
+    twelfth toggle rise and falling six toggle rises later, each after its own delay."""
+    waves = clock_waves(period=period, low=0.46, rise=90e-12, stop=stop)
+    time = waves["time"]
+    launches = np.arange(1, int(stop / period) - 4) * period
+    toggles = launches + toggle_delay
+    waves["toggle"] = ramps(time, toggles)
+    outputs = []
+    for number, toggle in enumerate(toggles[::2]):
+        if number % (ratio // 4) == 0:
+            outputs.append(toggle + (rise_delay if len(outputs) % 2 == 0 else fall_delay))
+    waves["div"] = ramps(time, outputs)
+    return waves
+
+
+def test_divider_delay_follows_the_toggle_back_to_its_clock_edge():
+    delays = measure.divider_delay(divider_waves(), 40e-9, 230e-9)
+    assert delays["rise"] == pytest.approx(2.9e-9, abs=1e-12)
+    assert delays["fall"] == pytest.approx(3.1e-9, abs=1e-12)
+
+
+def test_divider_delay_at_a_short_launch():
+    delays = measure.divider_delay(divider_waves(toggle_delay=0.3e-9, rise_delay=0.9e-9, fall_delay=0.9e-9),
+                                   40e-9, 230e-9)
+    assert delays["rise"] == pytest.approx(1.2e-9, abs=1e-12)
+    assert delays["fall"] == pytest.approx(1.2e-9, abs=1e-12)
+
+
+def test_divider_delay_without_output_edges_fails():
+    waves = divider_waves(stop=60e-9)
+    with pytest.raises(measure.WaveformError, match="edges of div"):
+        measure.divider_delay(waves, 40e-9, 60e-9)
+
+
 def test_clk_div_command_prints_both_points(tmp_path, capsys):
     keep = slice(None, None, 5)
     for point, period, low in (("480", 1 / 480e6, 0.48), ("top", 1 / 600e6, 0.46)):
         waves = clock_waves(period=period, low=low, rise=90e-12 if point == "top" else 70e-12, stop=240e-9)
+        columns = measure.CLOCK_COLUMNS
+        if point == "top":
+            divider = divider_waves(stop=240e-9)
+            waves.update(toggle=divider["toggle"], div=divider["div"])
+            columns = measure.DIVIDER_COLUMNS
         write_waves(tmp_path / f"clk_div_{point}.dat", {name: values[keep] for name, values in waves.items()},
-                    measure.CLOCK_COLUMNS)
+                    columns)
     assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 0
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -462,6 +513,8 @@ def test_clk_div_command_prints_both_points(tmp_path, capsys):
     assert printed["clk_div_low_pct_480"] == pytest.approx(48.0, abs=0.05)
     assert printed["clk_div_low_pct_top"] == pytest.approx(46.0, abs=0.05)
     assert printed["clk_div_mhz_480"] == pytest.approx(480.0, rel=1e-4)
+    assert printed["div_delay_rise_ns"] == pytest.approx(2.9, abs=0.002)
+    assert printed["div_delay_fall_ns"] == pytest.approx(3.1, abs=0.002)
 
 
 def test_clk_div_command_fails_without_a_file(tmp_path, capsys):
@@ -472,8 +525,8 @@ def test_clk_div_command_fails_without_a_file(tmp_path, capsys):
 
 
 def test_clk_div_command_fails_on_a_garbled_file(tmp_path, capsys):
-    for point in ("480", "top"):
-        (tmp_path / f"clk_div_{point}.dat").write_text("time clk vsup\n0 0 1.8\n1e-12 0.1? 1.8\n")
+    (tmp_path / "clk_div_480.dat").write_text("time clk vsup\n0 0 1.8\n1e-12 0.1? 1.8\n")
+    (tmp_path / "clk_div_top.dat").write_text("time clk vsup toggle div\n0 0 1.8 0 0\n1e-12 0.1? 1.8 0 0\n")
     assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
     assert "not a number" in capsys.readouterr().err
 

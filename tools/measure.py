@@ -5,6 +5,7 @@
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
     measure.py clk_div DIR                  clk_div_480.dat and clk_div_top.dat in DIR, the divider's clock
+                                            and its clock-to-output delay
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
@@ -42,6 +43,7 @@ STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
 MODE_COLUMNS = ("time", "vclk", "vhard")
 MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
 CLOCK_COLUMNS = ("time", "clk", "vsup")
+DIVIDER_COLUMNS = ("time", "clk", "vsup", "toggle", "div")
 
 # the kit's slew thresholds, in parts of the supply
 SLEW_LOW = 0.2
@@ -51,6 +53,7 @@ SLEW_HIGH = 0.8
 # from after the divider's reset
 CLOCK_WINDOWS = {"480": (60e-9, 100e-9), "top": (40e-9, 230e-9)}
 CLOCK_CYCLES = 5
+DIVIDER_EDGES = 2
 
 # the frequency before a toggle is the mean over this window, which ends at the toggle
 MODE_REFERENCE = 100e-9
@@ -488,16 +491,53 @@ def clock_figures(waves, start, stop, cycles=CLOCK_CYCLES):
     }
 
 
+def divider_delay(waves, start, stop, edges=DIVIDER_EDGES):
+    """Mean delay from the rising clk mid-supply crossing that launches each div edge within
+    [start, stop] to that edge's crossing, for rising and falling div edges, in seconds.
+
+    The launching clk edge is the last one before the prescaler's toggle rises, and that toggle
+    rise is the last one before the div edge.
+    """
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples within {start * 1e9:g} to {stop * 1e9:g} ns")
+    time = waves["time"][inside]
+    mid = float(np.median(waves["vsup"][inside])) / 2
+    clocks = rising_edges(time, waves["clk"][inside], mid)
+    toggles = rising_edges(time, waves["toggle"][inside], mid)
+    delays = {}
+    for name, outputs in (("rise", rising_edges(time, waves["div"][inside], mid)),
+                          ("fall", falling_edges(time, waves["div"][inside], mid))):
+        found = []
+        for output in outputs:
+            toggle = toggles[toggles < output]
+            if not len(toggle):
+                continue
+            clock = clocks[clocks < toggle[-1]]
+            if len(clock):
+                found.append(output - clock[-1])
+        if len(found) < edges:
+            raise WaveformError(f"fewer than {edges} {name} edges of div with their launching clock edge "
+                                f"within {start * 1e9:g} to {stop * 1e9:g} ns")
+        delays[name] = float(np.mean(found))
+    return delays
+
+
 def clk_div_figures(folder, windows=CLOCK_WINDOWS):
-    """clk_div at the flops' clock pins near 480 MHz and at f_top, and the worst transitions of both."""
+    """clk_div at the flops' clock pins near 480 MHz and at f_top, the worst transitions of both,
+    and the routed divider's clk_div to div_out delay at f_top."""
     figures = {}
     for point, (start, stop) in windows.items():
-        clock = clock_figures(read_waveforms(folder / f"clk_div_{point}.dat", CLOCK_COLUMNS), start, stop)
+        waves = read_waveforms(folder / f"clk_div_{point}.dat", DIVIDER_COLUMNS if point == "top" else CLOCK_COLUMNS)
+        clock = clock_figures(waves, start, stop)
         figures[f"clk_div_rise_ps_{point}"] = clock["rise_ps"]
         figures[f"clk_div_fall_ps_{point}"] = clock["fall_ps"]
         figures[f"clk_div_low_pct_{point}"] = clock["low_pct"]
         if point == "480":
             figures["clk_div_mhz_480"] = clock["mhz"]
+        else:
+            for edge, delay in divider_delay(waves, start, stop).items():
+                figures[f"div_delay_{edge}_ns"] = delay * 1e9
     figures["clk_div_rise_ps"] = max(figures[f"clk_div_rise_ps_{point}"] for point in windows)
     figures["clk_div_fall_ps"] = max(figures[f"clk_div_fall_ps_{point}"] for point in windows)
     return figures
