@@ -53,7 +53,25 @@ set timing_script {
             }
         }
     }
+
+    # worst minimum pulse width
+    sta::redirect_string_begin
+    report_check_types -min_pulse_width -digits 4
+    set text [sta::redirect_string_end]
+    set pulse {}
+    foreach line [split $text \n] {
+        if {[regexp {^\S+ \((?:low|high)\)\s+\S+\s+\S+\s+(-?[0-9.]+) \((?:MET|VIOLATED)\)$} $line -> slack]} {
+            if {$pulse eq {} || $slack < $pulse} {
+                set pulse $slack
+            }
+        }
+    }
+    if {$pulse eq {}} {
+        puts "no pulse width check in:\n$text"
+        exit 1
+    }
     puts [format "figure period_ns %.4f" [get_property [get_clocks full_rate] period]]
+    puts [format "figure pulse_width_slack_ns %.4f" $pulse]
     puts [format "figure setup_slack_ns %.4f" $setup]
     puts [format "figure hold_slack_ns %.4f" $hold]
     exit 0
@@ -83,7 +101,7 @@ foreach corner $corners {
             dict set figures $name $value
         }
     }
-    foreach name {period_ns setup_slack_ns hold_slack_ns} {
+    foreach name {period_ns setup_slack_ns hold_slack_ns pulse_width_slack_ns} {
         if {![dict exists $figures $name]} {
             fail "$name not found at $corner"
         }
@@ -97,8 +115,8 @@ foreach corner $corners {
             dict set worst $name $value
         }
     }
-    puts stderr [format "%s setup_slack_ns %.3f hold_slack_ns %.3f" $corner \
-        [dict get $figures setup_slack_ns] [dict get $figures hold_slack_ns]]
+    puts stderr [format "%s setup_slack_ns %.3f hold_slack_ns %.3f pulse_width_slack_ns %.3f" $corner \
+        [dict get $figures setup_slack_ns] [dict get $figures hold_slack_ns] [dict get $figures pulse_width_slack_ns]]
 }
 
 # detailed-route violations
@@ -117,4 +135,5 @@ puts [format "period_ns = %.4f" [dict get $worst period_ns]]
 puts "derate_pct = $derate_pct"
 puts [format "setup_slack_ns = %.4f" [dict get $worst setup_slack_ns]]
 puts [format "hold_slack_ns = %.4f" [dict get $worst hold_slack_ns]]
+puts [format "pulse_width_slack_ns = %.4f" [dict get $worst pulse_width_slack_ns]]
 puts "route_violations = $violations"
