@@ -4,7 +4,9 @@ set full_period 1.36
 
 # clocks
 create_clock -name full_rate -period $full_period [get_ports clk]
-set_input_transition 0.15 [get_ports clk]
+# clk_div's slower edge at the flops, the rise of 65.8 ps (20-80 %) in the vco
+# bench at ss_cold on 9b9ab00
+set_input_transition 0.066 [get_ports clk]
 
 # The divided clock is defined on the buffer after the toggle flop, because
 # the tree builder crashes on a generated clock at a register's own output.
