@@ -51,8 +51,8 @@ set timing_script {
         puts "no setup path or pulse width check"
         exit 1
     }
-    puts "figure setup $setup"
-    puts "figure pulse $pulse"
+    puts [format "figure setup %.6f" $setup]
+    puts [format "figure pulse %.6f" $pulse]
     exit 0
 }
 
@@ -95,7 +95,7 @@ proc slacks {period} {
 # periods and the generated clock's latency does not scale with the period.
 set limits [dict create]
 foreach check {setup pulse} {
-    set short 0.5
+    set short 0.1
     set long 4.0
     if {[dict get [slacks $short] $check] >= 0} {fail "$check passes at $short ns"}
     if {[dict get [slacks $long] $check] < 0} {fail "$check fails at $long ns"}
