@@ -68,15 +68,37 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 ## Divider
 
-The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. The lock and strike benches run the synthesised netlist: the routed one makes each whole-PLL run 16 % dearer, which CI has no room for (run-time record); `make routed-pll` runs them on it. The CI run of 530e8f7 ran them on the earlier 54-cell routed netlist at every corner, and the datasheet keeps those figures. The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics:
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. The lock and strike benches run the synthesised netlist: the routed one makes each whole-PLL run 16 % dearer, which CI has no room for (run-time record); `make routed-pll` runs them on it. The CI run of 530e8f7 ran them on the earlier 54-cell routed netlist at every corner, and the datasheet keeps those figures. The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On c18dd1d, after `make div`, `signoff sim signoff/kulm_clock.toml divider_flow` gives:
 
-| Corner | Setup slack (ns) | Hold slack (ns) |
-|---|---|---|
-| ss_n40C_1v60 | 0.028 | 0.266 |
-| ss_100C_1v60 | 0.175 | 0.312 |
-| ff_n40C_1v95 | 1.003 | 0.116 |
+| Corner | Setup slack (ns) | Hold slack (ns) | Minimum pulse width slack (ns) |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.041 | 0.255 | 0.048 |
+| ss_100C_1v60 | 0.193 | 0.300 | 0.132 |
+| ff_n40C_1v95 | 1.013 | 0.114 | 0.497 |
 
-The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The minimum pulse width at the full-rate flops misses by 0.074 ns at 1.36 ns and ss_n40C_1v60, where the flow assumes a 0.15 ns clock transition at the pin, and passes by 0.004 ns at 1.515 ns, the period of the highest f_top allowed (pending list). The slacks are from the CI run of 0b57203; the pulse widths from the flow's reports on the same netlist (ec4dfa4).
+The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
+
+The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is to be set from these. No row reads them yet. On c18dd1d (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`):
+
+| Corner | clk_div rise, worst (ps) | clk_div fall, worst (ps) | Low phase at 480 MHz (%) | Low phase at f_top (%) | Delay to div_out rising (ns) | Delay to div_out falling (ns) |
+|---|---|---|---|---|---|---|
+| tt | 48.1 | 39.2 | 50.22 | 50.03 | 0.752 | 0.783 |
+| ss_hot | 61.4 | 52.0 | 48.82 | 48.55 | 1.166 | 1.198 |
+| ss_cold | 65.8 | 43.1 | 51.55 | 51.45 | 1.262 | 1.337 |
+| ss_cold_hv | 46.5 | 35.8 | 50.29 | 50.22 | 0.776 | 0.815 |
+| ff_cold | 41.2 | 31.9 | 51.16 | 51.16 | 0.536 | 0.560 |
+
+`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On f31313a (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
+
+| Corner | Library | Transition (ns) | Low phase (%) | Setup limit (ns) | Pulse width limit (ns) | Ceiling (MHz) |
+|---|---|---|---|---|---|---|
+| tt | tt_025C_1v80 | 0.048 | 50.03 | 0.587 | 0.518 | 1705 |
+| ss_hot | ss_100C_1v60 | 0.061 | 48.55 | 1.169 | 1.114 | 855 |
+| ss_cold | ss_n40C_1v60 | 0.066 | 51.45 | 1.340 | 1.228 | 746 |
+| ss_cold_hv | ss_n40C_1v76 | 0.046 | 50.22 | 0.962 | 0.809 | 1040 |
+| ff_cold | ff_n40C_1v95 | 0.041 | 51.16 | 0.374 | 0.285 | 2672 |
+
+Setup binds first at every corner. The worst setup path at ss_n40C_1v60 spans two full-rate periods, so its setup limit is 1.36 ns less half of its 0.041 ns slack.
 
 The divider's testbenches run in Icarus on the RTL with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. The planted fault `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) is caught by the testbench.
 
@@ -157,6 +179,7 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 | `tools/loop.py` | loop parameters, the analytic strike response and the model's figures |
 | `tools/strike_sweep.py`, `tools/plots.py` | the strike sweep and the datasheet's plots |
 | `tools/div_flow.sh`, `tools/div_routed.tcl` | the divider's flow and its routed netlist for ngspice |
+| `tools/div_ceiling.tcl` | the routed divider's setup and pulse width limits at a given clock transition and low phase |
 | `tools/div_clock_load.py` | the cells and wiring on the routed divider's clock net, the load of the vco bench's sweep and the block benches' ring |
 | `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches, and the lock run's continuation |
 | `tools/results.py` | the results table above from a sign-off's run folders |
