@@ -94,22 +94,22 @@ proc simulate {names {may_fail {}}} {
     }
 }
 
-# The routed divider's clk_div to div_out delay at each corner, in seconds, and d_cosim's own
-# delay, which makes the co-simulated divider's the same (DR33). Both were read from the two
-# dividers side by side on one 480 MHz clock with 100 ps edges, d_cosim's delay at 1 ns.
+# The routed divider's clk_div to div_out delay at each corner, in seconds, as the vco bench
+# measures it at f_top, and d_cosim's own delay, which makes the co-simulated divider's the
+# same (DR33): the vco bench prints what is left as div_cosim_gap_ps.
 array set div_delay {
-    tt         0.718e-9
-    ss_hot     1.357e-9
-    ss_cold    1.481e-9
-    ss_cold_hv 0.843e-9
-    ff_cold    0.444e-9
+    tt         0.752e-9
+    ss_hot     1.166e-9
+    ss_cold    1.262e-9
+    ss_cold_hv 0.776e-9
+    ff_cold    0.536e-9
 }
 array set div_cosim_delay {
-    tt         0.304n
-    ss_hot     0.868n
-    ss_cold    0.998n
-    ss_cold_hv 0.404n
-    ff_cold    0.043n
+    tt         0.321n
+    ss_hot     0.691n
+    ss_cold    0.797n
+    ss_cold_hv 0.343n
+    ff_cold    0.136n
 }
 
 # the divider of a whole-PLL deck: co-simulated (1) or the routed netlist's transistors (0),
@@ -128,15 +128,15 @@ proc divider_cosim {default} {
 # netlist whose routed kulm_div is renamed, so that benches/kulm_div_cosim.spice stands in
 # under its name. ngspice's .if would choose the same in the macro, but with the kit's models
 # it leaves their parameters undefined.
-proc divider_params {cosim} {
+proc divider_params {cosim {rename 1}} {
     set corner $::env(SIGNOFF_CORNER)
     if {![info exists ::div_cosim_delay($corner)]} {fail "no co-simulation delay for corner $corner"}
-    if {$cosim && [file tail $::netlist] ne "cells_cosim.spice"} {
+    if {$cosim && ![file exists [file join $::dir kulm_div_cosim.vvp]]} {
         set vvp [file join $::root build div kulm_div_cosim.vvp]
         if {![file exists $vvp]} {fail "$vvp is missing, run make div"}
-        file delete [file join $::dir kulm_div_cosim.vvp]
         file link -symbolic [file join $::dir kulm_div_cosim.vvp] $vvp
-
+    }
+    if {$cosim && $rename && [file tail $::netlist] ne "cells_cosim.spice"} {
         set text [read_file $::netlist]
         set renamed [regsub -all -line {^(\.subckt|\.ends)\s+kulm_div(\s|$)} $text {\1 kulm_div_transistors\2} text]
         if {$renamed != 2} {fail "$::netlist holds no single kulm_div subcircuit with a named .ends"}

@@ -278,9 +278,35 @@ if ftop > 0 & tdt1 > 0 & tdt2 > tdt1
 end
 .endc" [list $divider]
 
+# the co-simulated divider on the same ring, for its delay against the routed one's (DR33)
+write_deck vco_cosim "VCO top and the co-simulated divider" "$ring
+[divider_params 1 0]vvc vc_src 0 {vdd}
+rn4 n4 vdd 1k
+rn3 n3 vdd 1k
+rn2 n2 0 1k
+rn1 n1 0 1k
+rn0 n0 0 1k
+vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
+rrst rst_src rst_n 1k
+xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd 0 kulm_div
+cdiv div_out 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_div) v(div_out) v(vdd)
+tran 5p 230n 0 20p
+[tran_profile]
+let clk = v(clk_div)
+let vsup = v(vdd)
+let div = v(div_out)
+wrdata clk_div_cosim.dat clk vsup div
+.endc" [divider_includes 1]
+
 set measures {ta0 ta1 ta2 ta3 ta4 ta5 ta6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tar0 tar1 tar2 tbr0 tbr1 tbr2
     tak0 tak1 tbk0 tbk1 tas tbs tat tbt tdt1 tdt2}
-simulate {vco_sweep vco_top} $measures
+simulate {vco_sweep vco_top vco_cosim} $measures
 
 # figures of both decks; their logs together make run.log, which measure.py and plots.py read
 set log ""
@@ -304,3 +330,4 @@ if {[catch {exec python3 [file join $root tools measure.py] clk_div $dir 2>@ std
     fail "measure.py: $measured"
 }
 puts $measured
+puts [reversal_figures vco_cosim]

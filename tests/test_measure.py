@@ -510,6 +510,10 @@ def test_clk_div_command_prints_both_points(tmp_path, capsys):
             divider = divider_waves(stop=240e-9)
             waves.update(toggle=divider["toggle"], div=divider["div"])
             columns = measure.DIVIDER_COLUMNS
+            # the co-simulated divider 15 ps slower on its rising edges
+            cosim = divider_waves(stop=240e-9, rise_delay=2.115e-9, fall_delay=2.315e-9)
+            write_waves(tmp_path / "clk_div_cosim.dat",
+                        {name: cosim[name][keep] for name in measure.COSIM_COLUMNS}, measure.COSIM_COLUMNS)
         write_waves(tmp_path / f"clk_div_{point}.dat", {name: values[keep] for name, values in waves.items()},
                     columns)
     assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 0
@@ -525,6 +529,7 @@ def test_clk_div_command_prints_both_points(tmp_path, capsys):
     assert printed["clk_div_mhz_480"] == pytest.approx(480.0, rel=1e-4)
     assert printed["div_delay_rise_ns"] == pytest.approx(2.9, abs=0.002)
     assert printed["div_delay_fall_ns"] == pytest.approx(3.1, abs=0.002)
+    assert printed["div_cosim_gap_ps"] == pytest.approx(15.0, abs=1.0)
 
 
 def test_clk_div_command_fails_without_a_file(tmp_path, capsys):

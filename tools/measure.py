@@ -53,6 +53,7 @@ MODE_COLUMNS = ("time", "vclk", "vhard")
 MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
 CLOCK_COLUMNS = ("time", "clk", "vsup")
 DIVIDER_COLUMNS = ("time", "clk", "vsup", "toggle", "div")
+COSIM_COLUMNS = ("time", "clk", "vsup", "div")
 
 # the kit's slew thresholds, in parts of the supply
 SLEW_LOW = 0.2
@@ -570,6 +571,23 @@ def divider_delay(waves, start, stop, edges=DIVIDER_EDGES):
     return delays
 
 
+def cosim_gap(waves, delay, start, stop):
+    """Mean clk_div to div_out delay of the co-simulated divider, rising edges within [start, stop],
+    less the routed divider's delay, in seconds. Each div_out edge's launching clock edge is the
+    one nearest delay before it."""
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    time = waves["time"][inside]
+    mid = float(np.median(waves["vsup"][inside])) / 2
+    clocks = rising_edges(time, waves["clk"][inside], mid)
+    found = []
+    for output in rising_edges(time, waves["div"][inside], mid):
+        if len(clocks) and clocks[0] < output - delay:
+            found.append(output - clocks[np.abs(clocks - (output - delay)).argmin()])
+    if len(found) < DIVIDER_EDGES:
+        raise WaveformError(f"fewer than {DIVIDER_EDGES} co-simulated div edges within {start * 1e9:g} to {stop * 1e9:g} ns")
+    return float(np.mean(found)) - delay
+
+
 def clk_div_figures(folder, windows=CLOCK_WINDOWS):
     """clk_div at the flops' clock pins near 480 MHz and at f_top, the worst transitions of both,
     and the routed divider's clk_div to div_out delay at f_top."""
@@ -585,6 +603,8 @@ def clk_div_figures(folder, windows=CLOCK_WINDOWS):
         else:
             for edge, delay in divider_delay(waves, start, stop).items():
                 figures[f"div_delay_{edge}_ns"] = delay * 1e9
+            cosim = read_waveforms(folder / "clk_div_cosim.dat", COSIM_COLUMNS)
+            figures["div_cosim_gap_ps"] = cosim_gap(cosim, figures["div_delay_rise_ns"] * 1e-9, start, stop) * 1e12
     figures["clk_div_rise_ps"] = max(figures[f"clk_div_rise_ps_{point}"] for point in windows)
     figures["clk_div_fall_ps"] = max(figures[f"clk_div_fall_ps_{point}"] for point in windows)
     return figures
