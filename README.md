@@ -68,7 +68,7 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 ## Divider
 
-The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. The lock and strike benches run the synthesised netlist: the routed one makes each whole-PLL run 16 % dearer, which CI has no room for (run-time record); `make routed-pll` runs them on it. The CI run of 530e8f7 ran them on the earlier 54-cell routed netlist at every corner, and the datasheet keeps those figures. The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On c18dd1d, after `make div`, `signoff sim signoff/kulm_clock.toml divider_flow` gives:
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On c18dd1d, after `make div`, `signoff sim signoff/kulm_clock.toml divider_flow` gives:
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Minimum pulse width slack (ns) |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadabl
 
 The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
 
-The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is to be set from these. No row reads them yet. On c18dd1d (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`):
+The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On c18dd1d (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`):
 
 | Corner | clk_div rise, worst (ps) | clk_div fall, worst (ps) | Low phase at 480 MHz (%) | Low phase at f_top (%) | Delay to div_out rising (ns) | Delay to div_out falling (ns) |
 |---|---|---|---|---|---|---|
@@ -101,6 +101,29 @@ The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flop
 Setup binds first at every corner. The worst setup path at ss_n40C_1v60 spans two full-rate periods, so its setup limit is 1.36 ns less half of its 0.041 ns slack.
 
 The divider's testbenches run in Icarus on the RTL with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. The planted fault `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) is caught by the testbench.
+
+### Co-simulated divider
+
+The divider's cell transistors were 60 to 75 % of every whole-PLL run, and no row reads them but the supply current and the divider's own speed. Wherever no row reads them, the routed gate netlist therefore runs in Icarus inside ngspice through XSPICE's d_cosim, and the rest of the macro stays on transistors. `rtl/kulm_div_cosim.sv` gives `kulm_div` scalar ports, and make compiles it with the flow's final Verilog and the kit's functional cell models (`build/div/kulm_div_cosim.vvp`, 150 ps on each flop, none on the gates). `benches/kulm_div_cosim.spice` holds the co-simulated divider under the routed netlist's name and ports:
+
+| Part | As | Why |
+|---|---|---|
+| clock net: the four flops on clk_div and their wiring | transistors (`kulm_div_clock_load`) | the ring's load |
+| inputs clk, rst_n, n4 to n0 | adc_bridge at half the corner's supply, 1 ps | XSPICE's 1 ns default would delay every edge |
+| logic | d_cosim on the compiled netlist, with its own `delay` at each corner | the routed divider's clk_div to div_out delay |
+| output | dac_bridge with 50 ps edges, then the routed clkbuf_4 as transistors (`kulm_div_output_buffer`) | the detector sees the real buffer's edge |
+
+A deck that co-simulates reads a copy of the cells' netlist in which the routed `kulm_div` is renamed, and sets `xtrtol=7`: ngspice otherwise lowers the truncation tolerance to 1 for any XSPICE device, which made a co-simulated run as dear as the transistor one (design failures). The benches choose the divider:
+
+| Bench | Divider | Rows that read it |
+|---|---|---|
+| lock at tt, both modes | routed, transistors | lock_typical, fout_typical, supply current, offset at tt |
+| lock at ss_hot, ss_cold, ss_cold_hv, ff_cold | co-simulated | lock_time, fout, lock_phase_error, static_phase_offset, vco_fmax at those corners |
+| strike at every corner | co-simulated | every strike row |
+| vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
+| lock from reset, mode change | co-simulated | none |
+
+`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it, so after the reset's release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on the same circuit before the rows moved (run-time record, equivalence).
 
 ## Loop model
 
@@ -160,7 +183,7 @@ The tests of the measurement, loop, centroid and snapshot code:
 | `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/` |
 | `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
 | `make crossings` | the crossing runs, outside CI |
-| `make routed-pll` | the lock and strike rows on the routed divider at every corner, outside CI |
+| `make transistor-divider BENCH=B CORNER=C` | a whole-PLL bench with the routed divider's transistors where it is co-simulated |
 | `make layout-png` | the pictures in `doc/img/` |
 
 The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration with the four drawn blocks' configurations beside it, and prints theirs after its own.
