@@ -120,8 +120,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR22
      - The divider's full-rate flops miss their minimum pulse width at the 1.36 ns closure period.
      - divider limit under its budget
-     - Open; the flow's figure is in the pending list.
-     - The pending row ``divider-pulse-width``.
+     - The flow takes the clock transition that the vco bench measures at the full-rate flops' pins at ss_cold (0.066 ns, clk_div's rise) in place of an assumed 0.15 ns, so the low pulse needs 0.63 ns against the 0.68 ns of 1.36 ns at 50 % (DR34).
+     - Row ``divider_pulse_width_slack`` (``benches/divider_flow.tcl``, the worst slack over the flow's three corners, 0.048 ns at ss_n40C_1v60 on c18dd1d); the vco bench's clk_div transition and low phase at 480 MHz and f_top at every corner.
    * - DR23
      - A mode change while locked moves pbias and ibias: the VCO falls to 65 MHz and then overshoots to 694 MHz.
      - cycle slips, core clock 45 % fast
@@ -135,8 +135,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR25
      - The levers of the plan reach about 0.64 of the cost where 45 minutes needs 0.45.
      - CI budget, room for the blocks still to be drawn
-     - The study tried device bypass, a 50 ps step limit and a looser tolerance on the lock bench, and 50 and 100 ps step limits on the strike bench; none held against the 5 ps reference (design failures). The vco bench runs the routed divider only at vc = vdd. The routed divider's clock tree and port buffers were trimmed (54 cells to 39) with its timing closed. The routed divider stays out of the whole-PLL benches in CI, whose profile leaves no room for it, and ``make routed-pll`` runs them on it.
-     - The step study's tables in the run-time record, run by ``tools/step_study.tcl`` (held by commit b71de9c) and compared by ``tools/step_compare.py``; the profile and budget there; the pending row ``divider-routed-pll``.
+     - The study tried device bypass, a 50 ps step limit and a looser tolerance on the lock bench, and 50 and 100 ps step limits on the strike bench; none held against the 5 ps reference (design failures). The vco bench runs the routed divider only at vc = vdd. The routed divider's clock tree and port buffers were trimmed (54 cells to 39) with its timing closed. The whole-PLL benches run the routed divider, co-simulated wherever no row reads its transistors (DR31).
+     - The step study's tables in the run-time record, run by ``tools/step_study.tcl`` (held by commit b71de9c) and compared by ``tools/step_compare.py``; the profile and budget there.
    * - DR26
      - Loose study tolerances could pass a setting that fails model_agreement, and a lock time moves in 50 ns steps.
      - a wrong setting chosen
