@@ -19,8 +19,11 @@ rn0 n0 0 1k
 vhard hard_src 0 {hard*vdd}
 rhard hard_src hard 1k
 
-* divider reset, released at 2 ns
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+* divider reset, released at 10 ns, after the ring's first clk_div rising edges: the prescaler's
+* toggle flop has no reset and takes its value from hold_n on a clock edge under reset, and the
+* co-simulated divider's flops start unknown, so a release before any edge (the first comes
+* at 2.3 ns at tt) leaves its output unknown for the whole run
+vrst rst_src 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_src rst_n 1k
 
 * bias current, 10 uA into the macro

@@ -5,7 +5,9 @@ set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
 set target_mhz 480.0
-set release 2e-9
+# the held runs' divider release, after the ring's first clk_div rising edges, as in the lock
+# bench: the co-simulated prescaler's toggle flop is unknown until a clock edge under reset
+set release 10e-9
 
 # step settings of the whole-PLL decks (the run-time record has their study)
 set step(tmax) 20p

@@ -157,3 +157,38 @@ The plan was read against the specification before any circuit existed, by revie
      - a lock at 2.1 us failed falsely
      - The lock run pauses at 1.5 us (0.9 us hardened) and, until its locked tail is 0.3 us longer than the ten-cycle window, goes on in 0.1 us steps from where it stopped, up to 3.5 us, so a lock at 3 us still has its window.
      - ``next_stop`` in ``tools/measure.py`` and the stops in ``benches/lock.sp``; ``test_late_lock_is_found_by_continuation`` and the other continuation cases in ``tests/test_measure.py``; rows ``lock_time`` and ``lock_typical``.
+   * - DR31
+     - The divider's cell transistors cost 60 to 75 % of every whole-PLL run, and CI took 90 minutes.
+     - CI time, no room for the rest of the core
+     - The routed divider's gate netlist runs in Icarus inside ngspice through d_cosim (``rtl/kulm_div_cosim.sv``, compiled by make with the kit's functional cell models) behind a subcircuit with kulm_div's ports (``benches/kulm_div_cosim.spice``): bridges at half the corner's supply, the clock net's cells and wiring and the output buffer as transistors. The strike bench at every corner, the lock bench off tt and the mode-change runs use it; the lock bench at tt and the vco bench keep the routed divider's transistors. ``make transistor-divider BENCH=... CORNER=...`` reruns any whole-PLL bench on the transistors.
+     - The equivalence record in the run-time record (strike at tt and ss_cold, lock at ss_cold in both modes, each both ways on one commit, compared by ``tools/step_compare.py``); the CI time that ``.ci/run`` prints.
+   * - DR32
+     - A co-simulated strike run cannot restore the divider's state from a snapshot, and its first div_out edge comes nine clk_div edges after the release.
+     - every strike row
+     - The strike runs hold rst_n low and the reference still until 55 ns; the held run that makes the snapshot is co-simulated too, and the release falls midway between the clk_div edges nine and ten before the one that launches the held run's 55 ns div_out edge (``measure.py held``).
+     - The strike bench's ``firstedge_normal_ps`` and ``firstedge_hard_ps`` beside the pre-strike phase error and Vc; ``test_release_nine_edges_before_the_launch`` and ``test_release_needs_the_launching_edge``; the equivalence record.
+   * - DR33
+     - The co-simulated divider's clk_div to div_out delay differed from the routed one's by 1 to 2 ns, which a lock from a fixed start sees as a phase step.
+     - equivalence fails at ss_cold
+     - d_cosim's ``delay`` is set at each corner (``div_cosim_delay`` in ``benches/blocks.tcl``) from the gap that the vco bench measures between the co-simulated and the routed divider on the ring at f_top; the release falls midway between two clk_div edges (DR32).
+     - Row ``div_cosim_delay`` (the gap within 5 ps at every corner); the equivalence record's first div_out edge.
+   * - DR34
+     - At the flow's assumed 0.15 ns clock transition the full-rate flops' minimum pulse width caps the divider at 664 MHz at ss_cold, and no closure at 1.36 ns passes at 50 % duty.
+     - divider pulse width, the room over f_top
+     - The vco bench measures clk_div's transition and low phase at the full-rate flops' pins at 480 MHz and at f_top; the flow takes the measured 0.066 ns. The flow bench prints the worst pulse-width slack over its corners (0.048 ns at ss_n40C_1v60), and ``tools/div_ceiling.tcl`` gives each corner's ceiling as the lower of the setup and pulse-width limits.
+     - Rows ``divider_pulse_width_slack`` and ``vco_fmax_*`` at every corner; the vco bench's clk_div figures.
+   * - DR35
+     - Voters in the counting loop of a hardened divider do not fit the half-rate period at ss_n40C_1v60.
+     - the hardened divider
+     - Not built: the divider is not yet hardened. The finding stands in ``signoff/pending`` until the hardened divider is built with its flow and planted voter bug.
+     - The pending row ``dr35-voters``.
+   * - DR36
+     - The co-simulation keeps 122 of the divider's transistors and costs 0.36 to 0.44 of a transistor run, not a quarter, so CI would not close after the rest of the core.
+     - CI budget
+     - Measured first: 400 ns of the lock deck at tt, co-simulated as it runs, took 333 s of one core against 349 s with the transistor divider, because ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices; with ``set xtrtol=7`` it took 160 s, 0.46 (design failures). The clock pins' equivalent capacitance as the ring's load was not tried.
+     - The profile and budget line in the run-time record; the CI time that ``.ci/run`` prints.
+   * - DR37
+     - When ngspice rejects a step after Icarus has advanced, the shim takes the clock edge late by 5 to 15 ps.
+     - equivalence cycles off, phase error rows
+     - Every co-simulated run counts the shim's time-reversal lines, takes them out of the log and prints the count and the largest (``div_reversals``, ``div_reversal_max_ps``). ``set xtrtol=7`` was tried for its cost (DR36); a step limit at clk_div's edges was not tried.
+     - The printed counts of every co-simulated bench; ``tools/step_compare.py``, which lists each cycle that differs by more than 2 ps with the late edges before it (``test_differing_cycles_carry_the_late_edges_before_them``); the equivalence record.

@@ -138,3 +138,8 @@ Co-simulation as dear as the transistors
 ----------------------------------------
 
 The first co-simulated run of 400 ns of the lock deck at tt in normal mode took 333 s of CPU against 349 s with the routed divider's transistors (one core each, side by side on a shared machine). ngspice lowers the transient's truncation tolerance from 7 to 1 in any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so the bridges made every analog step finer and took back what the divider's transistors had cost. With ``set xtrtol=7`` the same run took 160 s, 0.46 of the transistor run's. Every whole-PLL deck of the Tcl benches now sets it, which also keeps the co-simulated decks at the tolerance of the transistor decks that they are compared with.
+
+Co-simulated divider released before its clock ran
+--------------------------------------------------
+
+The first co-simulated strike run at tt failed in its held runs: div_out rose 1.7 ns after the release and stayed high for the whole 320 ns, and the co-simulated lock run at ss_cold, hardened, did not lock by 1.8 us where the same run on the transistors locked by 1.1 us (``signoff sim ... strike --corner tt`` and ``lock --corner ss_cold --at hard=1``, each with ``KULM_DIVIDER=transistors`` and without, on 4acbf1d). The dac bridge behind the divider's logic read unknown (half the supply), and the output buffer took that as high. The held runs and the lock bench released rst_n at 2 ns, and the ring's first clk_div rising edge came at 2.3 ns. The prescaler's toggle flop has no reset and takes its value from hold_n on a clock edge under reset; in Icarus every flop starts unknown, so with no edge under reset the toggle flop stayed unknown, and with it the whole count. The transistor flop starts at some definite level, so the transistor runs locked. Released at 3 ns, after one rising edge, the same held deck divided by 24 (a 30 ns run of the held deck, outside the benches). The lock bench, the mode-change run and the strike bench's held runs now release at 10 ns.
