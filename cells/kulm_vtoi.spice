@@ -6,7 +6,7 @@ xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.18 nf=1 ad=0.3132 as=
 
 * vc branch
 * l = 1 um holds the gate-source voltage to about 0.12 V over the corners.
-xvc0 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units, wide enough that 1/gm stays small beside the 20-square degeneration
+xvc0 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight units, wide enough that 1/gm stays small beside the 16-square degeneration
 xvc1 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc2 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc3 xa vc sdeg vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
