@@ -34,20 +34,25 @@ xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd
 
 * clamp itop, 6.4 x the reference
 * a copy of the bias current, so f_top follows no resistor
-xtp0 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 620 MHz at tt and 553 to 634 MHz over the corners
-xtp1 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp2 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp3 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp4 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp5 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp6 pcl vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xtb0 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 6.4 units, sunk straight from pbias
-xtb1 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb2 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb3 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb4 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb5 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb6 pbias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* the clamp's gates sit behind a low-pass of about 1.8 us at tt, so the clamp copies the mean of
+* vco_bias. four slices pumping in acquisition lift vco_bias by some 13 mV for about 100 ns, which
+* raised an unfiltered clamp by a quarter and ran the ring 13% over f_top.
+xrcl vco_bias bias_clamp vss sky130_fd_pr__res_high_po w=1 l=3400  $ about 1 MOhm
+xccl bias_clamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF
+xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 620 MHz at tt and 553 to 634 MHz over the corners
+xtp1 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp2 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp3 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp4 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp5 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtp6 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xtb0 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 6.4 units, sunk straight from pbias
+xtb1 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb2 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb3 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb4 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb5 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtb6 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
