@@ -128,3 +128,22 @@ Kvco lost to the offset
 -----------------------
 
 The first re-centring after the ring's wiring raised the V-to-I's fixed offset from 1.35 to 1.78 units to hold V480 at 0.795 V at tt. The vc branch then carried less current at V480, where its transconductance is lower, so Kvco fell from 811 to 690 MHz/V at tt and from 521 to 412 MHz/V at ss_hot. The damping fell with it (zeta 0.75 at tt and 0.68 at ff_cold, hardened), and the model's recovery moved away from the analytic second-order response at four corners instead of one: 13.3 % at tt, 62.1 % at ss_hot, 22.7 % at ss_cold and 17.2 % at ff_cold (``signoff sim ... model`` on 908e465). The vc branch's degeneration was cut from 20 to 16 squares and the offset to 1.42 units, which restores Kvco to 838 MHz/V at tt (497 to 1,083 MHz/V over the corners) with V480 at 0.799 V, and row model_analytic then misses only at ss_hot, as before the wiring (19.9 %, ``signoff sim ... vco model`` on ea71d0c).
+
+Low-vt pull-ups in the ring
+---------------------------
+
+The ring's five switching pull-ups were drawn as pfet_01v8_lvt (1.2 by 0.35 um) for headroom at ss, -40 C and 1.62 V, a device outside the specification's list. They are now pfet_01v8 at the shortest length, 0.15 um, and a pytest case reads every cell file and fails on any other device. The width was set at ss_cold, where the headroom is least. At 1.0 um the ring ran faster than with the low-vt pull-ups (f_top 633.6 against 580.8 MHz, V480 0.814 against 0.879 V), because the narrower gate loads the stage before it less. At 1.6 um f_top read 586.0 MHz and V480 0.882 V, and at 2.4 um 513.0 MHz and 0.982 V, so 1.6 um was kept (``signoff sim ... vco --corner ss_cold`` on 38fe497, the other widths on copies of it).
+
+The standard pull-up does not follow the corners as the low-vt one did. With the V-to-I unchanged, the vco bench reads as follows (``signoff sim ... vco`` at each corner, on 38fe497 at ss_cold and ff_cold and on c2c3fb5 at the others, which differ only in a filter that moves no DC level).
+
+========== ============== ======== ========================== ==================
+Corner     f_top (MHz)    V480 (V) Spread, 1.62 to 1.98 V     Kvco (MHz/V)
+========== ============== ======== ========================== ==================
+tt         727.4 (619.7)  0.707    3.4 %                      908
+ss_hot     673.4 (553.3)  0.705    1.8 %                      664
+ss_cold    586.0 (580.8)  0.882    12.7 %                     713
+ss_cold_hv 695.8 (633.9)  0.815    10.0 %                     906
+ff_cold    738.9 (609.0)  0.722    8.6 %                      1,135
+========== ============== ======== ========================== ==================
+
+The figures in parentheses are those of the low-vt ring, whose spread over the supply was 1.3 to 2.6 %. f_top now spreads by 1.26 over the corners, against 1.245 for the 530 to 660 MHz window, so no scaling of the clamp, which copies a fixed current, centres every corner. The slowest corners run at 1.62 V and the fastest at 1.98 V, so a clamp whose current falls with the supply would narrow the spread. At ss_cold the frequency at V480 rises with the supply (480.2, 516.0 and 541.1 MHz at 1.62, 1.8 and 1.98 V). Wider pull-ups did not reduce the spread (13.2 % at 2.4 um), and a pull-up with its n-well tied to its own source gave 11.1 % at ss_cold and 2.8 % at tt, with f_top at 610.8 and 750.3 MHz (the same command on copies of 38fe497). The rows vco_top and vco_supply are not met on this circuit, and the V-to-I has not been re-centred for it.
