@@ -147,3 +147,10 @@ ff_cold    738.9 (609.0)  0.722    8.6 %                      1,135
 ========== ============== ======== ========================== ==================
 
 The figures in parentheses are those of the low-vt ring, whose spread over the supply was 1.3 to 2.6 %. f_top now spreads by 1.26 over the corners, against 1.245 for the 530 to 660 MHz window, so no scaling of the clamp, which copies a fixed current, centres every corner. The slowest corners run at 1.62 V and the fastest at 1.98 V, so a clamp whose current falls with the supply would narrow the spread. At ss_cold the frequency at V480 rises with the supply (480.2, 516.0 and 541.1 MHz at 1.62, 1.8 and 1.98 V). Wider pull-ups did not reduce the spread (13.2 % at 2.4 um), and a pull-up with its n-well tied to its own source gave 11.1 % at ss_cold and 2.8 % at tt, with f_top at 610.8 and 750.3 MHz (the same command on copies of 38fe497). The rows vco_top and vco_supply are not met on this circuit, and the V-to-I has not been re-centred for it.
+
+Clamp lifted by the pump in acquisition
+---------------------------------------
+
+In a hardened lock run at tt from vc = 0.8 V (N = 28, on b71de9c, recorded in the design review), the ring ran at 686 to 700 MHz for about ten periods from 60 to 77 ns, 13 % over the 619.7 MHz that the vco bench read with vc held at vdd. vco_bias, the V-to-I's reference from the pump's leg, rose from 0.677 to 0.690 V over the first 60 ns of four-slice pumping and decayed over the next 100 ns. The clamp was a copy of vco_bias, so its current rose by about a quarter. No row saw it, because the run still locked.
+
+The clamp mirror's gates now sit behind a low-pass from vco_bias, a res_high_po of 3,400 squares (about 1 MOhm) and a cap_mim_m3_1 of 30 by 30 um (about 1.8 pF), so the clamp copies the mean of vco_bias over about 1.8 us. The offset still copies vco_bias directly, because the loop corrects whatever it does below the clamp. The filter moves no DC level: with vc held, f_top and V480 read 727.4 MHz and 0.707 V at tt before and after it (``signoff sim ... vco --corner tt`` on 38fe497 and c2c3fb5). In the hardened lock run at tt on c2c3fb5 (``signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1``, N = 24, locked at 0.755 us) the shortest single period of clk_out was 1,379.9 ps (724.7 MHz) at 25.6 ns, under that f_top. The same run on 5a696da, without the filter, gave 1,380.3 ps (724.5 MHz) over its first 0.9 us, so this run at N = 24 does not reproduce the overshoot, and it shows only that the filter does no harm. The N = 28 case has not been rerun on the new circuit.
