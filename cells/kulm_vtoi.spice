@@ -30,7 +30,7 @@ xnbias vco_bias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 a
 
 * fixed offset, 1.42 x the reference
 xof0 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
-xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ trims v480 to 0.80 V at tt
+xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ trims v480, 0.707 V at tt with the standard pull-ups
 
 * clamp itop, 6.4 x the reference
 * a copy of the bias current, so f_top follows no resistor
@@ -39,7 +39,7 @@ xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd
 * raised an unfiltered clamp by a quarter and ran the ring 13% over f_top.
 xrcl vco_bias bias_clamp vss sky130_fd_pr__res_high_po w=1 l=3400  $ about 1 MOhm
 xccl bias_clamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF
-xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 620 MHz at tt and 553 to 634 MHz over the corners
+xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 727 MHz at tt and 586 to 739 MHz over the corners, not yet re-centred for the standard pull-ups
 xtp1 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp2 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp3 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
