@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change step-study routed-pll test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
+.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change transistor-divider test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,7 +21,7 @@ layout-png: layout
 
 DIV_FLOW := build/div/flow/results/sky130hd/kulm_div/base
 
-div: build/div/kulm_div.spice build/div/kulm_div_routed.spice build/div/kulm_div_pll.spice build/div/kulm_div_clock_load.spice
+div: build/div/kulm_div.spice build/div/kulm_div_routed.spice build/div/kulm_div_pll.spice build/div/kulm_div_clock_load.spice build/div/kulm_div_cosim.vvp
 
 build/div/kulm_div.spice: rtl/kulm_div.sv rtl/kulm_div.tcl
 	TMPDIR=/tmp yosys -q -c rtl/kulm_div.tcl
@@ -42,17 +42,19 @@ build/div/kulm_div_pll.spice: build/div/kulm_div_routed.spice
 build/div/kulm_div_clock_load.spice: build/div/kulm_div_routed.spice tools/div_clock_load.py
 	$(PYTHON) tools/div_clock_load.py $< $@
 
+# the routed gate netlist for ngspice's d_cosim: the flops take 150 ps, the gates none
+SC_HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/div/kulm_div_cosim.vvp: $(DIV_FLOW)/6_final.spef rtl/kulm_div_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.15 -o $@ -s kulm_div_cosim \
+	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v $(DIV_FLOW)/6_final.v rtl/kulm_div_cosim.sv
+
 lock-from-reset: div layout
 	signoff sim $(CONFIG) lock_reset --corner ss_cold --at hard=$(HARD) --out build/lock_reset
 
 # the locked loop's mode lowered and raised, outside CI
 mode-change: div layout
 	signoff sim $(CONFIG) mode_change_pll --corner tt,ss_cold --out build/mode_change
-
-# the whole-PLL benches under each step setting against a 5 ps reference, at tt and ff_cold
-# (STUDY_CORNERS); hours on 8 cores, and taken up where it stopped
-step-study: div layout
-	tclsh tools/step_study.tcl $(SETTINGS)
 
 crossings: div layout
 	bash tools/crossings.sh
@@ -63,9 +65,12 @@ test:
 lock-tt: div layout
 	signoff sim $(CONFIG) lock --corner tt --at hard=0,1
 
-# the lock and strike rows on the routed divider at every corner, outside CI
-routed-pll: div layout
-	signoff sim $(CONFIG) lock strike -D divider=build/div/kulm_div_pll.spice --out build/routed_pll
+# a whole-PLL bench with the routed divider as transistors where it is co-simulated, for
+# example make transistor-divider BENCH=strike CORNER=ss_cold
+BENCH ?= strike
+CORNER ?= tt
+transistor-divider: div layout
+	KULM_DIVIDER=transistors signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/transistor_divider/$(BENCH)_$(CORNER)
 
 strike-tt: div layout
 	signoff sim $(CONFIG) strike --corner tt

@@ -14,10 +14,13 @@ proc fail {message} {
     exit 1
 }
 
-# ngspice's own settings, as signoff gives them to its decks
+# ngspice's own settings, as signoff gives them to its decks. With any XSPICE device in a deck
+# ngspice lowers the truncation tolerance from 7 to 1 unless xtrtol is set; the co-simulated
+# divider's bridges would then cost its decks as much as the divider's transistors save, and
+# they would be solved more finely than the transistor decks that they stand in for.
 proc spice_init {} {
     set init [open [file join $::dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1"
+    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\nset xtrtol=7"
     close $init
 }
 
@@ -74,6 +77,14 @@ proc simulate {names {may_fail {}}} {
     foreach name $names {
         set rc [string trim [read_file [file join $::dir $name.rc]]]
         set log [read_file [file join $::dir $name.log]]
+
+        # the co-simulated divider's late clock edges (DR37), counted and then no failure
+        set ::reversals($name) {}
+        foreach {line from to} [regexp -all -line -inline \
+                {^Error: time reversal \(([-+.eE0-9]+)->([-+.eE0-9]+)\) in Icarus Shim VPI!$} $log] {
+            lappend ::reversals($name) [expr {$from - $to}]
+        }
+        regsub -all -line {^Error: time reversal \(.*$} $log "" log
         foreach measure $may_fail {
             regsub -all -line "^Error: measure +$measure +.*$" $log "" log
         }
@@ -81,6 +92,74 @@ proc simulate {names {may_fail {}}} {
             fail "$name failed (exit $rc), see $::dir/$name.log"
         }
     }
+}
+
+# The routed divider's clk_div to div_out delay at each corner, in seconds, as the vco bench
+# measures it at f_top, and d_cosim's own delay, which makes the co-simulated divider's the
+# same (DR33): the vco bench prints what is left as div_cosim_gap_ps.
+array set div_delay {
+    tt         0.752e-9
+    ss_hot     1.166e-9
+    ss_cold    1.262e-9
+    ss_cold_hv 0.776e-9
+    ff_cold    0.536e-9
+}
+array set div_cosim_delay {
+    tt         0.321n
+    ss_hot     0.691n
+    ss_cold    0.797n
+    ss_cold_hv 0.343n
+    ff_cold    0.136n
+}
+
+# the divider of a whole-PLL deck: co-simulated (1) or the routed netlist's transistors (0),
+# KULM_DIVIDER=cosim or transistors overriding the bench's choice
+proc divider_cosim {default} {
+    if {![info exists ::env(KULM_DIVIDER)]} {return $default}
+    switch -- $::env(KULM_DIVIDER) {
+        cosim {return 1}
+        transistors {return 0}
+    }
+    fail "KULM_DIVIDER is cosim or transistors, not $::env(KULM_DIVIDER)"
+}
+
+# The divider's delay parameter in a deck. For the co-simulated divider, the compiled netlist
+# goes beside the deck, where d_cosim looks for it, and the decks read a copy of the cells'
+# netlist whose routed kulm_div is renamed, so that benches/kulm_div_cosim.spice stands in
+# under its name. ngspice's .if would choose the same in the macro, but with the kit's models
+# it leaves their parameters undefined.
+proc divider_params {cosim {rename 1}} {
+    set corner $::env(SIGNOFF_CORNER)
+    if {![info exists ::div_cosim_delay($corner)]} {fail "no co-simulation delay for corner $corner"}
+    if {$cosim && ![file exists [file join $::dir kulm_div_cosim.vvp]]} {
+        set vvp [file join $::root build div kulm_div_cosim.vvp]
+        if {![file exists $vvp]} {fail "$vvp is missing, run make div"}
+        file link -symbolic [file join $::dir kulm_div_cosim.vvp] $vvp
+    }
+    if {$cosim && $rename && [file tail $::netlist] ne "cells_cosim.spice"} {
+        set text [read_file $::netlist]
+        set renamed [regsub -all -line {^(\.subckt|\.ends)\s+kulm_div(\s|$)} $text {\1 kulm_div_transistors\2} text]
+        if {$renamed != 2} {fail "$::netlist holds no single kulm_div subcircuit with a named .ends"}
+        set ::netlist [file join $::dir cells_cosim.spice]
+        set handle [open $::netlist w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return ".param div_cosim_delay=$::div_cosim_delay($corner)\n"
+}
+
+# netlists that the co-simulated divider adds to a deck
+proc divider_includes {cosim} {
+    if {!$cosim} {return {}}
+    return [list [file join $::root build div kulm_div_clock_load.spice] [file join $::root benches kulm_div_cosim.spice]]
+}
+
+# late clock edges of the co-simulated divider over the named decks: how many, and the largest
+proc reversal_figures {names} {
+    set all {}
+    foreach name $names {lappend all {*}$::reversals($name)}
+    set largest [expr {[llength $all] ? [tcl::mathfunc::max {*}$all] : 0}]
+    return "div_reversals = [llength $all]\ndiv_reversal_max_ps = [format %.3f [expr {$largest * 1e12}]]"
 }
 
 # a figure printed as "name = value" by a deck

@@ -83,6 +83,9 @@ if v480 > 0
   let tran_end_ns = time[length(time) - 1] * 1e9
   echo "tran_end_ns $&tran_end_ns"
   rusage time tranpoints accept rejected
+  let clk = v(clk_div)
+  let vsup = v(vdd)
+  wrdata clk_div_480.dat clk vsup
   let half = v(vdd)[0] / 2
   let tar0 = -1
   let tbr0 = -1
@@ -205,7 +208,9 @@ xload clk_div vdd 0 kulm_div_clock_load
 
 .control
 set num_threads=1
-save v(clk_out) v(vdd)
+set wr_singlescale
+set wr_vecnames
+save v(clk_out) v(clk_div) v(vdd)
 
 * range steps
 tran 5p 350n 0 20p
@@ -239,9 +244,16 @@ cdiv div_out 0 5f
 
 .control
 set num_threads=1
-save v(clk_out) v(clk_div) v(div_out) v(vdd)
+set wr_singlescale
+set wr_vecnames
+save v(clk_out) v(clk_div) v(div_out) v(vdd) v(xdiv.prescaler_toggle)
 tran 5p 230n 0 20p
 [tran_profile]
+let clk = v(clk_div)
+let vsup = v(vdd)
+let toggle = v(xdiv.prescaler_toggle)
+let div = v(div_out)
+wrdata clk_div_top.dat clk vsup toggle div
 let half = v(vdd)\[0\] / 2
 let tat = -1
 let tbt = -1
@@ -266,9 +278,35 @@ if ftop > 0 & tdt1 > 0 & tdt2 > tdt1
 end
 .endc" [list $divider]
 
+# the co-simulated divider on the same ring, for its delay against the routed one's (DR33)
+write_deck vco_cosim "VCO top and the co-simulated divider" "$ring
+[divider_params 1 0]vvc vc_src 0 {vdd}
+rn4 n4 vdd 1k
+rn3 n3 vdd 1k
+rn2 n2 0 1k
+rn1 n1 0 1k
+rn0 n0 0 1k
+vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd})
+rrst rst_src rst_n 1k
+xdiv clk_div rst_n n4 n3 n2 n1 n0 div_out vdd 0 kulm_div
+cdiv div_out 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_div) v(div_out) v(vdd)
+tran 5p 230n 0 20p
+[tran_profile]
+let clk = v(clk_div)
+let vsup = v(vdd)
+let div = v(div_out)
+wrdata clk_div_cosim.dat clk vsup div
+.endc" [divider_includes 1]
+
 set measures {ta0 ta1 ta2 ta3 ta4 ta5 ta6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tar0 tar1 tar2 tbr0 tbr1 tbr2
     tak0 tak1 tbk0 tbk1 tas tbs tat tbt tdt1 tdt2}
-simulate {vco_sweep vco_top} $measures
+simulate {vco_sweep vco_top vco_cosim} $measures
 
 # figures of both decks; their logs together make run.log, which measure.py and plots.py read
 set log ""
@@ -285,3 +323,11 @@ if {[catch {exec python3 [file join $root tools measure.py] vco $dir 2>@ stderr}
     fail "measure.py: $measured"
 }
 puts $measured
+
+# clk_div at the flops' clock pins, which sit on the clock net itself because the routed
+# netlist carries capacitance only
+if {[catch {exec python3 [file join $root tools measure.py] clk_div $dir 2>@ stderr} measured]} {
+    fail "measure.py: $measured"
+}
+puts $measured
+puts [reversal_figures vco_cosim]

@@ -127,6 +127,16 @@ def test_lock_figures_known_answers():
     assert figures["lock_time_us"] == pytest.approx(0.805, abs=1e-6)
 
 
+def test_lock_shortest_period():
+    waves = lock_run()
+    assert measure.lock_figures(waves)["vco_fmax_mhz"] == pytest.approx(480.0, abs=0.05)
+
+    # one short period, 1.5 ns, early in the run
+    time = waves["time"]
+    waves["vclk"] = np.where((time > 100.1e-9) & (time < 100.6e-9), 0.0, waves["vclk"])
+    assert measure.lock_figures(waves)["vco_fmax_mhz"] > 480.5
+
+
 def test_lock_time_follows_vc_band():
     figures = measure.lock_figures(lock_run(tau=0.6e-6))
     edges = FIRST_EDGE + REF * np.arange(1, 70)
@@ -391,6 +401,151 @@ def test_vco_command_fails_on_a_garbled_point(tmp_path):
     assert measure.main(["measure.py", "vco", str(tmp_path)]) == 1
 
 
+# divider clock edges and duty
+
+def trapezoid_clock(time, period, low, rise, fall, supply=VDD, slow=None):
+    """Clock rising through mid-supply at k period with full-swing ramps of the given lengths.
+
+    The low phase is the given part of each period; slow replaces the rise of one cycle.
+    """
+    points = []
+    for k in range(int(time[-1] / period) + 2):
+        edge = k * period
+        ramp = slow if slow is not None and k == 3 else rise
+        points += [(edge - ramp / 2, 0.0), (edge + ramp / 2, supply)]
+        down = edge + (1 - low) * period
+        points += [(down - fall / 2, supply), (down + fall / 2, 0.0)]
+    at, level = np.array(points).T
+    return np.interp(time, at, level)
+
+
+def clock_waves(period=1 / 480e6, low=0.45, rise=100e-12, fall=50e-12, supply=VDD, stop=120e-9, slow=None):
+    time = np.arange(0.0, stop, 1e-12)
+    return {"time": time, "clk": trapezoid_clock(time, period, low, rise, fall, supply, slow),
+            "vsup": np.full(len(time), supply)}
+
+
+def test_clock_transitions_and_low_phase():
+    figures = measure.clock_figures(clock_waves(), 60e-9, 100e-9)
+    assert figures["rise_ps"] == pytest.approx(60.0, abs=0.1)
+    assert figures["fall_ps"] == pytest.approx(30.0, abs=0.1)
+    assert figures["low_pct"] == pytest.approx(45.0, abs=0.01)
+    assert figures["mhz"] == pytest.approx(480.0, rel=1e-4)
+
+
+def test_clock_thresholds_follow_the_supply():
+    figures = measure.clock_figures(clock_waves(low=0.55, rise=40e-12, fall=80e-12, supply=1.6), 60e-9, 100e-9)
+    assert figures["rise_ps"] == pytest.approx(24.0, abs=0.1)
+    assert figures["fall_ps"] == pytest.approx(48.0, abs=0.1)
+    assert figures["low_pct"] == pytest.approx(55.0, abs=0.01)
+
+
+def test_clock_takes_the_slowest_edge():
+    waves = clock_waves(period=2e-9, stop=20e-9, slow=200e-12)
+    assert measure.clock_figures(waves, 0.5e-9, 20e-9)["rise_ps"] == pytest.approx(120.0, abs=0.1)
+    assert measure.clock_figures(waves, 7e-9, 20e-9)["rise_ps"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_clock_without_cycles_fails():
+    waves = clock_waves(stop=20e-9)
+    waves["clk"] = np.full(len(waves["time"]), VDD)
+    with pytest.raises(measure.WaveformError, match="cycles"):
+        measure.clock_figures(waves, 5e-9, 20e-9)
+    with pytest.raises(measure.WaveformError, match="no samples"):
+        measure.clock_figures(clock_waves(stop=20e-9), 60e-9, 100e-9)
+
+
+def ramps(time, edges, supply=VDD, ramp=60e-12):
+    """A level that starts low and changes at each given mid-supply crossing, rising first."""
+    points = [(time[0], 0.0)]
+    for number, edge in enumerate(edges):
+        start, stop = (0.0, supply) if number % 2 == 0 else (supply, 0.0)
+        points += [(edge - ramp / 2, start), (edge + ramp / 2, stop)]
+    at, level = np.array(points).T
+    return np.interp(time, at, level)
+
+
+def divider_waves(period=1 / 600e6, toggle_delay=0.8e-9, rise_delay=2.1e-9, fall_delay=2.3e-9, stop=240e-9,
+                  ratio=24):
+    """clk_div, the prescaler's toggle rising on every second clock edge, and div rising on every
+    twelfth toggle rise and falling six toggle rises later, each after its own delay."""
+    waves = clock_waves(period=period, low=0.46, rise=90e-12, stop=stop)
+    time = waves["time"]
+    launches = np.arange(1, int(stop / period) - 4) * period
+    toggles = launches + toggle_delay
+    waves["toggle"] = ramps(time, toggles)
+    outputs = []
+    for number, toggle in enumerate(toggles[::2]):
+        if number % (ratio // 4) == 0:
+            outputs.append(toggle + (rise_delay if len(outputs) % 2 == 0 else fall_delay))
+    waves["div"] = ramps(time, outputs)
+    return waves
+
+
+def test_divider_delay_follows_the_toggle_back_to_its_clock_edge():
+    delays = measure.divider_delay(divider_waves(), 40e-9, 230e-9)
+    assert delays["rise"] == pytest.approx(2.9e-9, abs=1e-12)
+    assert delays["fall"] == pytest.approx(3.1e-9, abs=1e-12)
+
+
+def test_divider_delay_at_a_short_launch():
+    delays = measure.divider_delay(divider_waves(toggle_delay=0.3e-9, rise_delay=0.9e-9, fall_delay=0.9e-9),
+                                   40e-9, 230e-9)
+    assert delays["rise"] == pytest.approx(1.2e-9, abs=1e-12)
+    assert delays["fall"] == pytest.approx(1.2e-9, abs=1e-12)
+
+
+def test_divider_delay_without_output_edges_fails():
+    waves = divider_waves(stop=60e-9)
+    with pytest.raises(measure.WaveformError, match="edges of div"):
+        measure.divider_delay(waves, 40e-9, 60e-9)
+
+
+def test_clk_div_command_prints_both_points(tmp_path, capsys):
+    keep = slice(None, None, 5)
+    for point, period, low in (("480", 1 / 480e6, 0.48), ("top", 1 / 600e6, 0.46)):
+        waves = clock_waves(period=period, low=low, rise=90e-12 if point == "top" else 70e-12, stop=240e-9)
+        columns = measure.CLOCK_COLUMNS
+        if point == "top":
+            divider = divider_waves(stop=240e-9)
+            waves.update(toggle=divider["toggle"], div=divider["div"])
+            columns = measure.DIVIDER_COLUMNS
+            # the co-simulated divider 15 ps slower on its rising edges
+            cosim = divider_waves(stop=240e-9, rise_delay=2.115e-9, fall_delay=2.315e-9)
+            write_waves(tmp_path / "clk_div_cosim.dat",
+                        {name: cosim[name][keep] for name in measure.COSIM_COLUMNS}, measure.COSIM_COLUMNS)
+        write_waves(tmp_path / f"clk_div_{point}.dat", {name: values[keep] for name, values in waves.items()},
+                    columns)
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["clk_div_rise_ps_480"] == pytest.approx(42.0, abs=0.5)
+    assert printed["clk_div_rise_ps_top"] == pytest.approx(54.0, abs=0.5)
+    assert printed["clk_div_fall_ps_top"] == pytest.approx(30.0, abs=0.5)
+    assert printed["clk_div_rise_ps"] == pytest.approx(54.0, abs=0.5)
+    assert printed["clk_div_fall_ps"] == pytest.approx(30.0, abs=0.5)
+    assert printed["clk_div_low_pct_480"] == pytest.approx(48.0, abs=0.05)
+    assert printed["clk_div_low_pct_top"] == pytest.approx(46.0, abs=0.05)
+    assert printed["clk_div_mhz_480"] == pytest.approx(480.0, rel=1e-4)
+    assert printed["div_delay_rise_ns"] == pytest.approx(2.9, abs=0.002)
+    assert printed["div_delay_fall_ns"] == pytest.approx(3.1, abs=0.002)
+    assert printed["div_cosim_gap_ps"] == pytest.approx(15.0, abs=1.0)
+
+
+def test_clk_div_command_fails_without_a_file(tmp_path, capsys):
+    waves = clock_waves(stop=240e-9)
+    write_waves(tmp_path / "clk_div_480.dat", waves, measure.CLOCK_COLUMNS)
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
+    assert "clk_div_top.dat" in capsys.readouterr().err
+
+
+def test_clk_div_command_fails_on_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "clk_div_480.dat").write_text("time clk vsup\n0 0 1.8\n1e-12 0.1? 1.8\n")
+    (tmp_path / "clk_div_top.dat").write_text("time clk vsup toggle div\n0 0 1.8 0 0\n1e-12 0.1? 1.8 0 0\n")
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
 def test_lock_from_reset_counts_from_the_release():
     waves = lock_run()
     plain = measure.lock_figures(waves)
@@ -511,3 +666,34 @@ def test_divider_one_period_late_is_a_cycle_slip():
     figures = measure.mode_change_pll_figures(mode_pll_run(lambda t: 50e-9 if t > 1.7e-6 else 0.0))
     assert figures["cycle_slips_lower"] == 1
     assert figures["settle_lower_us"] is None
+
+
+def held_run(delay=1.4e-9, launch=10):
+    """clk_div at 480 MHz from 180 ns, and div_out rising delay after every 24th clk_div edge."""
+    period = 1 / 480e6
+    time = grid(320e-9)
+    first = 180.1e-9
+    clk = clock(time, period, first)
+    ticks = first + period * np.arange(200)
+    edges = ticks[launch::24] + delay
+    div = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / RISE + 0.5, 0.0, 1.0)
+        fall = np.clip((time - edge - 12 * period) / RISE + 0.5, 0.0, 1.0)
+        div += VDD * (rise - fall)
+    return {"time": time, "vdiv": div, "vclk": clk}, ticks, edges
+
+
+def test_release_nine_edges_before_the_launch():
+    waves, ticks, edges = held_run()
+    taken = edges[0] - 5e-9
+    figures = measure.held_figures(waves, taken, 1.4e-9)
+    # the div_out edge 55 ns after the snapshot is launched by clk_div edge 34; release between 25 and 26
+    assert figures["release_ns"] == pytest.approx(((ticks[25] + ticks[26]) / 2 - taken) * 1e9, abs=1e-3)
+    assert figures["settling_mhz"][0] == pytest.approx(480.0, abs=0.01)
+
+
+def test_release_needs_the_launching_edge():
+    waves, ticks, edges = held_run()
+    with pytest.raises(measure.WaveformError):
+        measure.held_figures(waves, edges[-1] - 5e-9, 1.4e-9)

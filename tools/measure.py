@@ -3,7 +3,11 @@
 
     measure.py lock DIR                     lock.dat in DIR
     measure.py strike DIR                   strike_hard.dat and strike_normal.dat in DIR
+    measure.py held DIR NAME TAKEN DELAY    NAME.div in DIR, a held run snapshot at TAKEN s, the
+                                            divider's clk_div to div_out delay DELAY s
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
+    measure.py clk_div DIR                  clk_div_480.dat and clk_div_top.dat in DIR, the divider's clock
+                                            and its clock-to-output delay
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
@@ -29,6 +33,12 @@ STRIKE_TIME = 0.2e-6
 RESET_RELEASE = 1e-6
 PRESTRIKE_BAND = 1e-3
 
+# A strike run holds the divider in reset and the reference still until its first reference
+# edge, and releases the divider so that its first div_out edge, on the ninth clk_div edge after
+# the release, meets that reference edge.
+STRIKE_START = 55e-9
+RELEASE_EDGES = 9
+
 # The lock run pauses at each stop and goes on until its locked tail is 0.3 us longer than
 # the ten-cycle window, as a fixed 2.5 us run had for the slowest lock seen, or to 3.5 us,
 # where a lock at the row's 3 us still has its window.
@@ -38,8 +48,22 @@ LOCK_STEP = 0.1e-6
 
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
+HELD_COLUMNS = ("time", "vdiv", "vclk")
 MODE_COLUMNS = ("time", "vclk", "vhard")
 MODE_PLL_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "vhard")
+CLOCK_COLUMNS = ("time", "clk", "vsup")
+DIVIDER_COLUMNS = ("time", "clk", "vsup", "toggle", "div")
+COSIM_COLUMNS = ("time", "clk", "vsup", "div")
+
+# the kit's slew thresholds, in parts of the supply
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# windows of the vco bench's clk_div files: the refine run's middle level, and the top run
+# from after the divider's reset
+CLOCK_WINDOWS = {"480": (60e-9, 100e-9), "top": (40e-9, 230e-9)}
+CLOCK_CYCLES = 5
+DIVIDER_EDGES = 2
 
 # the frequency before a toggle is the mean over this window, which ends at the toggle
 MODE_REFERENCE = 100e-9
@@ -174,7 +198,7 @@ def lock_figures(waves):
     ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
     centres, averages = cycle_averages(time, waves["vctl"], ref_edges)
     errors = phase_errors(centres, div_edges)
-    figures = dict.fromkeys(("lock_time_us", "phase_error_ps", "fout_mhz", "spo_ps", "idd_ma"))
+    figures = dict.fromkeys(("lock_time_us", "phase_error_ps", "fout_mhz", "spo_ps", "idd_ma", "vco_fmax_mhz"))
 
     value = lock_value(averages)
     if value is not None:
@@ -193,6 +217,11 @@ def lock_figures(waves):
         if len(clock) > 2:
             figures["fout_mhz"] = (len(clock) - 1) / (clock[-1] - clock[0]) / 1e6
         figures["idd_ma"] = abs(window_mean(time, waves["idd"], start, stop)) * 1e3
+
+    # the shortest single output period of the whole run, which the divider must count (DR38)
+    periods = np.diff(rising_edges(time, waves["vclk"], threshold))
+    if len(periods):
+        figures["vco_fmax_mhz"] = 1 / float(np.min(periods)) / 1e6
     return figures
 
 
@@ -229,7 +258,40 @@ def strike_figures(waves, strike_time=STRIKE_TIME):
     time = waves["time"]
     threshold = float(np.max(waves["vref"])) / 2
     ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
-    return strike_figures_at(time, waves["vctl"], ref_edges, div_edges, strike_time)
+    figures = strike_figures_at(time, waves["vctl"], ref_edges, div_edges, strike_time)
+    figures["firstedge_ps"] = float(div_edges[0] - STRIKE_START) * 1e12 if len(div_edges) else None
+    return figures
+
+
+def held_figures(waves, taken, delay, start=STRIKE_START, edges=RELEASE_EDGES, ratio=24):
+    """Release time of a strike run from the held run that made its snapshot, and the held run's
+    output frequency over each divider period.
+
+    The strike run starts at taken. Its first div_out edge must fall where the held run's does,
+    start after taken; that edge is launched by the clk_div edge nearest delay before it, and
+    the release falls midway between the two clk_div edges that come edges and edges - 1 before
+    the launching one.
+    """
+    time = waves["time"]
+    threshold = float(np.max(waves["vdiv"])) / 2
+    div = rising_edges(time, waves["vdiv"], threshold)
+    clock = rising_edges(time, waves["vclk"], threshold)
+    if len(div) < 2 or len(clock) < edges + 1:
+        raise WaveformError("too few div_out or clk_div edges in the held run")
+    wanted = div[np.abs(div - (taken + start)).argmin()]
+    if abs(wanted - (taken + start)) > REF_PERIOD / 10:
+        raise WaveformError(f"no div_out edge near {(taken + start) * 1e9:.3f} ns in the held run")
+    launch = int(np.abs(clock - (wanted - delay)).argmin())
+    if launch < edges or abs(clock[launch] - (wanted - delay)) > (clock[launch] - clock[launch - 1]) / 2:
+        raise WaveformError(f"no clk_div edge launches the div_out edge at {wanted * 1e9:.3f} ns")
+    release = (clock[launch - edges] + clock[launch - edges + 1]) / 2 - taken
+    if release <= 0:
+        raise WaveformError(f"the release falls before the snapshot, {release * 1e9:.3f} ns")
+    return {
+        "release_ns": release * 1e9,
+        "settling_mhz": [ratio / (t1 - t0) / 1e6 for t0, t1 in zip(div[:-1], div[1:])],
+        "settling_ns": [t1 * 1e9 for t1 in div[1:]],
+    }
 
 
 def strike_figures_at(time, vctl, ref_edges, div_edges, strike_time=STRIKE_TIME):
@@ -433,6 +495,121 @@ def vco_figures(points, supplies):
     return {"v480_v": centre, "kvco_mhz_per_v": kvco(points, centre), "supply_shift_pct": supply_shift(supplies)}
 
 
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def transitions(starts, ends):
+    """Time from each end crossing back to the latest start crossing before it."""
+    index = np.searchsorted(starts, ends) - 1
+    keep = index >= 0
+    return ends[keep] - starts[index[keep]]
+
+
+def clock_figures(waves, start, stop, cycles=CLOCK_CYCLES):
+    """Worst 20-80 % rise and fall and the shortest low phase of a clock within [start, stop].
+
+    The thresholds are parts of the supply sampled in the window. The low phase is taken per
+    cycle, from a falling mid-supply crossing to the next rise, over that cycle's rise-to-rise
+    period, in percent. Fewer than the given number of whole cycles is an error.
+    """
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples within {start * 1e9:g} to {stop * 1e9:g} ns")
+    time, clk = waves["time"][inside], waves["clk"][inside]
+    supply = float(np.median(waves["vsup"][inside]))
+    low, mid, high = SLEW_LOW * supply, supply / 2, SLEW_HIGH * supply
+
+    rises = transitions(rising_edges(time, clk, low), rising_edges(time, clk, high))
+    falls = transitions(falling_edges(time, clk, high), falling_edges(time, clk, low))
+    up, down = rising_edges(time, clk, mid), falling_edges(time, clk, mid)
+    lows = []
+    for first, second in zip(up[:-1], up[1:]):
+        between = down[(down > first) & (down < second)]
+        if len(between) != 1:
+            raise WaveformError(f"{len(between)} falling edges in the cycle from {first * 1e9:.3f} ns")
+        lows.append((second - between[0]) / (second - first))
+    if min(len(rises), len(falls), len(lows)) < cycles:
+        raise WaveformError(f"fewer than {cycles} whole clock cycles within {start * 1e9:g} to {stop * 1e9:g} ns")
+    return {
+        "rise_ps": float(np.max(rises)) * 1e12,
+        "fall_ps": float(np.max(falls)) * 1e12,
+        "low_pct": 100 * min(lows),
+        "mhz": (len(up) - 1) / (up[-1] - up[0]) / 1e6,
+    }
+
+
+def divider_delay(waves, start, stop, edges=DIVIDER_EDGES):
+    """Mean delay from the rising clk mid-supply crossing that launches each div edge within
+    [start, stop] to that edge's crossing, for rising and falling div edges, in seconds.
+
+    The launching clk edge is the last one before the prescaler's toggle rises, and that toggle
+    rise is the last one before the div edge.
+    """
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"no samples within {start * 1e9:g} to {stop * 1e9:g} ns")
+    time = waves["time"][inside]
+    mid = float(np.median(waves["vsup"][inside])) / 2
+    clocks = rising_edges(time, waves["clk"][inside], mid)
+    toggles = rising_edges(time, waves["toggle"][inside], mid)
+    delays = {}
+    for name, outputs in (("rise", rising_edges(time, waves["div"][inside], mid)),
+                          ("fall", falling_edges(time, waves["div"][inside], mid))):
+        found = []
+        for output in outputs:
+            toggle = toggles[toggles < output]
+            if not len(toggle):
+                continue
+            clock = clocks[clocks < toggle[-1]]
+            if len(clock):
+                found.append(output - clock[-1])
+        if len(found) < edges:
+            raise WaveformError(f"fewer than {edges} {name} edges of div with their launching clock edge "
+                                f"within {start * 1e9:g} to {stop * 1e9:g} ns")
+        delays[name] = float(np.mean(found))
+    return delays
+
+
+def cosim_gap(waves, delay, start, stop):
+    """Mean clk_div to div_out delay of the co-simulated divider, rising edges within [start, stop],
+    less the routed divider's delay, in seconds. Each div_out edge's launching clock edge is the
+    one nearest delay before it."""
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    time = waves["time"][inside]
+    mid = float(np.median(waves["vsup"][inside])) / 2
+    clocks = rising_edges(time, waves["clk"][inside], mid)
+    found = []
+    for output in rising_edges(time, waves["div"][inside], mid):
+        if len(clocks) and clocks[0] < output - delay:
+            found.append(output - clocks[np.abs(clocks - (output - delay)).argmin()])
+    if len(found) < DIVIDER_EDGES:
+        raise WaveformError(f"fewer than {DIVIDER_EDGES} co-simulated div edges within {start * 1e9:g} to {stop * 1e9:g} ns")
+    return float(np.mean(found)) - delay
+
+
+def clk_div_figures(folder, windows=CLOCK_WINDOWS):
+    """clk_div at the flops' clock pins near 480 MHz and at f_top, the worst transitions of both,
+    and the routed divider's clk_div to div_out delay at f_top."""
+    figures = {}
+    for point, (start, stop) in windows.items():
+        waves = read_waveforms(folder / f"clk_div_{point}.dat", DIVIDER_COLUMNS if point == "top" else CLOCK_COLUMNS)
+        clock = clock_figures(waves, start, stop)
+        figures[f"clk_div_rise_ps_{point}"] = clock["rise_ps"]
+        figures[f"clk_div_fall_ps_{point}"] = clock["fall_ps"]
+        figures[f"clk_div_low_pct_{point}"] = clock["low_pct"]
+        if point == "480":
+            figures["clk_div_mhz_480"] = clock["mhz"]
+        else:
+            for edge, delay in divider_delay(waves, start, stop).items():
+                figures[f"div_delay_{edge}_ns"] = delay * 1e9
+            cosim = read_waveforms(folder / "clk_div_cosim.dat", COSIM_COLUMNS)
+            figures["div_cosim_gap_ps"] = cosim_gap(cosim, figures["div_delay_rise_ns"] * 1e-9, start, stop) * 1e12
+    figures["clk_div_rise_ps"] = max(figures[f"clk_div_rise_ps_{point}"] for point in windows)
+    figures["clk_div_fall_ps"] = max(figures[f"clk_div_fall_ps_{point}"] for point in windows)
+    return figures
+
+
 def ngspice_cpu(pid=None, proc=Path("/proc")):
     """User and system seconds of the nearest ngspice process above this one.
 
@@ -465,14 +642,28 @@ def main(argv):
             return 1
         print(f"ngspice_cpu_s {used:.2f}")
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "mode_change",
-                                                  "mode_change_pll"):
+    if len(argv) == 6 and argv[1] == "held":
+        try:
+            figures = held_figures(read_waveforms(Path(argv[2]) / f"{argv[3]}.div", HELD_COLUMNS),
+                                   float(argv[4]), float(argv[5]))
+        except (WaveformError, ValueError) as error:
+            print(f"measure.py: {error}", file=sys.stderr)
+            return 1
+        periods = " ".join(f"{f:.3f} ({t:.1f})" for f, t in zip(figures["settling_mhz"], figures["settling_ns"]))
+        print(f"settling of {argv[3]}, MHz over each divider period (edge ns): {periods}")
+        show("release_ns", figures["release_ns"])
+        return 0
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div",
+                                         "mode_change", "mode_change_pll"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
     try:
         if argv[1] == "vco":
             for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
+                show(name, value)
+        elif argv[1] == "clk_div":
+            for name, value in clk_div_figures(folder).items():
                 show(name, value)
         elif argv[1] == "mode_change":
             for name, value in mode_change_figures(read_waveforms(folder / "mode_change.dat", MODE_COLUMNS)).items():

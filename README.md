@@ -68,17 +68,62 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 ## Divider
 
-The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. The lock and strike benches run the synthesised netlist: the routed one makes each whole-PLL run 16 % dearer, which CI has no room for (run-time record); `make routed-pll` runs them on it. The CI run of 530e8f7 ran them on the earlier 54-cell routed netlist at every corner, and the datasheet keeps those figures. The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics:
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On c18dd1d, after `make div`, `signoff sim signoff/kulm_clock.toml divider_flow` gives:
 
-| Corner | Setup slack (ns) | Hold slack (ns) |
-|---|---|---|
-| ss_n40C_1v60 | 0.028 | 0.266 |
-| ss_100C_1v60 | 0.175 | 0.312 |
-| ff_n40C_1v95 | 1.003 | 0.116 |
+| Corner | Setup slack (ns) | Hold slack (ns) | Minimum pulse width slack (ns) |
+|---|---|---|---|
+| ss_n40C_1v60 | 0.041 | 0.255 | 0.048 |
+| ss_100C_1v60 | 0.193 | 0.300 | 0.132 |
+| ff_n40C_1v95 | 1.013 | 0.114 | 0.497 |
 
-The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The minimum pulse width at the full-rate flops misses by 0.074 ns at 1.36 ns and ss_n40C_1v60, where the flow assumes a 0.15 ns clock transition at the pin, and passes by 0.004 ns at 1.515 ns, the period of the highest f_top allowed (pending list). The slacks are from the CI run of 0b57203; the pulse widths from the flow's reports on the same netlist (ec4dfa4).
+The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
+
+The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On c18dd1d (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`):
+
+| Corner | clk_div rise, worst (ps) | clk_div fall, worst (ps) | Low phase at 480 MHz (%) | Low phase at f_top (%) | Delay to div_out rising (ns) | Delay to div_out falling (ns) |
+|---|---|---|---|---|---|---|
+| tt | 48.1 | 39.2 | 50.22 | 50.03 | 0.752 | 0.783 |
+| ss_hot | 61.4 | 52.0 | 48.82 | 48.55 | 1.166 | 1.198 |
+| ss_cold | 65.8 | 43.1 | 51.55 | 51.45 | 1.262 | 1.337 |
+| ss_cold_hv | 46.5 | 35.8 | 50.29 | 50.22 | 0.776 | 0.815 |
+| ff_cold | 41.2 | 31.9 | 51.16 | 51.16 | 0.536 | 0.560 |
+
+`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On f31313a (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
+
+| Corner | Library | Transition (ns) | Low phase (%) | Setup limit (ns) | Pulse width limit (ns) | Ceiling (MHz) |
+|---|---|---|---|---|---|---|
+| tt | tt_025C_1v80 | 0.048 | 50.03 | 0.587 | 0.518 | 1705 |
+| ss_hot | ss_100C_1v60 | 0.061 | 48.55 | 1.169 | 1.114 | 855 |
+| ss_cold | ss_n40C_1v60 | 0.066 | 51.45 | 1.340 | 1.228 | 746 |
+| ss_cold_hv | ss_n40C_1v76 | 0.046 | 50.22 | 0.962 | 0.809 | 1040 |
+| ff_cold | ff_n40C_1v95 | 0.041 | 51.16 | 0.374 | 0.285 | 2672 |
+
+Setup binds first at every corner. The worst setup path at ss_n40C_1v60 spans two full-rate periods, so its setup limit is 1.36 ns less half of its 0.041 ns slack.
 
 The divider's testbenches run in Icarus on the RTL with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. The planted fault `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) is caught by the testbench.
+
+### Co-simulated divider
+
+The divider's cell transistors were 60 to 75 % of every whole-PLL run, and no row reads them but the supply current and the divider's own speed. Wherever no row reads them, the routed gate netlist therefore runs in Icarus inside ngspice through XSPICE's d_cosim, and the rest of the macro stays on transistors. `rtl/kulm_div_cosim.sv` gives `kulm_div` scalar ports, and make compiles it with the flow's final Verilog and the kit's functional cell models (`build/div/kulm_div_cosim.vvp`, 150 ps on each flop, none on the gates). `benches/kulm_div_cosim.spice` holds the co-simulated divider under the routed netlist's name and ports:
+
+| Part | As | Why |
+|---|---|---|
+| clock net: the four flops on clk_div and their wiring | transistors (`kulm_div_clock_load`) | the ring's load |
+| inputs clk, rst_n, n4 to n0 | adc_bridge at half the corner's supply, 1 ps | XSPICE's 1 ns default would delay every edge |
+| logic | d_cosim on the compiled netlist, with its own `delay` at each corner | the routed divider's clk_div to div_out delay |
+| output | dac_bridge with 50 ps edges, then the routed clkbuf_4 as transistors (`kulm_div_output_buffer`) | the detector sees the real buffer's edge |
+
+A deck that co-simulates reads a copy of the cells' netlist in which the routed `kulm_div` is renamed, and sets `xtrtol=7`: ngspice otherwise lowers the truncation tolerance to 1 for any XSPICE device, which made a co-simulated run as dear as the transistor one (design failures). The benches choose the divider:
+
+| Bench | Divider | Rows that read it |
+|---|---|---|
+| lock at tt, both modes | routed, transistors | lock_typical, fout_typical, supply current, offset at tt |
+| lock at ss_hot, ss_cold, ss_cold_hv, ff_cold | co-simulated | lock_time, fout, lock_phase_error, static_phase_offset, vco_fmax at those corners |
+| strike at every corner | co-simulated | every strike row |
+| vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
+| lock from reset, mode change | co-simulated | none |
+
+`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it, so after the reset's release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on the same circuit before the rows moved (run-time record, equivalence).
 
 ## Loop model
 
@@ -116,7 +161,7 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 The CI run took 90 minutes from build to verdict on 8 cores and 648 CPU minutes, against 72 minutes and 530 CPU minutes for the CI run of be848cc. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took at least 609 core-minutes of ngspice CPU by the processes' own figures, faults included (80 of the 485 logs print no figure that the tool reads): the strike bench 350, the lock bench 195, the vco bench 33, the mode-change bench 14, the model bench 9, and the charge pump's 300 mismatch samples 7 (`tools/run_time.py` on the CI run's folders; the mode-change bench's own CPU lines, because its deck printed no end time until the next commit). Most of the rise is the charge pump: its steering drives add 64 devices and their wiring to the extracted netlist, and a whole-PLL run at tt now costs 0.67 to 0.70 core-seconds a simulated nanosecond against 0.53 to 0.56. The strike bench no longer runs its two held level runs a corner, and the mode-change bench adds 14 core-minutes.
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (`make step-study`) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
 
 ## Running it
 
@@ -138,8 +183,7 @@ The tests of the measurement, loop, centroid and snapshot code:
 | `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/` |
 | `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
 | `make crossings` | the crossing runs, outside CI |
-| `make step-study` | the whole-PLL benches under each step setting against a 5 ps reference, outside CI (`SETTINGS=`, `STUDY_CORNERS=`) |
-| `make routed-pll` | the lock and strike rows on the routed divider at every corner, outside CI |
+| `make transistor-divider BENCH=B CORNER=C` | a whole-PLL bench with the routed divider's transistors where it is co-simulated |
 | `make layout-png` | the pictures in `doc/img/` |
 
 The sign-off needs the `signoff` command installed on the machine, besides ngspice, Yosys with read_slang, Magic, OpenSTA, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, and CI prints that list. CI (`.ci/run`) runs the PLL's configuration with the four drawn blocks' configurations beside it, and prints theirs after its own.
@@ -157,14 +201,16 @@ The sign-off needs the `signoff` command installed on the machine, besides ngspi
 | `tools/loop.py` | loop parameters, the analytic strike response and the model's figures |
 | `tools/strike_sweep.py`, `tools/plots.py` | the strike sweep and the datasheet's plots |
 | `tools/div_flow.sh`, `tools/div_routed.tcl` | the divider's flow and its routed netlist for ngspice |
+| `tools/div_ceiling.tcl` | the routed divider's setup and pulse width limits at a given clock transition and low phase |
 | `tools/div_clock_load.py` | the cells and wiring on the routed divider's clock net, the load of the vco bench's sweep and the block benches' ring |
 | `tools/measure.py` | waveform and tuning-curve figures of the lock, strike and vco benches, and the lock run's continuation |
+| `tools/runs.py` | the figures in a sign-off's run folders, read once for the results table and the datasheet |
 | `tools/results.py` | the results table above from a sign-off's run folders |
 | `tools/centroid.py` | centroid offsets of matched groups, read from a drawn layout |
 | `tools/snapshot.py` | every node voltage of the macro at one instant of a run, as `.ic` lines for the strike bench |
 | `tools/crossings.sh` | the crossing runs of `make crossings` |
 | `tools/run_time.py` | the run-time profile of a sign-off, from the CPU and time points that each deck prints |
-| `tools/step_study.tcl`, `tools/step_compare.py` | the step study of `make step-study` and its comparison with the reference |
+| `tools/step_compare.py` | two whole-PLL runs compared cycle by cycle, as the step study compared each setting with its reference |
 | `tests/` | pytest cases of the Python tools and their inputs, the divider's testbenches, and planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
