@@ -97,6 +97,9 @@ proc simulate {names {may_fail {}}} {
 # The routed divider's clk_div to div_out delay at each corner, in seconds, as the vco bench
 # measures it at f_top, and d_cosim's own delay, which makes the co-simulated divider's the
 # same (DR33): the vco bench prints what is left as div_cosim_gap_ps.
+# The adc bridge takes clk_div's crossing at an analog time point, up to the 20 ps step late,
+# so the mean over the deck's edges moves by several picoseconds from one delay to the next:
+# at ss_cold_hv 0.343 and 0.362 ns gave -19.3 and +14.3 ps.
 array set div_delay {
     tt         0.752e-9
     ss_hot     1.166e-9
@@ -105,11 +108,11 @@ array set div_delay {
     ff_cold    0.536e-9
 }
 array set div_cosim_delay {
-    tt         0.321n
-    ss_hot     0.691n
+    tt         0.330n
+    ss_hot     0.697n
     ss_cold    0.797n
-    ss_cold_hv 0.343n
-    ff_cold    0.136n
+    ss_cold_hv 0.354n
+    ff_cold    0.135n
 }
 
 # the divider of a whole-PLL deck: co-simulated (1) or the routed netlist's transistors (0),

@@ -32,31 +32,29 @@ xnbias vco_bias vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 a
 xof0 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 12/3 units match the reference diode
 xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ trims v480, 0.707 V at tt with the standard pull-ups
 
-* clamp itop, 6.4 x the reference
+* clamp itop, 5.55 x the reference
 * a copy of the bias current, so f_top follows no resistor
 * the clamp's gates sit behind a low-pass of about 1.8 us at tt, so the clamp copies the mean of
 * vco_bias. four slices pumping in acquisition lift vco_bias by some 13 mV for about 100 ns, which
 * raised an unfiltered clamp by a quarter and ran the ring 13% over f_top.
 xrcl vco_bias bias_clamp vss sky130_fd_pr__res_high_po w=1 l=3400  $ about 1 MOhm
 xccl bias_clamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF
-xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 6.4 units put f_top at 727 MHz at tt and 586 to 739 MHz over the corners, not yet re-centred for the standard pull-ups
+xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5.55 units: with the standard pull-ups f_top moves about 0.7 % a percent of clamp current, and 5.55 puts ss_cold and ff_cold, the ends, just inside the window
 xtp1 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp2 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp3 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtp4 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp5 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtp6 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xtb0 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 6.4 units, sunk straight from pbias
+xtp5 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=3 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xtb0 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ the same 5.55 units, sunk straight from pbias
 xtb1 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb2 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb3 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtb4 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb5 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtb6 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=3 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xtb5 pbias bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=3 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * pbias gets itop - max(0, itop - isum), that is min(itop, offset + vc branch)
 * nx takes the excess of itop over the sum; nx2, py and py2 return it into pbias.
-xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 64 uA at about 2.7 uA/sq
+xpcl pcl pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 55.5 uA at about 2.3 uA/sq
 xpa xa pcl vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnx xa xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ carries up to itop
 xnx2 py xa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

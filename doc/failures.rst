@@ -148,6 +148,20 @@ ff_cold    738.9 (609.0)  0.722    8.6 %                      1,135
 
 The figures in parentheses are those of the low-vt ring, whose spread over the supply was 1.3 to 2.6 %. f_top now spreads by 1.26 over the corners, against 1.245 for the 530 to 660 MHz window, so no scaling of the clamp, which copies a fixed current, centres every corner. The slowest corners run at 1.62 V and the fastest at 1.98 V, so a clamp whose current falls with the supply would narrow the spread. At ss_cold the frequency at V480 rises with the supply (480.2, 516.0 and 541.1 MHz at 1.62, 1.8 and 1.98 V). Wider pull-ups did not reduce the spread (13.2 % at 2.4 um), and a pull-up with its n-well tied to its own source gave 11.1 % at ss_cold and 2.8 % at tt, with f_top at 610.8 and 750.3 MHz (the same command on copies of 38fe497). The rows vco_top and vco_supply are not met on this circuit, and the V-to-I has not been re-centred for it.
 
+Supply spread of the standard pull-ups
+--------------------------------------
+
+A third attempt at the ring's spread over the supply looked at its bias. An operating point of the V-to-I and the pump's leg at ss_cold with vc at the 0.882 V of V480 (a scratch deck, not kept) gave the pbias diode 47.0, 46.7 and 46.5 uA at 1.62, 1.8 and 1.98 V, and its copy into nbias 38.6, 40.7 and 42.8 uA: the 2.16 by 0.18 um copy's drain moves with the supply, and at that length it gains 11 % over the range. The pbias diode needs 1.28 V of gate drive at 1.62 V. Each variant below ran ``signoff sim signoff/kulm_clock.toml vco`` on a copy of the ring with the V-to-I's clamp and offset unchanged (6.4 and 1.42 units):
+
+- the switching devices at the rails and the starving devices at the output, with a pbias master of half the width: f_top 448.3 MHz at ss_cold, far under the window;
+- starving pfets and their masters at 4.32 by 0.18 um: 14.6 % at ss_cold, f_top 607.8 MHz;
+- starving pfets and their masters at 6 by 0.5 um: 7.7 % at ss_cold, f_top 705.6 MHz;
+- both starving pairs at 0.5 um (6 and 3 um wide): 5.7 % at ss_cold, f_top 794.8 MHz, V480 0.642 V;
+- the same without the offset's supply-proportional part (xsv0 to xsv3): 1.7 % at ss_cold and at ss_cold_hv, but 17.9 % at tt, 21.7 % at ss_hot and 17.0 % at ff_cold, where the frequency at V480 now falls with the supply (505, 480 and 419 MHz at tt), and f_top from 795 to 1,129 MHz over the corners, 1.42 apart;
+- both starving pairs at 1 um: f_top 1,093 MHz at ss_cold and no 480 MHz crossing above 0.5 V.
+
+With the longer starving devices the ring is current-limited at the warm corners, where its frequency goes as the current over the supply and needs a current that rises with the supply, and at ss, -40 C it still runs out of headroom and its frequency rises with the supply by itself. The one supply coefficient of the offset cannot serve both; the low-vt pull-ups left the cold corners current-limited as well. A bias whose supply share follows temperature, or a regulated supply for the ring, was not tried. The ring keeps the 1.6 um pull-ups and the 0.18 um starving devices, whose spread over the corners is the narrowest of those tried, and the clamp went from 6.4 to 5.55 units to centre f_top: f_top moved about 0.7 % for each percent of clamp current (546.8 to 679.6 MHz at 5.75 units and 529.0 to 653.8 MHz at 5.5, ``signoff sim ... vco`` at each corner on copies of the ring). At 5.55 units f_top spans 532.9 to 659.5 MHz, inside the window with under 1 % to spare at ss_cold and ff_cold. Row vco_supply stays missed at ss_cold (14.0 %), ss_cold_hv (11.0 %) and ff_cold (9.8 %), after three recorded attempts (the width, the n-well and this one), and stands in signoff/pending with those figures.
+
 Clamp lifted by the pump in acquisition
 ---------------------------------------
 
