@@ -129,6 +129,46 @@ Kvco lost to the offset
 
 The first re-centring after the ring's wiring raised the V-to-I's fixed offset from 1.35 to 1.78 units to hold V480 at 0.795 V at tt. The vc branch then carried less current at V480, where its transconductance is lower, so Kvco fell from 811 to 690 MHz/V at tt and from 521 to 412 MHz/V at ss_hot. The damping fell with it (zeta 0.75 at tt and 0.68 at ff_cold, hardened), and the model's recovery moved away from the analytic second-order response at four corners instead of one: 13.3 % at tt, 62.1 % at ss_hot, 22.7 % at ss_cold and 17.2 % at ff_cold (``signoff sim ... model`` on 908e465). The vc branch's degeneration was cut from 20 to 16 squares and the offset to 1.42 units, which restores Kvco to 838 MHz/V at tt (497 to 1,083 MHz/V over the corners) with V480 at 0.799 V, and row model_analytic then misses only at ss_hot, as before the wiring (19.9 %, ``signoff sim ... vco model`` on ea71d0c).
 
+Low-vt pull-ups in the ring
+---------------------------
+
+The ring's five switching pull-ups were drawn as pfet_01v8_lvt (1.2 by 0.35 um) for headroom at ss, -40 C and 1.62 V, a device outside the specification's list. They are now pfet_01v8 at the shortest length, 0.15 um, and a pytest case reads every cell file and fails on any other device. The width was set at ss_cold, where the headroom is least. At 1.0 um the ring ran faster than with the low-vt pull-ups (f_top 633.6 against 580.8 MHz, V480 0.814 against 0.879 V), because the narrower gate loads the stage before it less. At 1.6 um f_top read 586.0 MHz and V480 0.882 V, and at 2.4 um 513.0 MHz and 0.982 V, so 1.6 um was kept (``signoff sim ... vco --corner ss_cold`` on 38fe497, the other widths on copies of it).
+
+The standard pull-up does not follow the corners as the low-vt one did. With the V-to-I unchanged, the vco bench reads as follows (``signoff sim ... vco`` at each corner, on 38fe497 at ss_cold and ff_cold and on c2c3fb5 at the others, which differ only in a filter that moves no DC level).
+
+========== ============== ======== ========================== ==================
+Corner     f_top (MHz)    V480 (V) Spread, 1.62 to 1.98 V     Kvco (MHz/V)
+========== ============== ======== ========================== ==================
+tt         727.4 (619.7)  0.707    3.4 %                      908
+ss_hot     673.4 (553.3)  0.705    1.8 %                      664
+ss_cold    586.0 (580.8)  0.882    12.7 %                     713
+ss_cold_hv 695.8 (633.9)  0.815    10.0 %                     906
+ff_cold    738.9 (609.0)  0.722    8.6 %                      1,135
+========== ============== ======== ========================== ==================
+
+The figures in parentheses are those of the low-vt ring, whose spread over the supply was 1.3 to 2.6 %. f_top now spreads by 1.26 over the corners, against 1.245 for the 530 to 660 MHz window, so no scaling of the clamp, which copies a fixed current, centres every corner. The slowest corners run at 1.62 V and the fastest at 1.98 V, so a clamp whose current falls with the supply would narrow the spread. At ss_cold the frequency at V480 rises with the supply (480.2, 516.0 and 541.1 MHz at 1.62, 1.8 and 1.98 V). Wider pull-ups did not reduce the spread (13.2 % at 2.4 um), and a pull-up with its n-well tied to its own source gave 11.1 % at ss_cold and 2.8 % at tt, with f_top at 610.8 and 750.3 MHz (the same command on copies of 38fe497). The rows vco_top and vco_supply are not met on this circuit, and the V-to-I has not been re-centred for it.
+
+Supply spread of the standard pull-ups
+--------------------------------------
+
+A third attempt at the ring's spread over the supply looked at its bias. An operating point of the V-to-I and the pump's leg at ss_cold with vc at the 0.882 V of V480 (a scratch deck, not kept) gave the pbias diode 47.0, 46.7 and 46.5 uA at 1.62, 1.8 and 1.98 V, and its copy into nbias 38.6, 40.7 and 42.8 uA: the 2.16 by 0.18 um copy's drain moves with the supply, and at that length it gains 11 % over the range. The pbias diode needs 1.28 V of gate drive at 1.62 V. Each variant below ran ``signoff sim signoff/kulm_clock.toml vco`` on a copy of the ring with the V-to-I's clamp and offset unchanged (6.4 and 1.42 units):
+
+- the switching devices at the rails and the starving devices at the output, with a pbias master of half the width: f_top 448.3 MHz at ss_cold, far under the window;
+- starving pfets and their masters at 4.32 by 0.18 um: 14.6 % at ss_cold, f_top 607.8 MHz;
+- starving pfets and their masters at 6 by 0.5 um: 7.7 % at ss_cold, f_top 705.6 MHz;
+- both starving pairs at 0.5 um (6 and 3 um wide): 5.7 % at ss_cold, f_top 794.8 MHz, V480 0.642 V;
+- the same without the offset's supply-proportional part (xsv0 to xsv3): 1.7 % at ss_cold and at ss_cold_hv, but 17.9 % at tt, 21.7 % at ss_hot and 17.0 % at ff_cold, where the frequency at V480 now falls with the supply (505, 480 and 419 MHz at tt), and f_top from 795 to 1,129 MHz over the corners, 1.42 apart;
+- both starving pairs at 1 um: f_top 1,093 MHz at ss_cold and no 480 MHz crossing above 0.5 V.
+
+With the longer starving devices the ring is current-limited at the warm corners, where its frequency goes as the current over the supply and needs a current that rises with the supply, and at ss, -40 C it still runs out of headroom and its frequency rises with the supply by itself. The one supply coefficient of the offset cannot serve both; the low-vt pull-ups left the cold corners current-limited as well. A bias whose supply share follows temperature, or a regulated supply for the ring, was not tried. The ring keeps the 1.6 um pull-ups and the 0.18 um starving devices, whose spread over the corners is the narrowest of those tried, and the clamp went from 6.4 to 5.55 units to centre f_top: f_top moved about 0.7 % for each percent of clamp current (546.8 to 679.6 MHz at 5.75 units and 529.0 to 653.8 MHz at 5.5, ``signoff sim ... vco`` at each corner on copies of the ring). At 5.55 units f_top spans 532.9 to 659.5 MHz, inside the window with under 1 % to spare at ss_cold and ff_cold. Row vco_supply stays missed at ss_cold (14.0 %), ss_cold_hv (11.0 %) and ff_cold (9.8 %), after three recorded attempts (the width, the n-well and this one), and stands in signoff/pending with those figures.
+
+Clamp lifted by the pump in acquisition
+---------------------------------------
+
+In a hardened lock run at tt from vc = 0.8 V (N = 28, on b71de9c, recorded in the design review), the ring ran at 686 to 700 MHz for about ten periods from 60 to 77 ns, 13 % over the 619.7 MHz that the vco bench read with vc held at vdd. vco_bias, the V-to-I's reference from the pump's leg, rose from 0.677 to 0.690 V over the first 60 ns of four-slice pumping and decayed over the next 100 ns. The clamp was a copy of vco_bias, so its current rose by about a quarter. No row saw it, because the run still locked.
+
+The clamp mirror's gates now sit behind a low-pass from vco_bias, a res_high_po of 3,400 squares (about 1 MOhm) and a cap_mim_m3_1 of 30 by 30 um (about 1.8 pF), so the clamp copies the mean of vco_bias over about 1.8 us. The offset still copies vco_bias directly, because the loop corrects whatever it does below the clamp. The filter moves no DC level: with vc held, f_top and V480 read 727.4 MHz and 0.707 V at tt before and after it (``signoff sim ... vco --corner tt`` on 38fe497 and c2c3fb5). In the hardened lock run at tt on c2c3fb5 (``signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1``, N = 24, locked at 0.755 us) the shortest single period of clk_out was 1,379.9 ps (724.7 MHz) at 25.6 ns, under that f_top. The same run on 5a696da, without the filter, gave 1,380.3 ps (724.5 MHz) over its first 0.9 us, so this run at N = 24 does not reproduce the overshoot, and it shows only that the filter does no harm. The N = 28 case has not been rerun on the new circuit.
+
 Co-simulated divider chosen inside the macro
 --------------------------------------------
 
