@@ -85,6 +85,13 @@ proc simulate {names {may_fail {}}} {
             lappend ::reversals($name) [expr {$from - $to}]
         }
         regsub -all -line {^Error: time reversal \(.*$} $log "" log
+        # a 'stop when' breakpoint, where the lock bench reads its waveforms and goes on, prints
+        # 'simulation interrupted' as well; only more interruptions than breakpoints fail
+        set stops [llength [regexp -all -line -inline {^\s*\d+\s*: condition met: stop} $log]]
+        set interrupts [llength [regexp -all -line -inline {simulation interrupted} $log]]
+        if {$interrupts <= $stops} {
+            regsub -all -line {^(tran )?simulation interrupted$} $log "" log
+        }
         foreach measure $may_fail {
             regsub -all -line "^Error: measure +$measure +.*$" $log "" log
         }

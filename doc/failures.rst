@@ -183,3 +183,8 @@ Co-simulated divider released before its clock ran
 --------------------------------------------------
 
 The first co-simulated strike run at tt failed in its held runs: div_out rose 1.7 ns after the release and stayed high for the whole 320 ns, and the co-simulated lock run at ss_cold, hardened, did not lock by 1.8 us where the same run on the transistors locked by 1.1 us (``signoff sim ... strike --corner tt`` and ``lock --corner ss_cold --at hard=1``, each with ``KULM_DIVIDER=transistors`` and without, on 4acbf1d). The dac bridge behind the divider's logic read unknown (half the supply), and the output buffer took that as high. The held runs and the lock bench released rst_n at 2 ns, and the ring's first clk_div rising edge came at 2.3 ns. The prescaler's toggle flop has no reset and takes its value from hold_n on a clock edge under reset; in Icarus every flop starts unknown, so with no edge under reset the toggle flop stayed unknown, and with it the whole count. The transistor flop starts at some definite level, so the transistor runs locked. Released at 3 ns, after one rising edge, the same held deck divided by 24 (a 30 ns run of the held deck, outside the benches). The lock bench, the mode-change run and the strike bench's held runs now release at 10 ns.
+
+Lock bench failed by its own breakpoints
+----------------------------------------
+
+Once the lock bench ran through ``benches/pll.tcl``, its decks went through the same check of the log as the block decks, which fails on "simulation interrupted". ngspice prints that at each ``stop when`` breakpoint, where the lock deck reads its waveforms and goes on, so every lock run that went past its first stop failed after it had run to the end: the co-simulated hardened run at ss_cold (``signoff sim ... lock --corner ss_cold --at hard=1`` on ae331ab) ran to 1.555 us, wrote its waveforms and was reported as failed. The check now passes as many interruptions as the log has breakpoints and fails on any more.
