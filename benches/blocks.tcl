@@ -105,8 +105,9 @@ proc simulate {names {may_fail {}}} {
 # measures it at f_top, and d_cosim's own delay, which makes the co-simulated divider's the
 # same (DR33): the vco bench prints what is left as div_cosim_gap_ps.
 # The adc bridge takes clk_div's crossing at an analog time point, up to the 20 ps step late,
-# so the mean over the deck's edges moves by several picoseconds from one delay to the next:
-# at ss_cold_hv 0.343 and 0.362 ns gave -19.3 and +14.3 ps.
+# so the mean over the deck's edges moves with the ring's frequency: at ss_cold_hv 0.346, 0.350
+# and 0.354 ns gave 3.5, 7.5 and 11.1 ps on the present ring, and 0.343 ns gave -19.3 ps with
+# the clamp at 5.75 units instead of 5.55. Re-set these after any change to the ring.
 array set div_delay {
     tt         0.752e-9
     ss_hot     1.166e-9
@@ -118,7 +119,7 @@ array set div_cosim_delay {
     tt         0.330n
     ss_hot     0.697n
     ss_cold    0.797n
-    ss_cold_hv 0.354n
+    ss_cold_hv 0.343n
     ff_cold    0.135n
 }
 

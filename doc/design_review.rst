@@ -157,6 +157,11 @@ The plan was read against the specification before any circuit existed, by revie
      - a lock at 2.1 us failed falsely
      - The lock run pauses at 1.5 us (0.9 us hardened) and, until its locked tail is 0.3 us longer than the ten-cycle window, goes on in 0.1 us steps from where it stopped, up to 3.5 us, so a lock at 3 us still has its window.
      - ``next_stop`` in ``tools/measure.py`` and the stops in ``benches/lock.sp``; ``test_late_lock_is_found_by_continuation`` and the other continuation cases in ``tests/test_measure.py``; rows ``lock_time`` and ``lock_typical``.
+   * - DR30
+     - The ring's five switching pull-ups were drawn as pfet_01v8_lvt, a device the specification does not allow.
+     - every VCO figure on a forbidden device
+     - The pull-ups are pfet_01v8 at 1.6 by 0.15 um, sized at ss_cold to the old stage's delay, and the clamp went from 6.4 to 5.55 units, which puts f_top at 532.9 to 659.5 MHz over the corners; V480 reads 0.715 to 0.893 V. The ring's speed now rises with the supply at ss, -40 C and falls with it at the warm corners, and three recorded attempts (the pull-up's width, its n-well tied to its source, the starving devices' length with the offset's supply share) left the spread over the supply at 9.8 to 14.0 % at ss_cold, ss_cold_hv and ff_cold against 5 % (design failures).
+     - ``tests/test_devices.py`` with its planted low-vt cell in ``tests/cases/devices``; rows ``vco_top``, ``vco_v480``, ``vco_low_end``, ``vco_high_end`` and ``divider_at_vco_top`` at every corner; the pending row ``kulm_clock:spec:vco_supply``. The VCO's crossings (``make crossings``) were not rerun on the new ring.
    * - DR31
      - The divider's cell transistors cost 60 to 75 % of every whole-PLL run, and CI took 90 minutes.
      - CI time, no room for the rest of the core
