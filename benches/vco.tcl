@@ -278,7 +278,12 @@ if ftop > 0 & tdt1 > 0 & tdt2 > tdt1
 end
 .endc" [list $divider]
 
-# the co-simulated divider on the same ring, for its delay against the routed one's (DR33)
+# the co-simulated divider on the same ring, for its delay against the routed one's (DR33), at
+# the corners whose whole-PLL runs co-simulate it (benches/blocks.tcl), not at the crossings
+set cosim_here [info exists div_cosim_delay($env(SIGNOFF_CORNER))]
+set decks {vco_sweep vco_top}
+if {$cosim_here} {
+lappend decks vco_cosim
 write_deck vco_cosim "VCO top and the co-simulated divider" "$ring
 [divider_params 1 0]vvc vc_src 0 {vdd}
 rn4 n4 vdd 1k
@@ -303,10 +308,11 @@ let vsup = v(vdd)
 let div = v(div_out)
 wrdata clk_div_cosim.dat clk vsup div
 .endc" [divider_includes 1]
+}
 
 set measures {ta0 ta1 ta2 ta3 ta4 ta5 ta6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 tar0 tar1 tar2 tbr0 tbr1 tbr2
     tak0 tak1 tbk0 tbk1 tas tbs tat tbt tdt1 tdt2}
-simulate {vco_sweep vco_top vco_cosim} $measures
+simulate $decks $measures
 
 # figures of both decks; their logs together make run.log, which measure.py and plots.py read
 set log ""
@@ -326,8 +332,13 @@ puts $measured
 
 # clk_div at the flops' clock pins, which sit on the clock net itself because the routed
 # netlist carries capacitance only
-if {[catch {exec python3 [file join $root tools measure.py] clk_div $dir 2>@ stderr} measured]} {
+set command [expr {$cosim_here ? "clk_div" : "clk_div_routed"}]
+if {[catch {exec python3 [file join $root tools measure.py] $command $dir 2>@ stderr} measured]} {
     fail "measure.py: $measured"
 }
 puts $measured
-puts [reversal_figures vco_cosim]
+if {$cosim_here} {
+    puts [reversal_figures vco_cosim]
+} else {
+    puts "note: no co-simulated divider at $env(SIGNOFF_CORNER), where no whole-PLL run co-simulates it"
+}

@@ -530,6 +530,12 @@ def test_clk_div_command_prints_both_points(tmp_path, capsys):
     assert printed["div_delay_rise_ns"] == pytest.approx(2.9, abs=0.002)
     assert printed["div_delay_fall_ns"] == pytest.approx(3.1, abs=0.002)
     assert printed["div_cosim_gap_ps"] == pytest.approx(15.0, abs=1.0)
+    (tmp_path / "clk_div_cosim.dat").unlink()
+    assert measure.main(["measure.py", "clk_div_routed", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "div_cosim_gap_ps" not in printed
+    assert float(printed["div_delay_rise_ns"]) == pytest.approx(2.9, abs=0.002)
+    assert measure.main(["measure.py", "clk_div", str(tmp_path)]) == 1
 
 
 def test_clk_div_command_fails_without_a_file(tmp_path, capsys):

@@ -7,7 +7,9 @@
                                             divider's clk_div to div_out delay DELAY s
     measure.py vco DIR                      vco_point and vco_supply lines of run.log in DIR
     measure.py clk_div DIR                  clk_div_480.dat and clk_div_top.dat in DIR, the divider's clock
-                                            and its clock-to-output delay
+                                            and its clock-to-output delay, and clk_div_cosim.dat, the
+                                            co-simulated divider's delay against it
+    measure.py clk_div_routed DIR           the same without the co-simulated divider
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
@@ -588,9 +590,10 @@ def cosim_gap(waves, delay, start, stop):
     return float(np.mean(found)) - delay
 
 
-def clk_div_figures(folder, windows=CLOCK_WINDOWS):
+def clk_div_figures(folder, windows=CLOCK_WINDOWS, cosim=True):
     """clk_div at the flops' clock pins near 480 MHz and at f_top, the worst transitions of both,
-    and the routed divider's clk_div to div_out delay at f_top."""
+    the routed divider's clk_div to div_out delay at f_top and, with cosim, the co-simulated
+    divider's delay against it."""
     figures = {}
     for point, (start, stop) in windows.items():
         waves = read_waveforms(folder / f"clk_div_{point}.dat", DIVIDER_COLUMNS if point == "top" else CLOCK_COLUMNS)
@@ -603,8 +606,9 @@ def clk_div_figures(folder, windows=CLOCK_WINDOWS):
         else:
             for edge, delay in divider_delay(waves, start, stop).items():
                 figures[f"div_delay_{edge}_ns"] = delay * 1e9
-            cosim = read_waveforms(folder / "clk_div_cosim.dat", COSIM_COLUMNS)
-            figures["div_cosim_gap_ps"] = cosim_gap(cosim, figures["div_delay_rise_ns"] * 1e-9, start, stop) * 1e12
+            if cosim:
+                waves = read_waveforms(folder / "clk_div_cosim.dat", COSIM_COLUMNS)
+                figures["div_cosim_gap_ps"] = cosim_gap(waves, figures["div_delay_rise_ns"] * 1e-9, start, stop) * 1e12
     figures["clk_div_rise_ps"] = max(figures[f"clk_div_rise_ps_{point}"] for point in windows)
     figures["clk_div_fall_ps"] = max(figures[f"clk_div_fall_ps_{point}"] for point in windows)
     return figures
@@ -653,7 +657,7 @@ def main(argv):
         print(f"settling of {argv[3]}, MHz over each divider period (edge ns): {periods}")
         show("release_ns", figures["release_ns"])
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div",
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div", "clk_div_routed",
                                          "mode_change", "mode_change_pll"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
@@ -662,8 +666,8 @@ def main(argv):
         if argv[1] == "vco":
             for name, value in vco_figures(*read_vco_log(folder / "run.log")).items():
                 show(name, value)
-        elif argv[1] == "clk_div":
-            for name, value in clk_div_figures(folder).items():
+        elif argv[1] in ("clk_div", "clk_div_routed"):
+            for name, value in clk_div_figures(folder, cosim=argv[1] == "clk_div").items():
                 show(name, value)
         elif argv[1] == "mode_change":
             for name, value in mode_change_figures(read_waveforms(folder / "mode_change.dat", MODE_COLUMNS)).items():
