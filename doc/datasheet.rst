@@ -527,107 +527,7 @@ The slacks are from the CI run of 0b57203, on the flow with the clock tree and p
 Whole PLL on the routed divider
 -------------------------------
 
-The runs of this section predate the charge pump's steering drives, the V-to-I's own reference and the ring's wiring, and neither has been run again on the present circuit. CI runs the lock and strike benches on the synthesised divider, because the routed netlist makes every whole-PLL run dearer (30 % with its first clock tree and port buffers, 54 cells; 16 % trimmed to 39 cells, run-time record), and CI has no room for it. The CI run of 530e8f7 ran them at every corner on the 54-cell routed netlist with its net capacitances. Its figures follow, with the same definitions as above. That run was stopped once its lock and strike benches had ended, before its model bench, charge-pump samples and faults; its vco bench is the same as CI's. The model's error against the transistors reaches 22.6 % at ss_hot and 25.0 % at ff_cold, where no row judges it (the specification compares them at tt).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ss_cold_hv
-     - ff_cold
-   * - Lock time, normal / hardened (us)
-     - 1.705 / 0.555
-     - 1.555 / 0.805
-     - 1.355 / 0.705
-     - 1.155 / 0.605
-     - 1.555 / 0.655
-   * - Phase error, normal / hardened (ps)
-     - 58.8 / 4.9
-     - 38.5 / 16.4
-     - 5.2 / 25.8
-     - 65.6 / 13.5
-     - 80.1 / 23.2
-   * - Output frequency, normal / hardened (MHz)
-     - 480.01 / 480.00
-     - 480.02 / 480.00
-     - 479.99 / 480.00
-     - 480.00 / 480.00
-     - 479.98 / 480.01
-   * - Supply current, normal / hardened (mA)
-     - 0.874 / 0.995
-     - 0.836 / 0.958
-     - 0.768 / 0.889
-     - 0.894 / 1.016
-     - 0.924 / 1.046
-   * - Recovery, hardened / normal (us)
-     - 0.104 / 0.202
-     - 0.135 / 0.242
-     - 0.119 / 0.223
-     - 0.103 / 0.210
-     - 0.091 / 0.163
-   * - Recovery ratio
-     - 0.513
-     - 0.558
-     - 0.532
-     - 0.493
-     - 0.558
-   * - Peak, hardened (mV)
-     - 76.8
-     - 71.0
-     - 70.3
-     - 70.6
-     - 83.1
-   * - Model recovery, hardened (us) / against transistors (%)
-     - 0.084 / 18.6
-     - 0.105 / 22.6
-     - 0.095 / 20.3
-     - 0.089 / 14.0
-     - 0.068 / 25.0
-
-The 39-cell routed netlist was run by ``make routed-pll`` on eeeb275 (2026-12-24) through the lock bench at every corner in both modes; its strike benches were stopped unfinished to free the machine for CI, so the strike figures above stay those of the 54-cell netlist. Every lock row is met on it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, 39-cell routed divider
-     - tt
-     - ss_hot
-     - ss_cold
-     - ss_cold_hv
-     - ff_cold
-   * - Lock time, normal / hardened (us)
-     - 1.705 / 0.555
-     - 1.555 / 0.805
-     - 1.305 / 0.705
-     - 1.155 / 0.555
-     - 1.555 / 0.605
-   * - Phase error, normal / hardened (ps)
-     - 59.1 / 11.8
-     - 37.7 / 16.0
-     - 27.1 / 30.3
-     - 56.1 / 13.5
-     - 72.9 / 16.7
-   * - Static phase offset, normal / hardened (ps)
-     - 52.3 / 6.4
-     - 33.2 / 12.4
-     - 8.7 / 26.0
-     - 55.3 / 3.8
-     - 69.5 / 15.7
-   * - Output frequency, normal / hardened (MHz)
-     - 480.01 / 480.01
-     - 480.01 / 480.01
-     - 479.97 / 480.00
-     - 480.00 / 479.99
-     - 479.99 / 480.00
-   * - Supply current, hardened (mA)
-     - 0.891
-     - 0.864
-     - 0.800
-     - 0.905
-     - 0.930
+Every whole-PLL figure of this datasheet is on the routed divider. The lock bench at tt and the vco bench run its transistors; the strike bench at every corner, the lock bench at the other corners and the mode-change runs run its gate netlist in Icarus through ngspice's d_cosim, with its clock pins' cells and its output buffer as transistors (the README, Co-simulated divider, which names the rows that come from co-simulated runs). ``make transistor-divider BENCH=lock CORNER=ss_cold`` runs any whole-PLL bench at any corner on the transistors. The separate runs on the routed netlist that this section held before (``make routed-pll``, CI run of 530e8f7 and eeeb275) were taken off with that target; the run-time record keeps the equivalence of the two dividers.
 
 Layout
 ------
