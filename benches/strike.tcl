@@ -141,7 +141,8 @@ foreach mode {hard normal} {
 }
 
 # both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain; the divider
-# held in reset and the reference still until 55 ns (DR32)
+# held in reset and the reference still until 55 ns (DR32). The run ends at 2 us: the longest
+# recovery a row allows (1.2 us, hardened) and the ten cycles of the lock value after it.
 foreach mode {hard normal} hard {1 0} {
     write_deck strike_$mode "strike bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
 vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
@@ -151,7 +152,7 @@ istrike xpll.vc 0 exp(0 1.3333m 200n 50p 200n 200p)
 .ic v(xpll.vc)=$v480($mode) v(xpll.x)=0 v(xpll.m)=0
 .control
 save v(ref) v(div_out) v(xpll.vc)
-[step_options]tran 5p 2.5u 0 $step(tmax)
+[step_options]tran 5p 2.0u 0 $step(tmax)
 $usage
 set wr_singlescale
 set wr_vecnames
@@ -186,7 +187,7 @@ foreach mode {hard normal} {
     dict set blocks ip_down_$mode [at_level [file join $dir blk_pump_$mode.down] $v480(hard)]
 }
 model_build
-set strike "+strike_q=-0.2e-12 +strike_time=200e-9 +stop=2.5e-6"
+set strike "+strike_q=-0.2e-12 +strike_time=200e-9 +stop=2.0e-6"
 model_runs [list "model_hard [model_args $blocks hard $strike]" "model_normal [model_args $blocks normal $strike]"]
 foreach mode {hard normal} {
     set model [dict get [loop_figures model [file join $dir model_$mode]] recovery_us]

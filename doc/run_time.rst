@@ -272,4 +272,4 @@ The time points include the bench's four runs with vc held. At 50 ps the ff_cold
 The routed divider
 ------------------
 
-The routed divider was trimmed to 39 cells (from 54; the synthesised netlist has 34): the full-rate clock has no tree, the half-rate tree keeps its root buffer, and the ports are unbuffered, with setup and hold closed at all three flow corners (design failures, divider timing). On 400 ns of the lock deck at tt in normal mode, the routed netlist with its net capacitances took 916 s of analysis against 786 s for the synthesised one, with the same number of time points (20,235 and 20,242; two runs side by side on a shared machine, 2026-12-24): 16 % more a whole-PLL run. On the CI run's 430 core-minutes of whole-PLL runs, the routed divider would add about 69 core-minutes (12 % of CI's CPU), about 9 minutes on 8 cores, to a CI already 15 minutes over its 60 and with the four undrawn blocks still to come. It stays out of the lock and strike benches in CI; ``make routed-pll`` runs them on it (``-D divider=build/div/kulm_div_pll.spice``), and it stands in the pending list. That target has not been run on the 39-cell netlist; the datasheet keeps the figures of the 54-cell netlist from the CI run of 530e8f7.
+The routed divider was trimmed to 39 cells (from 54; the synthesised netlist has 34): the full-rate clock has no tree, the half-rate tree keeps its root buffer, and the ports are unbuffered, with setup and hold closed at all three flow corners (design failures, divider timing). On 400 ns of the lock deck at tt in normal mode, the routed netlist with its net capacitances took 916 s of analysis against 786 s for the synthesised one, with the same number of time points (20,235 and 20,242; two runs side by side on a shared machine, 2026-12-24): 16 % more a whole-PLL run. On the CI run's 430 core-minutes of whole-PLL runs, the routed divider's transistors would have added about 69 core-minutes (12 % of CI's CPU). Every whole-PLL bench now runs the routed netlist all the same: its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated everywhere else (below). ``make transistor-divider`` reruns any whole-PLL bench at any corner on its transistors.
