@@ -197,3 +197,8 @@ The plan was read against the specification before any circuit existed, by revie
      - equivalence cycles off, phase error rows
      - Every co-simulated run counts the shim's time-reversal lines, takes them out of the log and prints the count and the largest (``div_reversals``, ``div_reversal_max_ps``). ``set xtrtol=7`` was tried for its cost (DR36); a step limit at clk_div's edges was not tried.
      - The printed counts of every co-simulated bench; ``tools/step_compare.py``, which lists each cycle that differs by more than 2 ps with the late edges before it (``test_differing_cycles_carry_the_late_edges_before_them``); the equivalence record.
+   * - DR38
+     - In a hardened lock at tt, N = 28, from 0.8 V, the ring ran up to 700 MHz for about ten periods against an f_top of 619.7 MHz: vco_bias rose by 13 mV with the pump's pumping in acquisition, and the clamp copied it.
+     - divider miscount in acquisition
+     - The clamp mirror's gates sit behind a 1 MOhm (res_high_po, 3,400 squares) and 1.8 pF (cap_mim_m3_1) low-pass from vco_bias, so the clamp copies its mean over about 1.8 us and no node that the pump moves in acquisition; the clamp is not lowered for it. The held-out case rerun on the present ring (a copy of the lock bench with N = 28, ``KULM_DIVIDER=cosim signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1`` on be81d95, not kept in the project) locked at 0.605 us to 560.00 MHz with a shortest single period of 657.7 MHz, against the vco bench's f_top of 658.5 MHz at tt; its bias nodes were not saved.
+     - Rows ``vco_fmax_tt``, ``vco_fmax_ss_hot``, ``vco_fmax_ss_cold``, ``vco_fmax_ss_cold_hv`` and ``vco_fmax_ff_cold`` (the lock bench's shortest single period in both modes, 5 % inside the divider's ceiling at the corner); the held-out N = 28 run above.
