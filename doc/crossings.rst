@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The corner ranges allow three crossings beyond the five corners of the specification. Each block's shortest bench was run once at each of them by ``make crossings``, which runs ``tools/crossings.sh`` on the configuration ``crossings/kulm_clock_crossings.toml``. The drawn blocks (charge pump, buffer, Rp, mode switch) ran on their extracted netlists, the others on their schematics. The figures below are from the run of 2026-12-23 on commit d7fa14c, except those of the vco bench, which are from a rerun on commit ee42fa8 (see below).
+The corner ranges allow three crossings beyond the five corners of the specification. Each block's shortest bench was run once at each of them by ``make crossings``, which runs ``tools/crossings.sh`` on the configuration ``crossings/kulm_clock_crossings.toml``. The drawn blocks (charge pump, buffer, Rp, mode switch) ran on their extracted netlists, the others on their schematics. The figures below are from the run of 2026-12-23 on commit d7fa14c, except those of the vco bench, which are from a rerun on the ring with standard pull-ups, commit 9dab767 (see below).
 
 .. list-table::
    :header-rows: 1
@@ -35,39 +35,39 @@ The corner ranges allow three crossings beyond the five corners of the specifica
      - ff_cold_highrc
    * - VCO at Vc = 0.5 V (MHz)
      - at most 480
-     - 326
-     - 329
-     - 245
+     - 412
+     - 297
+     - 301
    * - VCO at Vc = 1.1 V (MHz)
      - at least 480
-     - 573
-     - 576
-     - 563
+     - 697.5
+     - 528.9
+     - 655.1
    * - f_top (MHz)
      - 530 to 660
-     - 573
-     - 576
-     - 566
+     - 700.8 (missed)
+     - 532.9
+     - 659.5
    * - V480 (V)
      - 0.65 to 0.95
-     - 0.731
-     - 0.805
-     - 0.897
+     - 0.591 (missed)
+     - 0.833
+     - 0.780
    * - Kvco at V480 (MHz/V)
      - near 800
-     - 748
-     - 816
-     - 822
+     - 876
+     - 883
+     - 990
    * - Divider ratio at f_top
      - 23.9 to 24.1
-     - 23.99
+     - 24.00
      - 24.00
      - 24.00
    * - Frequency spread over 1.62 to 1.98 V at V480 (%)
      - at most 5
-     - 2.73
-     - 2.30
-     - 2.41
+     - 4.74
+     - 15.07 (missed)
+     - 8.79 (missed)
    * - PFD reset pulse (ps)
      - 150 to 600
      - 358
@@ -109,6 +109,6 @@ The corner ranges allow three crossings beyond the five corners of the specifica
      - 23.3 / 24.3
      - 13.2 / 13.4
 
-Every figure is met. The VCO's rows were first run on the previous ring, whose frequency at the lock point moved by 10 to 13 % over the supply at these crossings, as it did by up to 9 % at the five corners (see the design failures, Ring speed against supply). The VCO figures above are from the rerun on the present ring and V-to-I, commit ee42fa8 (``signoff sim crossings/kulm_clock_crossings.toml vco --corner ff_hot_lv,ss_cold_lowrc,ff_cold_highrc``). At ff_hot_lv the frequency at the lock point is 480, 476 and 467 MHz at 1.62, 1.8 and 1.98 V, and at ss_cold_lowrc 480, 491 and 489 MHz.
+Every figure of the other blocks is met. The VCO's rows were rerun on the ring with standard pull-ups (design review DR30), commit 9dab767 (``signoff sim crossings/kulm_clock_crossings.toml vco --corner ff_hot_lv,ss_cold_lowrc,ff_cold_highrc``), and three of its figures are missed. At ff_hot_lv, fast and hot at 1.62 V, f_top reads 700.8 MHz against 660 and V480 0.591 V against 0.65: the clamp was centred on the five corners, where f_top spans 532.9 to 659.5 MHz, and this crossing runs faster than any of them. The spread over the supply is missed at ss_cold_lowrc (480, 522 and 552 MHz at 1.62, 1.8 and 1.98 V, 15.1 %) and ff_cold_highrc (438, 466 and 480 MHz, 8.8 %), the cold crossings, as at the cold corners (pending row ``kulm_clock:spec:vco_supply``); at ff_hot_lv it falls with the supply (480, 473 and 457 MHz). The previous figures, on the low-vt pull-ups, were met at every crossing (commit ee42fa8). The crossings are not part of CI and no row of the specification is judged there.
 
 In the first run the vco bench printed no frequency at Vc = 0.5 V at ff_cold_highrc. The ring, left to start from its operating point, took 31 ns to build up at that current, so its sixth period ended after the 50 ns step. The bench now starts the ring from one stage at ground, as the lock bench does. The mismatch figures here are nominal; the rows with 30 samples run only at the five corners.
