@@ -161,7 +161,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The ring's five switching pull-ups were drawn as pfet_01v8_lvt, a device the specification does not allow.
      - every VCO figure on a forbidden device
      - The pull-ups are pfet_01v8 at 1.6 by 0.15 um, sized at ss_cold to the old stage's delay, and the clamp went from 6.4 to 5.55 units, which puts f_top at 532.9 to 659.5 MHz over the corners; V480 reads 0.715 to 0.893 V. The ring's speed now rises with the supply at ss, -40 C and falls with it at the warm corners, and three recorded attempts (the pull-up's width, its n-well tied to its source, the starving devices' length with the offset's supply share) left the spread over the supply at 9.8 to 14.0 % at ss_cold, ss_cold_hv and ff_cold against 5 % (design failures).
-     - ``tests/test_devices.py`` with its planted low-vt cell in ``tests/cases/devices``; rows ``vco_top``, ``vco_v480``, ``vco_low_end``, ``vco_high_end`` and ``divider_at_vco_top`` at every corner; the pending row ``kulm_clock:spec:vco_supply``. The VCO's crossings (``make crossings``) were not rerun on the new ring.
+     - ``tests/test_devices.py`` with its planted low-vt cell in ``tests/cases/devices``; rows ``vco_top``, ``vco_v480``, ``vco_low_end``, ``vco_high_end`` and ``divider_at_vco_top`` at every corner; the pending row ``kulm_clock:spec:vco_supply``. The VCO's crossings, rerun on the new ring (crossings record), miss f_top and V480 at ff_hot_lv and the supply spread at the two cold crossings.
    * - DR31
      - The divider's cell transistors cost 60 to 75 % of every whole-PLL run, and CI took 90 minutes.
      - CI time, no room for the rest of the core
