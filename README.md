@@ -123,7 +123,7 @@ A deck that co-simulates reads a copy of the cells' netlist in which the routed 
 | vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
 | lock from reset, mode change | co-simulated | none |
 
-`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it, so after the reset's release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on the same circuit before the rows moved (run-time record, equivalence).
+`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it. The prescaler's toggle flop has no reset and takes its value on a clk_div edge under reset, so every whole-PLL deck releases rst_n only at 10 ns, after the ring's first edges (design failures). After the release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on the same circuit before the rows moved (run-time record, equivalence).
 
 ## Loop model
 
