@@ -22,8 +22,17 @@ rhard hard_src hard 1k
 * divider reset, released at 10 ns, after the ring's first clk_div rising edges: the prescaler's
 * toggle flop has no reset and takes its value from hold_n on a clock edge under reset, and the
 * co-simulated divider's flops start unknown, so a release before any edge (the first comes
-* at 2.3 ns at tt) leaves its output unknown for the whole run
-vrst rst_src 0 pwl(0 0 10n 0 10.1n {vdd})
+* at 2.3 ns at tt) leaves its output unknown for the whole run. The release waits for clk_div's
+* first fall after 10 ns, midway between the rising edges that sample it: a release 0.1 ns after
+* a rising edge (normal mode, ss_cold) started the co-simulated and the transistor divider a VCO
+* cycle apart. The switch's hysteresis (on at ctl = 1, off below -0.5) holds it released.
+varm rst_arm 0 pwl(0 0 10n 0 10.01n 1)
+brst rst_ctl 0 v=2*v(rst_arm)*(1-v(xpll.clk_div)/{vdd})
+vrst rst_high 0 {vdd}
+srst rst_high rst_src rst_ctl 0 rst_latch
+.model rst_latch sw vt=0.25 vh=0.75 ron=100 roff=1e12
+rrstpd rst_src 0 100meg
+crst rst_src 0 1f
 rrst rst_src rst_n 1k
 
 * bias current, 10 uA into the macro

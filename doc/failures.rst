@@ -188,3 +188,8 @@ Lock bench failed by its own breakpoints
 ----------------------------------------
 
 Once the lock bench ran through ``benches/pll.tcl``, its decks went through the same check of the log as the block decks, which fails on "simulation interrupted". ngspice prints that at each ``stop when`` breakpoint, where the lock deck reads its waveforms and goes on, so every lock run that went past its first stop failed after it had run to the end: the co-simulated hardened run at ss_cold (``signoff sim ... lock --corner ss_cold --at hard=1`` on ae331ab) ran to 1.555 us, wrote its waveforms and was reported as failed. The check now passes as many interruptions as the log has breakpoints and fails on any more.
+
+Lock bench released the divider on a clock edge
+-----------------------------------------------
+
+The lock bench released rst_n at a fixed 10 ns. In normal mode at ss_cold the ring's clk_div rose at 9.925 ns, 0.1 ns before the release, so the divider's reset synchroniser sampled rst_n inside its setup and hold window: the routed divider's transistors and the co-simulated divider resolved it one VCO cycle apart, their first div_out edges came 1.9 ns apart, and the two runs locked two reference cycles apart (1.055 and 0.955 us; ``signoff sim signoff/kulm_clock.toml lock --corner ss_cold --at hard=0``, with ``KULM_DIVIDER=transistors`` and without, on 3ac5454). Either resolution is one the macro may take, but a bench whose start depends on it compares nothing. The lock bench now releases rst_n at clk_div's first fall after 10 ns, through a switch with hysteresis that holds it released, midway between the rising edges that sample it. On 60 ns of the same decks the release then fell 1.1 ns before the next rising edge in both modes, and the two dividers' first div_out edges came within 5 ps of each other (29.474 and 29.469 ns normal, 28.236 and 28.233 ns hardened; copies of the run folders' decks, not kept).
