@@ -273,3 +273,61 @@ The routed divider
 ------------------
 
 The routed divider was trimmed to 39 cells (from 54; the synthesised netlist has 34): the full-rate clock has no tree, the half-rate tree keeps its root buffer, and the ports are unbuffered, with setup and hold closed at all three flow corners (design failures, divider timing). On 400 ns of the lock deck at tt in normal mode, the routed netlist with its net capacitances took 916 s of analysis against 786 s for the synthesised one, with the same number of time points (20,235 and 20,242; two runs side by side on a shared machine, 2026-12-24): 16 % more a whole-PLL run. On the CI run's 430 core-minutes of whole-PLL runs, the routed divider's transistors would have added about 69 core-minutes (12 % of CI's CPU). Every whole-PLL bench now runs the routed netlist all the same: its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated everywhere else (below). ``make transistor-divider`` reruns any whole-PLL bench at any corner on its transistors.
+
+Co-simulated divider
+--------------------
+
+Before the benches changed, 400 ns of the lock deck at tt in normal mode ran three ways on the same commit, one core each, side by side: with the routed divider's transistors 349 s of CPU, co-simulated 333 s, and co-simulated with ``set xtrtol=7`` 160 s, 0.46 of the transistor run (design failures, co-simulation as dear as the transistors; the setting went in with 48e427f). ngspice had lowered the truncation tolerance to 1 for the XSPICE bridges, which made every analog step finer. Every whole-PLL deck now sets it, so the two dividers' decks keep the same tolerance. Two further savings were not tried: the clock pins' equivalent capacitance in place of the four flops and their wiring as the ring's load, and a finer step limit at clk_div's edges only.
+
+Equivalence
+~~~~~~~~~~~
+
+Each pair below ran one commit's deck twice, once with the routed divider's transistors (``KULM_DIVIDER=transistors signoff sim signoff/kulm_clock.toml BENCH --corner CORNER``) and once co-simulated, side by side on this machine (2026-12-25, eight runs on 8 cores), and ``python3 tools/step_compare.py TRANSISTOR_RUN COSIMULATED_RUN`` compared them with the step study's tolerances: every locked cycle's phase error within 2 ps and its average within 0.2 mV, the same lock cycle, the first div_out edge, the last-ten-cycle phase error and offset within 2 ps and fout within 0.01 MHz; for the strike bench the recovery within 1 ns and the peak within 1 mV. CPU is the user time of each ``signoff sim`` command (``/usr/bin/time``), which includes its block decks and the layout's extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair (commit)
+     - CPU, transistors / co-simulated (s)
+     - First div_out edge
+     - Lock time (us)
+     - Locked cycles: phase error, average
+     - Last ten cycles: phase error, offset (ps)
+     - Strike: recovery hardened, normal (us); peak
+     - Holds
+   * - lock, ss_cold, hardened (ac151e9)
+     - 1,167 / 516 (0.44)
+     - 3.2 ps apart
+     - 0.855 / 0.855
+     - up to 20.5 ps, 0.27 mV
+     - 10.4 / 27.6, 5.5 / 6.6
+     -
+     - no
+   * - lock, ss_cold, normal (ac151e9)
+     - 1,239 / 500 (0.40)
+     - 5.1 ps apart
+     - 0.955 / 0.955
+     - up to 12.1 ps, 0.08 mV
+     - 17.1 / 25.4, 1.6 / 0.1
+     -
+     - no
+   * - strike, tt (3ac5454)
+     - 3,722 / 1,668 (0.45)
+     - -29.7 / -44.7 ps hardened, -29.8 / -43.7 ps normal, from 55 ns
+     -
+     -
+     -
+     - 0.09493 / 0.09462, 0.19061 / 0.19188; within 0.001 mV
+     - no (normal recovery 1.28 ns apart)
+   * - strike, ss_cold (3ac5454)
+     - 3,581 / 1,569 (0.44)
+     - -50.7 / -42.9 ps hardened, -50.2 / -42.9 ps normal, from 55 ns
+     -
+     -
+     -
+     - 0.11245 / 0.11164, 0.22245 / 0.22384; within 0.001 mV
+     - no (normal recovery 1.39 ns apart)
+
+The strike bench's decks did not change between 3ac5454 and ac151e9, which changed only the lock bench's release. No co-simulated run of the table printed a time reversal (``div_reversals = 0``), so the late edges that DR37 found did not occur here. On 3ac5454 the lock pair in normal mode at ss_cold started a VCO cycle apart (first div_out edges 1.9 ns apart, lock at 1.055 and 0.955 us), because the fixed release at 10 ns fell 0.1 ns after a clk_div rising edge; the lock bench now releases at clk_div's first fall after 10 ns (design failures, lock bench released the divider on a clock edge), and the hardened pair of that commit agreed with the one above to 1 ps in its first edge and in its lock time.
+
+No pair holds at the step study's tolerances. The lock times and the peaks agree, the recoveries agree within 0.3 % (1.4 ns at most), and the first div_out edges within 15 ps; but each locked cycle's phase error differs by up to 12 to 21 ps, with the sign changing from cycle to cycle, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The cause is the input bridge: XSPICE's adc_bridge posts clk_div's change at the analog time point at which it finds the input past its threshold, with no interpolation to the crossing, so each clk_div edge reaches Icarus up to one analog step late, and the step near the ring's edges runs to the 20 ps limit at the present tolerance. The div_out edge that a clk_div edge launches moves with it. d_cosim's ``delay`` cancels the mean of that lag at f_top (row ``div_cosim_delay``), not its spread from edge to edge. The co-simulated rows therefore carry it: the phase error rows read up to about 20 ps pessimistic against the routed divider's transistors, and the static phase offset within 1.5 ps. Neither a step limit at clk_div's edges nor a crossing-interpolating bridge was tried; the miss stands in ``signoff/pending`` (``dr37-bridge-quantisation``).
