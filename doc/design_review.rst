@@ -166,7 +166,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The divider's cell transistors cost 60 to 75 % of every whole-PLL run, and CI took 90 minutes.
      - CI time, no room for the rest of the core
      - The routed divider's gate netlist runs in Icarus inside ngspice through d_cosim (``rtl/kulm_div_cosim.sv``, compiled by make with the kit's functional cell models) behind a subcircuit with kulm_div's ports (``benches/kulm_div_cosim.spice``): bridges at half the corner's supply, the clock net's cells and wiring and the output buffer as transistors. The strike bench at every corner, the lock bench off tt and the mode-change runs use it; the lock bench at tt and the vco bench keep the routed divider's transistors. ``make transistor-divider BENCH=... CORNER=...`` reruns any whole-PLL bench on the transistors.
-     - The equivalence record in the run-time record (strike at tt and ss_cold, lock at ss_cold in both modes, each both ways on one commit, compared by ``tools/step_compare.py``); the CI time that ``.ci/run`` prints.
+     - The equivalence record in the run-time record (strike at tt and ss_cold, lock at ss_cold in both modes, each both ways on one commit, compared by ``tools/step_compare.py``): lock times, peaks and recoveries agree, the locked cycles' phase error does not (DR37, pending row ``dr37-bridge-quantisation``); the co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU; the CI time that ``.ci/run`` prints.
    * - DR32
      - A co-simulated strike run cannot restore the divider's state from a snapshot, and its first div_out edge comes nine clk_div edges after the release.
      - every strike row
@@ -175,8 +175,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR33
      - The co-simulated divider's clk_div to div_out delay differed from the routed one's by 1 to 2 ns, which a lock from a fixed start sees as a phase step.
      - equivalence fails at ss_cold
-     - d_cosim's ``delay`` is set at each corner (``div_cosim_delay`` in ``benches/blocks.tcl``) from the gap that the vco bench measures between the co-simulated and the routed divider on the ring at f_top; the release falls midway between two clk_div edges (DR32).
-     - Row ``div_cosim_delay`` (the gap within 5 ps at every corner); the equivalence record's first div_out edge.
+     - d_cosim's ``delay`` is set at each corner (``div_cosim_delay`` in ``benches/blocks.tcl``) from the gap that the vco bench measures between the co-simulated and the routed divider on the ring at f_top; the release falls midway between two clk_div edges (DR32), in the lock bench at clk_div's first fall after 10 ns, since a fixed release 0.1 ns after a rising edge started the two dividers a VCO cycle apart at ss_cold (design failures).
+     - Row ``div_cosim_delay`` (the gap within 5 ps at every corner); the equivalence record's first div_out edges, 3.2 to 15 ps apart.
    * - DR34
      - At the flow's assumed 0.15 ns clock transition the full-rate flops' minimum pulse width caps the divider at 664 MHz at ss_cold, and no closure at 1.36 ns passes at 50 % duty.
      - divider pulse width, the room over f_top
@@ -195,7 +195,7 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR37
      - When ngspice rejects a step after Icarus has advanced, the shim takes the clock edge late by 5 to 15 ps.
      - equivalence cycles off, phase error rows
-     - Every co-simulated run counts the shim's time-reversal lines, takes them out of the log and prints the count and the largest (``div_reversals``, ``div_reversal_max_ps``). ``set xtrtol=7`` was tried for its cost (DR36); a step limit at clk_div's edges was not tried.
+     - Every co-simulated run counts the shim's time-reversal lines, takes them out of the log and prints the count and the largest (``div_reversals``, ``div_reversal_max_ps``). ``set xtrtol=7`` was tried for its cost (DR36); a step limit at clk_div's edges was not tried. No run of the equivalence record printed a reversal, yet its locked cycles differ by up to 20.5 ps, because the input bridge posts clk_div's crossing at an analog time point, up to one step late; that stays open (``dr37-bridge-quantisation`` in ``signoff/pending``).
      - The printed counts of every co-simulated bench; ``tools/step_compare.py``, which lists each cycle that differs by more than 2 ps with the late edges before it (``test_differing_cycles_carry_the_late_edges_before_them``); the equivalence record.
    * - DR38
      - In a hardened lock at tt, N = 28, from 0.8 V, the ring ran up to 700 MHz for about ten periods against an f_top of 619.7 MHz: vco_bias rose by 13 mV with the pump's pumping in acquisition, and the clamp copied it.
