@@ -123,7 +123,7 @@ A deck that co-simulates reads a copy of the cells' netlist in which the routed 
 | vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
 | lock from reset, mode change | co-simulated | none |
 
-`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it. The prescaler's toggle flop has no reset and takes its value on a clk_div edge under reset, so every whole-PLL deck releases rst_n only after the ring's first edges: the lock bench at clk_div's first fall after 10 ns, midway between the rising edges that sample it, and the mode-change runs at 10 ns (design failures). After the release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on one commit, the lock bench at ss_cold in both modes and the strike bench at tt and ss_cold (run-time record, equivalence): the lock times and peaks agree, the recoveries within 1.4 ns and the first div_out edges within 15 ps, and no run printed a time reversal, but each locked cycle's phase error differs by up to 20.5 ps, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The input bridge posts clk_div's crossing at an analog time point, up to one 20 ps step late, so the co-simulated phase error rows are up to about 20 ps pessimistic; that miss stands in `signoff/pending`. The co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU.
+`make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it. The prescaler's toggle flop has no reset and takes its value on a clk_div edge under reset, so every whole-PLL deck releases rst_n only after the ring's first edges: the lock bench at clk_div's first fall after 10 ns, midway between the rising edges that sample it, and the mode-change runs at 10 ns (design failures). After the release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on one commit, the lock bench at ss_cold in both modes and the strike bench at tt and ss_cold (run-time record, equivalence): the lock times and peaks agree, the recoveries within 1.4 ns and the first div_out edges within 15 ps, and no run printed a time reversal, but each locked cycle's phase error differs by up to 20.5 ps, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The input bridge posts clk_div's crossing at an analog time point, up to one 20 ps step late, and the co-simulated phase error rows carry that spread: at ss_cold they read 8 to 17 ps above the transistor runs (the other co-simulated corners were not compared). That miss stands in `signoff/pending`. The co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU.
 
 ## Loop model
 
