@@ -95,7 +95,7 @@ proc simulate {names {may_fail {}}} {
         foreach measure $may_fail {
             regsub -all -line "^Error: measure +$measure +.*$" $log "" log
         }
-        if {$rc ne "0" || [regexp -line {^Error|simulation interrupted|Transient op failed|timestep too small} $log]} {
+        if {$rc ne "0" || [regexp -line {^Error|simulation interrupted|Transient op failed|[Tt]imestep too small|simulation\(s\) aborted} $log]} {
             fail "$name failed (exit $rc), see $::dir/$name.log"
         }
     }

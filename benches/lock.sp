@@ -25,14 +25,13 @@ rhard hard_src hard 1k
 * at 2.3 ns at tt) leaves its output unknown for the whole run. The release waits for clk_div's
 * first fall after 10 ns, midway between the rising edges that sample it: a release 0.1 ns after
 * a rising edge (normal mode, ss_cold) started the co-simulated and the transistor divider a VCO
-* cycle apart. The switch's hysteresis (on at ctl = 1, off below -0.5) holds it released.
+* cycle apart. After 10 ns a smooth current charges rst_q while clk_div is low, at about 10 V/ns
+* and saturating at vdd, and nothing discharges it but 1 GOhm, so it holds the release.
 varm rst_arm 0 pwl(0 0 10n 0 10.01n 1)
-brst rst_ctl 0 v=2*v(rst_arm)*(1-v(xpll.clk_div)/{vdd})
-vrst rst_high 0 {vdd}
-srst rst_high rst_src rst_ctl 0 rst_latch
-.model rst_latch sw vt=0.25 vh=0.75 ron=100 roff=1e12
-rrstpd rst_src 0 100meg
-crst rst_src 0 1f
+brst 0 rst_q i=10m*v(rst_arm)*(0.5+0.5*tanh((0.5*{vdd}-v(xpll.clk_div))/0.05))*(1-v(rst_q)/{vdd})
+crst rst_q 0 1p
+rrstl rst_q 0 1g
+erst rst_src 0 rst_q 0 1
 rrst rst_src rst_n 1k
 
 * bias current, 10 uA into the macro
@@ -63,13 +62,17 @@ cdiv div_out 0 5f
 
 * The run pauses first at 1.5 us (0.9 us hardened), then wherever measure.py lock_next
 * says, and ends once the locked tail is 0.3 us longer than its ten-cycle window, or at 3.5 us.
-.csparam first_stop={1.5u - 0.6u*hard}
+* The stops watch run_us, a ramp of the run's time in microseconds, and not time itself: a
+* stop on time sets a breakpoint there, and at ss_hot in normal mode the transient aborted on
+* resuming from that breakpoint at 1.5 us (design failures).
+.csparam first_stop={1.5 - 0.6*hard}
+vrun run_us 0 pwl(0 0 3.5u 3.5)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div_out) v(xpll.vc) v(clk_out) i(vmacro)
+save v(run_us) v(ref) v(div_out) v(xpll.vc) v(clk_out) i(vmacro)
 option reltol=$&relative_tolerance
 if $&device_bypass > 0
   option bypass=1
@@ -77,7 +80,8 @@ end
 if $&use_gear > 0
   option method=gear
 end
-stop when time > $&first_stop
+shell rm -f next.raw
+stop when v(run_us) > $&first_stop
 tran 5p 3.5u 0 $&step_limit
 set lock_plot = $curplot
 set next_stop = 1
@@ -92,10 +96,12 @@ while $next_stop > 0
   shell python3 $ROOT/tools/measure.py lock_next .
   load next.raw
   let stop_time = stop_at
+  let stop_us = stop_at * 1e6
   set next_stop = "$&stop_time"
+  set stop_us = "$&stop_us"
   setplot $lock_plot
   if $next_stop > 0
-    stop when time > $next_stop
+    stop when v(run_us) > $stop_us
     resume
   end
 end

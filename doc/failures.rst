@@ -192,4 +192,9 @@ Once the lock bench ran through ``benches/pll.tcl``, its decks went through the 
 Lock bench released the divider on a clock edge
 -----------------------------------------------
 
-The lock bench released rst_n at a fixed 10 ns. In normal mode at ss_cold the ring's clk_div rose at 9.925 ns, 0.1 ns before the release, so the divider's reset synchroniser sampled rst_n inside its setup and hold window: the routed divider's transistors and the co-simulated divider resolved it one VCO cycle apart, their first div_out edges came 1.9 ns apart, and the two runs locked two reference cycles apart (1.055 and 0.955 us; ``signoff sim signoff/kulm_clock.toml lock --corner ss_cold --at hard=0``, with ``KULM_DIVIDER=transistors`` and without, on 3ac5454). Either resolution is one the macro may take, but a bench whose start depends on it compares nothing. The lock bench now releases rst_n at clk_div's first fall after 10 ns, through a switch with hysteresis that holds it released, midway between the rising edges that sample it. On 60 ns of the same decks the release then fell 1.1 ns before the next rising edge in both modes, and the two dividers' first div_out edges came within 5 ps of each other (29.474 and 29.469 ns normal, 28.236 and 28.233 ns hardened; copies of the run folders' decks, not kept).
+The lock bench released rst_n at a fixed 10 ns. In normal mode at ss_cold the ring's clk_div rose at 9.925 ns, 0.1 ns before the release, so the divider's reset synchroniser sampled rst_n inside its setup and hold window: the routed divider's transistors and the co-simulated divider resolved it one VCO cycle apart, their first div_out edges came 1.9 ns apart, and the two runs locked two reference cycles apart (1.055 and 0.955 us; ``signoff sim signoff/kulm_clock.toml lock --corner ss_cold --at hard=0``, with ``KULM_DIVIDER=transistors`` and without, on 3ac5454). Either resolution is one the macro may take, but a bench whose start depends on it compares nothing. The lock bench now releases rst_n at clk_div's first fall after 10 ns, midway between the rising edges that sample it. On 60 ns of the same decks the release then fell 0.9 to 1.0 ns before the next rising edge, and the two dividers' first div_out edges came within 5 ps of each other (29.474 and 29.469 ns normal, 28.236 and 28.233 ns hardened; copies of the run folders' decks, not kept).
+
+Lock run resumed for ever
+-------------------------
+
+In the CI run of cb9c7c0 the co-simulated lock run at ss_hot in normal mode aborted when it resumed from its first stop at 1.5 us ("Timestep too small", at a step of 2.5e-23 s). The deck's loop then resumed the aborted transient 1,779 times at the same point, and the bench check did not see the abort, because ngspice writes "Timestep" with a capital; CI was stopped after 50 minutes. Copies of that deck stopped first at 100 ns aborted the same way, with the release latched by a switch, by a smooth current into a held capacitor, and with the fixed release of 3ac5454 alike; a copy stopped at 100.0013 ns resumed, and so did its later stops (copies of the run folder's deck, not kept). The other lock runs of the equivalence record had resumed from the same 1.5 us and 0.9 us. A stop 1.3 ps past 1.5 us aborted the same way in the full run. The cause inside ngspice was not found; a stop on time sets a breakpoint at it, and every abort came at such a breakpoint. The stops now watch a ramp of the run's time (``v(run_us)``), which sets no breakpoint, and a copy at ss_hot so stopped at 100 ns resumed at each of its 0.1 us stops (``stop when v(run_us) > 0.1``, the run folder's deck, not kept). ``measure.py lock_next`` fails the run when its waveforms end short of the stop that it was resumed to (``test_stalled_resume_fails_instead_of_looping``), and the bench check matches the abort with either capital. The release is the smooth current, which needs no switch model.

@@ -703,3 +703,16 @@ def test_release_needs_the_launching_edge():
     waves, ticks, edges = held_run()
     with pytest.raises(measure.WaveformError):
         measure.held_figures(waves, edges[-1] - 5e-9, 1.4e-9)
+
+
+def test_stalled_resume_fails_instead_of_looping(tmp_path):
+    # a transient that aborts on resuming leaves the waveforms at the last stop; the deck would
+    # resume it for ever, so lock_next fails and writes a last stop of zero
+    waves = lock_run()
+    with pytest.raises(measure.WaveformError):
+        measure.next_stop(cut(waves, 1.5e-6), previous=1.6e-6)
+    assert measure.next_stop(cut(waves, 1.6e-6 + 5e-12), previous=1.6e-6) > 0
+    stop = tmp_path / "next.raw"
+    assert measure.read_stop(stop) is None
+    measure.write_stop(stop, 1.6e-6)
+    assert measure.read_stop(stop) == pytest.approx(1.6e-6)

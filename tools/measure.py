@@ -227,9 +227,16 @@ def lock_figures(waves):
     return figures
 
 
-def next_stop(waves, limit=LOCK_LIMIT, margin=LOCK_MARGIN, step=LOCK_STEP):
-    """Time at which the paused lock run is looked at again, or 0 where it may end."""
+def next_stop(waves, limit=LOCK_LIMIT, margin=LOCK_MARGIN, step=LOCK_STEP, previous=None):
+    """Time at which the paused lock run is looked at again, or 0 where it may end.
+
+    previous is the stop that the run was resumed to: a run whose waveforms end before it did
+    not advance (a transient that aborted on resuming), and would be resumed for ever.
+    """
     now = float(waves["time"][-1])
+    if previous is not None and now < previous - 1e-15:
+        raise WaveformError(f"the lock run stopped at {now * 1e6:.4f} us, short of its stop at "
+                            f"{previous * 1e6:.4f} us: the resumed transient did not advance")
     if now >= limit - step / 100:
         return 0.0
     found = lock_figures(waves)["lock_time_us"]
@@ -243,6 +250,16 @@ def write_stop(path, stop):
     """An ASCII raw file with the one value stop_at, which the deck loads."""
     Path(path).write_text("Title: next stop\nDate: -\nPlotname: next\nFlags: real\nNo. Variables: 1\n"
                           f"No. Points: 1\nVariables:\n\t0\tstop_at\tnone\nValues:\n 0\t{stop:.9e}\n")
+
+
+def read_stop(path):
+    """The stop that write_stop wrote last, or None where the run has not paused before."""
+    if not Path(path).exists():
+        return None
+    text = Path(path).read_text().split()
+    if len(text) < 2 or text[-3:-1] != ["Values:", "0"]:
+        raise WaveformError(f"{path}: no stop_at value")
+    return float(text[-1])
 
 
 def lock_reset_figures(waves, release=RESET_RELEASE):
@@ -677,7 +694,14 @@ def main(argv):
             for name, value in mode_change_pll_figures(waves).items():
                 show(name, value)
         elif argv[1] == "lock_next":
-            stop = next_stop(read_waveforms(folder / "lock.dat", LOCK_COLUMNS))
+            waves = read_waveforms(folder / "lock.dat", LOCK_COLUMNS)
+            try:
+                stop = next_stop(waves, previous=read_stop(folder / "next.raw"))
+            except WaveformError as error:
+                # the deck's log then fails the bench, and the deck's loop ends
+                write_stop(folder / "next.raw", 0.0)
+                print(f"Error: {error}")
+                return 1
             write_stop(folder / "next.raw", stop)
             print(f"next stop at {stop * 1e6:.4f} us" if stop else "lock run ends")
         elif argv[1] in ("lock", "lock_reset"):
