@@ -328,6 +328,6 @@ Each pair below ran one commit's deck twice, once with the routed divider's tran
      - 0.11245 / 0.11164, 0.22245 / 0.22384; within 0.001 mV
      - no (normal recovery 1.39 ns apart)
 
-The strike bench's decks did not change between 3ac5454 and ac151e9, which changed only the lock bench's release. No co-simulated run of the table printed a time reversal (``div_reversals = 0``), so the late edges that DR37 found did not occur here. On 3ac5454 the lock pair in normal mode at ss_cold started a VCO cycle apart (first div_out edges 1.9 ns apart, lock at 1.055 and 0.955 us), because the fixed release at 10 ns fell 0.1 ns after a clk_div rising edge; the lock bench now releases at clk_div's first fall after 10 ns (design failures, lock bench released the divider on a clock edge), and the hardened pair of that commit, whose release fell 0.26 ns after an edge, locked at the same 0.855 us in both runs with its first div_out edges 9.3 ps apart.
+The strike bench's decks did not change between 3ac5454 and ac151e9, which changed only the lock bench's release. After the pairs, 939dde5 made that release a smooth held current instead of a switch, 0.11 ns later after the same clk_div fall, and the lock runs' stops watch a ramp of the time (design failures, lock run resumed for ever); on 60 ns copies of the ss_cold decks the first div_out edges of both dividers came at the same times to 1 ps as with the switch. The lock pairs were not rerun on it. No co-simulated run of the table printed a time reversal (``div_reversals = 0``), so the late edges that DR37 found did not occur here. On 3ac5454 the lock pair in normal mode at ss_cold started a VCO cycle apart (first div_out edges 1.9 ns apart, lock at 1.055 and 0.955 us), because the fixed release at 10 ns fell 0.1 ns after a clk_div rising edge; the lock bench now releases at clk_div's first fall after 10 ns (design failures, lock bench released the divider on a clock edge), and the hardened pair of that commit, whose release fell 0.26 ns after an edge, locked at the same 0.855 us in both runs with its first div_out edges 9.3 ps apart.
 
 No pair holds at the step study's tolerances. The lock times and the peaks agree, the recoveries agree within 0.3 % (1.4 ns at most), and the first div_out edges within 15 ps; but each locked cycle's phase error differs by up to 12 to 21 ps, with the sign changing from cycle to cycle, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The cause is the input bridge: XSPICE's adc_bridge posts clk_div's change at the analog time point at which it finds the input past its threshold, with no interpolation to the crossing, so each clk_div edge reaches Icarus up to one analog step late, and the step near the ring's edges runs to the 20 ps limit at the present tolerance. The div_out edge that a clk_div edge launches moves with it. d_cosim's ``delay`` cancels the mean of that lag at f_top (row ``div_cosim_delay``), not its spread from edge to edge. The co-simulated rows therefore carry it: at ss_cold the last-ten-cycle phase error read 8 to 17 ps above the transistor runs, and the static phase offset 1.1 to 1.5 ps apart; ss_hot, ss_cold_hv and ff_cold were not compared. Neither a step limit at clk_div's edges nor a crossing-interpolating bridge was tried; the miss stands in ``signoff/pending`` (``dr37-bridge-quantisation``).
