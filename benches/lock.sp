@@ -80,7 +80,7 @@ end
 if $&use_gear > 0
   option method=gear
 end
-shell rm -f next.raw
+shell rm -f next.raw lock_next.end
 stop when v(run_us) > $&first_stop
 tran 5p 3.5u 0 $&step_limit
 set lock_plot = $curplot

@@ -706,13 +706,13 @@ def test_release_needs_the_launching_edge():
 
 
 def test_stalled_resume_fails_instead_of_looping(tmp_path):
-    # a transient that aborts on resuming leaves the waveforms at the last stop; the deck would
+    # a transient that aborts on resuming leaves the waveforms where it paused; the deck would
     # resume it for ever, so lock_next fails and writes a last stop of zero
     waves = lock_run()
     with pytest.raises(measure.WaveformError):
-        measure.next_stop(cut(waves, 1.5e-6), previous=1.6e-6)
-    assert measure.next_stop(cut(waves, 1.6e-6 + 5e-12), previous=1.6e-6) > 0
-    stop = tmp_path / "next.raw"
-    assert measure.read_stop(stop) is None
-    measure.write_stop(stop, 1.6e-6)
-    assert measure.read_stop(stop) == pytest.approx(1.6e-6)
+        measure.next_stop(cut(waves, 1.5e-6), previous=float(cut(waves, 1.5e-6)["time"][-1]))
+    # any advance past the last pause goes on, even one short of the asked stop
+    assert measure.next_stop(cut(waves, 1.55e-6), previous=1.5e-6) == pytest.approx(1.605e-6)
+    assert measure.read_end(tmp_path / "lock_next.end") is None
+    (tmp_path / "lock_next.end").write_text("1.5e-6\n")
+    assert measure.read_end(tmp_path / "lock_next.end") == pytest.approx(1.5e-6)

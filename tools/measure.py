@@ -230,13 +230,14 @@ def lock_figures(waves):
 def next_stop(waves, limit=LOCK_LIMIT, margin=LOCK_MARGIN, step=LOCK_STEP, previous=None):
     """Time at which the paused lock run is looked at again, or 0 where it may end.
 
-    previous is the stop that the run was resumed to: a run whose waveforms end before it did
-    not advance (a transient that aborted on resuming), and would be resumed for ever.
+    previous is where the waveforms ended when the run last paused: a run whose waveforms end
+    there still did not advance (a transient that aborted on resuming), and would be resumed for
+    ever. The deck's stop is the asked time as ngspice prints it, so only the end is compared.
     """
     now = float(waves["time"][-1])
-    if previous is not None and now < previous - 1e-15:
-        raise WaveformError(f"the lock run stopped at {now * 1e6:.4f} us, short of its stop at "
-                            f"{previous * 1e6:.4f} us: the resumed transient did not advance")
+    if previous is not None and now <= previous:
+        raise WaveformError(f"the lock run ended again at {now * 1e6:.6f} us, where it paused "
+                            "before: the resumed transient did not advance")
     if now >= limit - step / 100:
         return 0.0
     found = lock_figures(waves)["lock_time_us"]
@@ -252,14 +253,14 @@ def write_stop(path, stop):
                           f"No. Points: 1\nVariables:\n\t0\tstop_at\tnone\nValues:\n 0\t{stop:.9e}\n")
 
 
-def read_stop(path):
-    """The stop that write_stop wrote last, or None where the run has not paused before."""
+def read_end(path):
+    """Where the lock run's waveforms ended at its last pause, or None before its first."""
     if not Path(path).exists():
         return None
-    text = Path(path).read_text().split()
-    if len(text) < 2 or text[-3:-1] != ["Values:", "0"]:
-        raise WaveformError(f"{path}: no stop_at value")
-    return float(text[-1])
+    try:
+        return float(Path(path).read_text())
+    except ValueError:
+        raise WaveformError(f"{path}: no end time") from None
 
 
 def lock_reset_figures(waves, release=RESET_RELEASE):
@@ -696,12 +697,13 @@ def main(argv):
         elif argv[1] == "lock_next":
             waves = read_waveforms(folder / "lock.dat", LOCK_COLUMNS)
             try:
-                stop = next_stop(waves, previous=read_stop(folder / "next.raw"))
+                stop = next_stop(waves, previous=read_end(folder / "lock_next.end"))
             except WaveformError as error:
                 # the deck's log then fails the bench, and the deck's loop ends
                 write_stop(folder / "next.raw", 0.0)
                 print(f"Error: {error}")
                 return 1
+            (folder / "lock_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
             write_stop(folder / "next.raw", stop)
             print(f"next stop at {stop * 1e6:.4f} us" if stop else "lock run ends")
         elif argv[1] in ("lock", "lock_reset"):
