@@ -17,41 +17,41 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 1869548 with an empty HOME, on 2026-12-24 (the CI run), with the four drawn blocks extracted, the divider synthesised in the lock and strike benches and routed in the vco bench, and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 90 minutes from build to verdict and 648 CPU minutes, and exited 0. Four whole-PLL runs of `make mode-change` and `make lock-from-reset` ran beside it at nice 19 and took about one core of the eight. The PLL's configuration ended SIGNOFF OPEN: 30 of its 31 rows passed, the one failure (model_analytic at ss_hot) is on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps, the whole PLL on the routed divider, and the areas.
+Every figure below is from one `.ci/run` on a clean clone of commit cb6e326 with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated in the strike bench, the lock bench off tt and the mode-change runs), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 57 minutes from build to verdict and 351 CPU minutes, with nothing beside it, and exited 0. The PLL's configuration ended SIGNOFF OPEN: 36 of its 38 rows passed, the two failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold) are on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps and the areas; its corner tables were not refilled from this run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock time, normal / hardened (us) | at most 3 | 1.055 / 0.555 | 1.355 / 0.755 | 1.105 / 0.605 | 1.405 / 0.305 | 0.855 / 0.505 |
-| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.00 / 480.00 | 479.97 / 479.99 | 479.98 / 479.99 | 480.02 / 480.01 | 480.03 / 480.01 |
-| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 55.6 / 44.8 | 63.1 / 56.4 | 15.3 / 11.4 | 61.1 / 37.3 | 77.2 / 47.6 |
-| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 53.9 / 39.5 | 49.6 / 53.6 | 7.4 / 7.6 | 50.5 / 32.2 | 62.2 / 41.5 |
-| Supply current, hardened (mA) | at most 2 (row at tt) | 0.918 | 0.891 | 0.825 | 0.931 | 0.954 |
-| Hardened recovery (us) | at most 1.2 | 0.100 | 0.136 | 0.114 | 0.099 | 0.087 |
-| Normal recovery (us) |  | 0.202 | 0.256 | 0.225 | 0.203 | 0.171 |
-| Recovery ratio | at most 0.6 | 0.496 | 0.533 | 0.506 | 0.488 | 0.507 |
-| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.5 / 79.7 | 70.7 / 73.0 | 70.2 / 72.6 | 70.4 / 73.0 | 82.7 / 87.1 |
-| Model recovery, hardened (us), strike bench |  | 0.084 | 0.105 | 0.094 | 0.088 | 0.067 |
-| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.4 | 23.1 | 17.2 | 11.4 | 22.4 |
-| Hardened fn (MHz), model bench | at most 2 | 1.547 | 1.124 | 1.310 | 1.472 | 1.869 |
-| Hardened fn over Gardner's limit | at most 0.8 | 0.677 | 0.557 | 0.628 | 0.705 | 0.723 |
-| Model against analytic, hardened (%) | at most 10 | 0.0 | 19.9 | 6.8 | 0.7 | 7.3 |
-| VCO at Vc = 0.5 V (MHz) | at most 480 | 288.3 | 308.9 | 304.3 | 276.7 | 262.2 |
-| VCO at Vc = 1.1 V (MHz) | at least 480 | 618.5 | 551.2 | 577.3 | 630.0 | 608.2 |
-| f_top, Vc = vdd (MHz), project row | 530 to 660 | 619.7 | 553.3 | 580.8 | 633.9 | 609.0 |
-| V480, vco bench (V), project row | 0.65 to 0.95 | 0.799 | 0.848 | 0.879 | 0.865 | 0.814 |
-| V480 in the macro, strike bench (V) |  | 0.798 | 0.848 | 0.879 | 0.865 | 0.814 |
-| V480, block simulations against the macro (mV), project row | at most 3 | 0.10 | 0.17 | 0.20 | 0.05 | 0.09 |
-| Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 2.19 | 1.93 | 2.57 | 2.30 | 1.25 |
-| Kvco at V480 (MHz/V) |  | 838 | 497 | 674 | 847 | 1082 |
+| Lock time, normal / hardened (us) | at most 3 | 1.455 / 0.805 | 1.505 / 0.705 | 0.955 / 0.855 | 1.155 / 0.705 | 1.405 / 0.755 |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.01 / 480.00 | 479.98 / 479.97 | 479.97 / 480.01 | 479.97 / 479.99 | 480.00 / 480.00 |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 72.5 / 56.6 | 66.2 / 65.2 | 25.4 / 33.6 | 35.2 / 39.5 | 72.5 / 53.6 |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 67.2 / 53.5 | 61.9 / 57.2 | 1.4 / 8.4 | 24.1 / 29.9 | 57.5 / 48.3 |
+| Supply current, hardened (mA) | at most 2 (row at tt) | 0.911 | 0.814 | 0.749 | 0.841 | 0.855 |
+| Hardened recovery (us) | at most 1.2 | 0.095 | 0.113 | 0.112 | 0.095 | 0.086 |
+| Normal recovery (us) |  | 0.192 | 0.227 | 0.224 | 0.196 | 0.163 |
+| Recovery ratio | at most 0.6 | 0.493 | 0.496 | 0.499 | 0.485 | 0.528 |
+| Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.2 / 79.4 | 70.6 / 72.9 | 70.2 / 72.6 | 70.3 / 72.9 | 82.4 / 86.6 |
+| Model recovery, hardened (us), strike bench |  | 0.081 | 0.097 | 0.093 | 0.085 | 0.066 |
+| Model against transistors, hardened (%) | at most 20 (row at tt) | 14.4 | 14.2 | 16.9 | 10.8 | 23.6 |
+| Hardened fn (MHz), model bench | at most 2 | 1.630 | 1.319 | 1.356 | 1.534 | 1.933 |
+| Hardened fn over Gardner's limit | at most 0.8 | 0.714 | 0.654 | 0.650 | 0.735 | 0.748 |
+| Model against analytic, hardened (%) | at most 10 | 3.6 | 2.1 | 4.0 | 2.5 | 10.8 |
+| VCO at Vc = 0.5 V (MHz) | at most 480 | 338.7 | 356.3 | 282.5 | 300.1 | 325.6 |
+| VCO at Vc = 1.1 V (MHz) | at least 480 | 654.8 | 620.2 | 529.0 | 623.1 | 655.2 |
+| f_top, Vc = vdd (MHz), project row | 530 to 660 | 658.5 | 623.0 | 532.9 | 627.0 | 659.5 |
+| V480, vco bench (V), project row | 0.65 to 0.95 | 0.716 | 0.715 | 0.893 | 0.821 | 0.728 |
+| V480 in the macro, strike bench (V) |  | 0.716 | 0.715 | 0.893 | 0.821 | 0.728 |
+| V480, block simulations against the macro (mV), project row | at most 3 | 0.04 | 0.07 | 0.21 | 0.03 | 0.03 |
+| Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 4.64 | 1.94 | 13.96 | 11.03 | 9.84 |
+| Kvco at V480 (MHz/V) |  | 933 | 685 | 723 | 922 | 1164 |
 | Routed divider's ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
 | CP mismatch, 30 samples, normal / hardened (%) | at most 3 | 1.85 / 1.05 | 1.68 / 0.93 | 2.08 / 1.47 | 2.15 / 1.25 | 2.19 / 1.26 |
 | Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.6 / 79.8 | 85.7 / 79.8 / 77.2 | 86.6 / 80.9 / 80.4 | 86.9 / 79.8 / 80.0 | 86.5 / 79.0 / 78.8 |
 | Buffer tracking (mV) | at most 20 | 0.70 | 1.21 | 1.33 | 0.55 | 1.01 |
-| Output period's move at a mode change, vc held (%), project row | at most 1 | 0.13 | 0.08 | 0.15 | 0.18 | 0.17 |
+| Output period's move at a mode change, vc held (%), project row | at most 1 | 0.16 | 0.12 | 0.19 | 0.25 | 0.25 |
 
-Against the CI run of be848cc the pump, the V-to-I and the VCO changed (design review DR20, DR23, DR27 and DR28), so most figures moved. The ring now carries its estimated wiring, and the V-to-I was re-centred for it: f_top spans 553 to 634 MHz, and Kvco and V480 lie close to their earlier values, so the recoveries moved by at most 17 ns, the peaks by at most 0.4 mV and the recovery ratio by at most 0.048 (ff_cold). The lock times moved by -0.70 to +0.25 us (normal mode at tt, 1.055 against 1.705 us). The hardened static phase offset rose from 3.4 to 25.0 ps to 7.6 to 53.6 ps, and the cause is not traced yet (pending row `dr19-fixed-charge`). The detector's own up/down skew reads 0.7 ps at tt (`signoff sim ... pfd --corner tt` on 1869548), so the charge most likely comes from the pump, whose slices now switch through steering drives of their own, four of them in hardened mode. The supply current rose by 0.05 to 0.06 mA: the ring needs more current at 480 MHz with its wiring, the steering drives switch every cycle, and the pump's vco_bias leg adds 10 uA. The static phase offset is a stretch row and gates nothing. The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row. The model's fn, Gardner ratio and analytic error come from the model bench, which simulates the blocks at the corner and runs the loop model.
+Against the CI run of 1869548 the ring's pull-ups became pfet_01v8 and the clamp was re-centred (design review DR30), the divider is the routed one everywhere, co-simulated off the tt lock runs (DR31), and the lock bench releases the divider on clk_div's fall. f_top now spans 532.9 to 659.5 MHz and V480 0.715 to 0.893 V; Kvco rose with it (685 to 1,164 MHz/V), so the hardened fn rose to 1.32 to 1.93 MHz and the recoveries fell, hardened by up to 23 ns and normal by up to 29 ns (ss_hot). The lock times moved by -0.25 to +0.55 us (normal mode at ff_cold, 1.405 against 0.855 us). The co-simulated phase error rows carry the input bridge's spread (README, Co-simulated divider). The supply spread at ss_cold, ss_cold_hv and ff_cold misses its 5 % after three recorded attempts, and model_analytic now misses at ff_cold (10.8 %) where it met at ss_hot (2.1 %); both stand in `signoff/pending` with their figures. The static phase offset, a stretch row, misses at tt, ss_hot and ff_cold (pending row `dr19-fixed-charge`). The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row.
 
-The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.05 to 0.20 mV over the corners. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (scratch decks at tt with vc held at 0.80 V, on the circuit of 811d2f2 before the ring's wiring; the decks are not kept in the project; design review DR20).
+The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.03 to 0.21 mV over the corners in the CI run. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (scratch decks at tt with vc held at 0.80 V, on the circuit of 811d2f2 before the ring's wiring; the decks are not kept in the project; design review DR20).
 
 ## Drawn core
 
