@@ -159,9 +159,9 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 ## Run time
 
-The CI run took 90 minutes from build to verdict on 8 cores and 648 CPU minutes, against 72 minutes and 530 CPU minutes for the CI run of be848cc. The plan's budget is 45 minutes, the specification aims at 30, and the goal of 60 minutes was not reached. The PLL configuration's benches took at least 609 core-minutes of ngspice CPU by the processes' own figures, faults included (80 of the 485 logs print no figure that the tool reads): the strike bench 350, the lock bench 195, the vco bench 33, the mode-change bench 14, the model bench 9, and the charge pump's 300 mismatch samples 7 (`tools/run_time.py` on the CI run's folders; the mode-change bench's own CPU lines, because its deck printed no end time until the next commit). Most of the rise is the charge pump: its steering drives add 64 devices and their wiring to the extracted netlist, and a whole-PLL run at tt now costs 0.67 to 0.70 core-seconds a simulated nanosecond against 0.53 to 0.56. The strike bench no longer runs its two held level runs a corner, and the mode-change bench adds 14 core-minutes.
+The CI run took 57 minutes from build to verdict on 8 cores and 351 CPU minutes, against 90 minutes and 648 CPU minutes for the CI run of 1869548, so the goal of 50 minutes was missed by 7; the plan's budget of about 370 CPU minutes for this step was met. By `tools/run_time.py` on the run's folders its ngspice processes took at least 335 core-minutes: the strike bench 141 (350 before), the lock bench 123 (195), the vco bench 30, the mode-change bench 10, the model bench 7 and the charge pump's 300 samples 7, the faults 9. The sign-off's 56 minutes of wall time held 445 core-minutes, of which 111 (25 %) were idle or outside ngspice: the PLL configuration's runs outnumber the cores while the strike and lock benches overlap, and the strike bench at ff_cold, the dearest (42 core-minutes, its two decks side by side), started late and finished last but for the faults. The co-simulated runs cost 0.23 to 0.26 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv, but 0.57 to 0.58 at ff_cold, near the transistor runs at tt (0.66 to 0.71); why ff_cold costs more was not traced (the run-time record).
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the routed divider's clock tree and port buffers were trimmed. The charge pump's benches ramp out in 6 ms instead of sweeping it in dc, which the sign-off's HSPICE compatibility mode solved from scratch at every point; that took the samples from 99 to 7 core-minutes with every mismatch of the 60 samples at tt within 0.0003 % of the sweep's (the other corners were not compared). In the CI run of be848cc the whole-PLL runs took 12 to 18 % more CPU than the identical runs of 0b57203 (the hardened lock run at tt, 1,389 against 1,177 s for the same 126,709 time points), so the machine's speed under a full load moves CI by as much as the pump's saving. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench: device bypass, a 50 ps step limit and a looser tolerance moved the locked figures, and 50 and 100 ps moved the recovery and missed rows of the strike bench (design failures), so every whole-PLL run keeps the 20 ps step limit with KLU. What remains is whole-PLL simulation: the lock and strike benches took 545 of the 609 core-minutes.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the charge pump's benches ramp out in 6 ms instead of sweeping it in dc. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench, so every whole-PLL run keeps the 20 ps step limit with KLU.
 
 ## Running it
 
