@@ -8,6 +8,41 @@ Every deck prints, after each transient, its end time and ngspice's ``rusage`` (
 Profile of CI
 -------------
 
+The CI run of cb6e326 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 8 cores, nothing beside it) took 57 minutes from build to verdict and 351 CPU minutes, read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. Its ngspice processes took at least 334.8 core-minutes (745 of 820 logs print a figure; the model bench's block decks print none): strike 140.6, lock 123.2, vco 30.2, mode change 10.2, pump samples 6.7, model 6.5, buffer 3.9, the faults 9.2, the drawn blocks' own benches 4.3. The sign-off's wall time, 55.7 minutes by the runs' file times, held 445.3 core-minutes, of which 110.5 (25 %) were idle or outside ngspice. The last whole-PLL run, the strike bench at ff_cold (41.9 core-minutes, two decks side by side), ended 3.5 minutes before the faults.
+
+.. list-table:: Whole-PLL runs of the CI run of cb6e326, core-minutes and core-seconds a simulated nanosecond
+   :header-rows: 1
+
+   * - Bench, divider
+     - tt
+     - ss_hot
+     - ss_cold
+     - ss_cold_hv
+     - ff_cold
+   * - lock normal / hardened; transistors at tt, co-simulated elsewhere
+     - 26.5 / 17.6 (0.71 / 0.66)
+     - 8.7 / 5.9 (0.23 / 0.23)
+     - 7.3 / 6.8 (0.25 / 0.25)
+     - 8.0 / 6.5 (0.25 / 0.26)
+     - 20.9 / 15.0 (0.57 / 0.58)
+   * - strike, co-simulated
+     - 25.1 (0.30)
+     - 23.5 (0.28)
+     - 24.5 (0.29)
+     - 25.7 (0.31)
+     - 41.9 (0.50)
+   * - vco, routed divider's transistors at f_top
+     - 6.1
+     - 5.7
+     - 5.9
+     - 6.2
+     - 6.4
+
+Budget of the co-simulated divider. The plan set this step at about 250 to 280 core-minutes saved, to about 370 CPU minutes, with CI within 50 minutes on 8 cores. Against the CI run of 1869548 (648 CPU minutes; strike 350, lock 195 core-minutes) the run saved 297 CPU minutes, strike 209 and lock 72 of them, and CI's 351 CPU minutes are within the line. Its 57 minutes are not: a quarter of the cores stood idle, and the co-simulated runs at ff_cold cost twice those at the other corners (0.50 to 0.58 core-seconds a nanosecond against 0.23 to 0.31) with more rejected time points (4,848 to 15,880 against 0 to 4,471); neither cause was traced. The lock runs at tt keep the transistor divider, 44 of the lock bench's 123 core-minutes.
+
+The profile of the CI run of 0b57203 follows, with the runs that came after it.
+
+
 The profile of the CI run of 0b57203 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-24, 8 cores), read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. CPU is in core-minutes of the ngspice processes; faults are listed under their own names.
 
 .. list-table:: Core-minutes per bench and corner

@@ -159,7 +159,7 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 ## Run time
 
-The CI run took 57 minutes from build to verdict on 8 cores and 351 CPU minutes, against 90 minutes and 648 CPU minutes for the CI run of 1869548, so the goal of 50 minutes was missed by 7; the plan's budget of about 370 CPU minutes for this step was met. By `tools/run_time.py` on the run's folders its ngspice processes took at least 335 core-minutes: the strike bench 141 (350 before), the lock bench 123 (195), the vco bench 30, the mode-change bench 10, the model bench 7 and the charge pump's 300 samples 7, the faults 9. The sign-off's 56 minutes of wall time held 445 core-minutes, of which 111 (25 %) were idle or outside ngspice: the PLL configuration's runs outnumber the cores while the strike and lock benches overlap, and the strike bench at ff_cold, the dearest (42 core-minutes, its two decks side by side), started late and finished last but for the faults. The co-simulated runs cost 0.23 to 0.26 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv, but 0.57 to 0.58 at ff_cold, near the transistor runs at tt (0.66 to 0.71); why ff_cold costs more was not traced (the run-time record).
+The CI run took 57 minutes from build to verdict on 8 cores and 351 CPU minutes, against 90 minutes and 648 CPU minutes for the CI run of 1869548, so the goal of 50 minutes was missed by 7; the plan's budget of about 370 CPU minutes for this step was met. By `tools/run_time.py` on the run's folders its ngspice processes took at least 335 core-minutes: the strike bench 141 (350 before), the lock bench 123 (195), the vco bench 30, the mode-change bench 10, the model bench 7 and the charge pump's 300 samples 7, the faults 9. The sign-off's 56 minutes of wall time held 445 core-minutes, of which 111 (25 %) were idle or outside ngspice: the PLL configuration's runs outnumber the cores while the strike and lock benches overlap, and the strike bench at ff_cold, the dearest (42 core-minutes, its two decks side by side), started late and finished last but for the faults. The co-simulated lock runs cost 0.23 to 0.26 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv, but 0.57 to 0.58 at ff_cold, near the transistor runs at tt (0.66 to 0.71), and the strike bench 0.28 to 0.31 against 0.50 at ff_cold; why ff_cold costs more was not traced (the run-time record).
 
 The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the charge pump's benches ramp out in 6 ms instead of sweeping it in dc. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench, so every whole-PLL run keeps the 20 ps step limit with KLU.
 
