@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then drive vc in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time. In normal mode the other three slices stay biased and steer their currents into the dummy branch, so the pin may change while the loop is locked.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit 1869548 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is synthesised in the lock, strike and model benches and routed, with each net's extracted capacitance, in the vco bench, and the detector, the capacitors, the V-to-I and the VCO are schematics with estimated wire loads, the ring's own nodes included. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit cb6e326 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -67,17 +67,17 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - ss_cold_hv
      - ff_cold
    * - Ip up / down, normal (uA)
-     - 40.48 / 40.52
-     - 40.38 / 40.39
+     - 40.48 / 40.51
+     - 40.38 / 40.38
      - 40.31 / 40.45
-     - 40.59 / 40.64
-     - 40.61 / 40.64
+     - 40.59 / 40.63
+     - 40.61 / 40.62
    * - Ip up / down, hardened (uA)
-     - 161.9 / 162.1
+     - 161.9 / 162.0
      - 161.5 / 161.5
-     - 161.3 / 161.8
+     - 161.2 / 161.8
      - 162.4 / 162.5
-     - 162.4 / 162.6
+     - 162.4 / 162.5
    * - Rp, normal / hardened (kOhm)
      - 5.599 / 2.823
      - 6.595 / 3.334
@@ -91,23 +91,23 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 67.15 / 2.24
      - 53.20 / 1.77
    * - V480 (V)
-     - 0.799
-     - 0.848
-     - 0.879
-     - 0.865
-     - 0.814
+     - 0.716
+     - 0.715
+     - 0.893
+     - 0.821
+     - 0.728
    * - Kvco at V480 (MHz/V)
-     - 839
-     - 498
-     - 676
-     - 848
-     - 1083
+     - 933
+     - 685
+     - 724
+     - 921
+     - 1159
    * - f_top (MHz)
-     - 615.5
-     - 546.7
-     - 571.6
-     - 629.0
-     - 606.0
+     - 656.1
+     - 621.1
+     - 529.7
+     - 623.9
+     - 656.7
    * - Reset pulse (ps)
      - 324
      - 457
@@ -115,17 +115,17 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 310
      - 261
    * - fn, normal / hardened (MHz)
-     - 0.773 / 1.547
-     - 0.562 / 1.124
-     - 0.655 / 1.310
-     - 0.736 / 1.472
-     - 0.934 / 1.869
+     - 0.815 / 1.630
+     - 0.659 / 1.319
+     - 0.678 / 1.356
+     - 0.767 / 1.534
+     - 0.966 / 1.933
    * - zeta, normal / hardened
-     - 0.82 / 0.82
-     - 0.78 / 0.79
-     - 0.85 / 0.86
-     - 0.95 / 0.96
-     - 0.74 / 0.74
+     - 0.86 / 0.87
+     - 0.92 / 0.93
+     - 0.88 / 0.89
+     - 0.99 / 1.00
+     - 0.77 / 0.77
    * - f3, normal / hardened (MHz)
      - 14.2 / 28.2
      - 10.8 / 21.3
@@ -133,29 +133,29 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 11.5 / 22.9
      - 19.0 / 37.7
    * - Kp, normal / hardened
-     - 0.396 / 0.800
-     - 0.276 / 0.558
-     - 0.350 / 0.705
-     - 0.441 / 0.888
-     - 0.435 / 0.874
+     - 0.441 / 0.889
+     - 0.380 / 0.768
+     - 0.374 / 0.755
+     - 0.479 / 0.965
+     - 0.465 / 0.935
    * - Phase margin, normal / hardened (deg)
-     - 64.9 / 65.1
-     - 63.8 / 64.1
-     - 65.8 / 65.9
-     - 67.9 / 68.0
-     - 62.3 / 62.5
+     - 66.1 / 66.2
+     - 67.3 / 67.5
+     - 66.5 / 66.6
+     - 68.5 / 68.5
+     - 63.3 / 63.4
    * - Gardner ratio, normal / hardened (hardened at most 0.8)
-     - 0.462 / 0.677
-     - 0.382 / 0.557
-     - 0.431 / 0.628
-     - 0.484 / 0.705
-     - 0.489 / 0.723
+     - 0.487 / 0.714
+     - 0.448 / 0.654
+     - 0.446 / 0.650
+     - 0.504 / 0.735
+     - 0.506 / 0.748
    * - Gardner ratio at N = 16, hardened
-     - 0.830
-     - 0.682
-     - 0.769
-     - 0.864
-     - 0.886
+     - 0.875
+     - 0.800
+     - 0.796
+     - 0.900
+     - 0.916
 
 Lock
 ----
@@ -173,29 +173,29 @@ Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 
      - ss_cold_hv
      - ff_cold
    * - Lock time, normal / hardened (us), at most 3
-     - 1.055 / 0.555
-     - 1.355 / 0.755
-     - 1.105 / 0.605
-     - 1.405 / 0.305
-     - 0.855 / 0.505
+     - 1.455 / 0.805
+     - 1.505 / 0.705
+     - 0.955 / 0.855
+     - 1.155 / 0.705
+     - 1.405 / 0.755
    * - Output frequency, normal / hardened (MHz), 479.52 to 480.48
-     - 480.00 / 480.00
+     - 480.01 / 480.00
+     - 479.98 / 479.97
+     - 479.97 / 480.01
      - 479.97 / 479.99
-     - 479.98 / 479.99
-     - 480.02 / 480.01
-     - 480.03 / 480.01
+     - 480.00 / 480.00
    * - Phase error, last ten cycles, normal / hardened (ps), at most 100
-     - 55.6 / 44.8
-     - 63.1 / 56.4
-     - 15.3 / 11.4
-     - 61.1 / 37.3
-     - 77.2 / 47.6
+     - 72.5 / 56.6
+     - 66.2 / 65.2
+     - 25.4 / 33.6
+     - 35.2 / 39.5
+     - 72.5 / 53.6
    * - Static phase offset, normal / hardened (ps), stretch at most 50
-     - 53.9 / 39.5
-     - 49.6 / 53.6
-     - 7.4 / 7.6
-     - 50.5 / 32.2
-     - 62.2 / 41.5
+     - 67.2 / 53.5
+     - 61.9 / 57.2
+     - 1.4 / 8.4
+     - 24.1 / 29.9
+     - 57.5 / 48.3
 
 .. image:: img/lock.png
 
@@ -215,71 +215,71 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - ss_cold_hv
      - ff_cold
    * - Recovery, hardened: transistors / model (us), at most 1.2
-     - 0.100 / 0.084
-     - 0.136 / 0.105
-     - 0.114 / 0.094
-     - 0.099 / 0.088
-     - 0.087 / 0.067
+     - 0.095 / 0.081
+     - 0.113 / 0.097
+     - 0.112 / 0.093
+     - 0.095 / 0.085
+     - 0.086 / 0.066
    * - Recovery, normal: transistors / model (us)
-     - 0.202 / 0.183
-     - 0.256 / 0.214
-     - 0.225 / 0.202
-     - 0.203 / 0.191
-     - 0.171 / 0.154
+     - 0.192 / 0.178
+     - 0.227 / 0.211
+     - 0.224 / 0.200
+     - 0.196 / 0.185
+     - 0.163 / 0.152
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
-     - 16.4 / 9.3
-     - 23.1 / 16.4
-     - 17.2 / 10.6
-     - 11.4 / 5.9
-     - 22.4 / 9.7
+     - 14.4 / 7.1
+     - 14.2 / 7.2
+     - 16.9 / 10.5
+     - 10.8 / 5.5
+     - 23.6 / 6.7
    * - Recovery ratio, transistors, at most 0.6
+     - 0.493
      - 0.496
-     - 0.533
-     - 0.506
-     - 0.488
-     - 0.507
+     - 0.499
+     - 0.485
+     - 0.528
    * - Peak, hardened / normal (mV), hardened at most 150
-     - 76.5 / 79.7
-     - 70.7 / 73.0
+     - 76.2 / 79.4
+     - 70.6 / 72.9
      - 70.2 / 72.6
-     - 70.4 / 73.0
-     - 82.7 / 87.1
+     - 70.3 / 72.9
+     - 82.4 / 86.6
    * - Last cycle before the strike, hardened (mV / ps)
-     - 0.01 / 47.73
-     - 0.05 / 73.81
-     - -0.01 / 19.51
-     - 0.03 / 38.65
-     - -0.07 / 42.53
+     - -0.26 / 42.05
+     - 0.17 / 85.59
+     - -0.08 / 14.61
+     - -0.14 / 32.03
+     - -0.02 / 59.76
    * - V480 in the macro (V)
-     - 0.798
-     - 0.848
-     - 0.879
-     - 0.865
-     - 0.814
+     - 0.716
+     - 0.715
+     - 0.893
+     - 0.821
+     - 0.728
    * - V480, block simulations against the macro (mV), at most 3
-     - 0.10
-     - 0.17
-     - 0.20
-     - 0.05
-     - 0.09
+     - 0.04
+     - 0.07
+     - 0.21
+     - 0.03
+     - 0.03
    * - Model bench, hardened: model / analytic (us)
-     - 0.084 / 0.084
-     - 0.105 / 0.087
-     - 0.094 / 0.088
-     - 0.088 / 0.088
-     - 0.067 / 0.073
+     - 0.081 / 0.084
+     - 0.097 / 0.095
+     - 0.093 / 0.089
+     - 0.085 / 0.087
+     - 0.066 / 0.074
    * - Model bench, normal: model / analytic (us)
-     - 0.183 / 0.162
-     - 0.214 / 0.170
-     - 0.202 / 0.172
-     - 0.191 / 0.169
-     - 0.154 / 0.143
+     - 0.178 / 0.161
+     - 0.210 / 0.184
+     - 0.200 / 0.173
+     - 0.185 / 0.165
+     - 0.152 / 0.144
    * - Model against analytic, hardened / normal (%), hardened at most 10
-     - 0.0 / 13.0
-     - 19.9 / 25.9
-     - 6.8 / 17.4
-     - 0.7 / 12.9
-     - 7.3 / 8.0
+     - 3.6 / 10.6
+     - 2.1 / 14.2
+     - 4.0 / 15.6
+     - 2.5 / 12.1
+     - 10.8 / 5.6
 
 .. image:: img/strike.png
 
@@ -356,7 +356,7 @@ In a 1.2 us version of the same bench at tt, run on the circuit of 811d2f2 befor
      - never over 100 ps
      - 477.7 to 481.1
 
-The runs are ``make mode-change`` on ea71d0c, the circuit of the CI run. The output periods are the frequency of each single clk_out period from the toggle to the next toggle or the end of the run.
+The runs are ``make mode-change`` on ea71d0c, the circuit of the CI run of 1869548, with the ring's low-vt pull-ups and the synthesised divider; they were not rerun on the present circuit. The output periods are the frequency of each single clk_out period from the toggle to the next toggle or the end of the run.
 
 VCO
 ---
@@ -372,41 +372,41 @@ VCO
      - ss_cold_hv
      - ff_cold
    * - At vc = 0.5 V (MHz), at most 480
-     - 288.3
-     - 308.9
-     - 304.3
-     - 276.7
-     - 262.2
+     - 338.7
+     - 356.3
+     - 282.5
+     - 300.1
+     - 325.6
    * - At vc = 1.1 V (MHz), at least 480
-     - 618.5
-     - 551.2
-     - 577.3
-     - 630.0
-     - 608.2
+     - 654.8
+     - 620.2
+     - 529.0
+     - 623.1
+     - 655.2
    * - f_top, vc = vdd (MHz), 530 to 660
-     - 619.7
-     - 553.3
-     - 580.8
-     - 633.9
-     - 609.0
+     - 658.5
+     - 623.0
+     - 532.9
+     - 627.0
+     - 659.5
    * - V480 (V), 0.65 to 0.95
-     - 0.799
-     - 0.848
-     - 0.879
-     - 0.865
-     - 0.814
+     - 0.716
+     - 0.715
+     - 0.893
+     - 0.821
+     - 0.728
    * - Kvco at V480 (MHz/V)
-     - 838
-     - 497
-     - 674
-     - 847
-     - 1082
+     - 933
+     - 685
+     - 723
+     - 922
+     - 1164
    * - Frequency over 1.62 to 1.98 V at V480 (%), at most 5
-     - 2.19
-     - 1.93
-     - 2.57
-     - 2.30
-     - 1.25
+     - 4.64
+     - 1.94
+     - 13.96
+     - 11.03
+     - 9.84
    * - Routed divider's ratio at f_top, 23.9 to 24.1
      - 24.000
      - 24.000
