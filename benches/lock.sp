@@ -62,9 +62,9 @@ cdiv div_out 0 5f
 
 * The run pauses first at 1.5 us (0.9 us hardened), then wherever measure.py lock_next
 * says, and ends once the locked tail is 0.3 us longer than its ten-cycle window, or at 3.5 us.
-* The stops watch run_us, a ramp of the run's time in microseconds, and not time itself: a
-* stop on time sets a breakpoint there, and at ss_hot in normal mode the transient aborted on
-* resuming from that breakpoint at 1.5 us (design failures).
+* The stops watch run_us, a ramp of the run's time in microseconds, and not time itself: at
+* ss_hot in normal mode a stop on time at 1.5 us left a transient that aborted on resuming
+* (design failures); stopped on the ramp it went on.
 .csparam first_stop={1.5 - 0.6*hard}
 vrun run_us 0 pwl(0 0 3.5u 3.5)
 

@@ -197,4 +197,4 @@ The lock bench released rst_n at a fixed 10 ns. In normal mode at ss_cold the ri
 Lock run resumed for ever
 -------------------------
 
-In the CI run of cb9c7c0 the co-simulated lock run at ss_hot in normal mode aborted when it resumed from its first stop at 1.5 us ("Timestep too small", at a step of 2.5e-23 s). The deck's loop then resumed the aborted transient 1,779 times at the same point, and the bench check did not see the abort, because ngspice writes "Timestep" with a capital; CI was stopped after 50 minutes. Copies of that deck stopped first at 100 ns aborted the same way, with the release latched by a switch, by a smooth current into a held capacitor, and with the fixed release of 3ac5454 alike; a copy stopped at 100.0013 ns resumed, and so did its later stops (copies of the run folder's deck, not kept). The other lock runs of the equivalence record had resumed from the same 1.5 us and 0.9 us. A stop 1.3 ps past 1.5 us aborted the same way in the full run. The cause inside ngspice was not found; a stop on time sets a breakpoint at it, and every abort came at such a breakpoint. The stops now watch a ramp of the run's time (``v(run_us)``), which sets no breakpoint, and a copy at ss_hot so stopped at 100 ns resumed at each of its 0.1 us stops (``stop when v(run_us) > 0.1``, the run folder's deck, not kept). ``measure.py lock_next`` fails the run when its waveforms end where they ended at the last pause (``test_stalled_resume_fails_instead_of_looping``). Its first form compared the end with the stop asked for, and in the CI run of 939dde5 it failed three sound lock runs at ss_cold and ss_cold_hv, whose stops ngspice met a hair before the asked time because the deck passes the stop as printed digits; that CI run was stopped at 22 minutes, and the bench check matches the abort with either capital. The release is the smooth current, which needs no switch model.
+In the CI run of cb9c7c0 the co-simulated lock run at ss_hot in normal mode aborted when it resumed from its first stop at 1.5 us ("Timestep too small", at a step of 2.5e-23 s). The deck's loop then resumed the aborted transient 1,779 times at the same point, and the bench check did not see the abort, because ngspice writes "Timestep" with a capital; CI was stopped after 54 minutes. Copies of that deck stopped first at 100 ns aborted the same way, with the release latched by a switch, by a smooth current into a held capacitor, and with the fixed release of 3ac5454 alike; a copy stopped at 100.0013 ns resumed, and so did its later stops (copies of the run folder's deck, not kept). The other lock runs of the equivalence record had resumed from the same 1.5 us and 0.9 us. A stop 1.3 ps past 1.5 us aborted the same way in the full run. The cause inside ngspice was not found; every abort came exactly at the time of a stop on ``time``. The stops now watch a ramp of the run's time (``v(run_us)``), and a copy at ss_hot so stopped at 100 ns resumed at each of its 0.1 us stops (``stop when v(run_us) > 0.1``, the run folder's deck, not kept). ``measure.py lock_next`` fails the run when its waveforms end where they ended at the last pause (``test_stalled_resume_fails_instead_of_looping``). Its first form compared the end with the stop asked for, and in the CI run of 939dde5 it failed three sound lock runs at ss_cold and ss_cold_hv, whose stops ngspice met a hair before the asked time because the deck passes the stop as printed digits; that CI run was stopped at 22 minutes, and the bench check matches the abort with either capital. The release is the smooth current, which needs no switch model.
