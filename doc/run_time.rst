@@ -317,7 +317,7 @@ Before the benches changed, 400 ns of the lock deck at tt in normal mode ran thr
 Equivalence
 ~~~~~~~~~~~
 
-Each pair below ran one commit's deck twice, once with the routed divider's transistors (``KULM_DIVIDER=transistors signoff sim signoff/kulm_clock.toml BENCH --corner CORNER``) and once co-simulated, side by side on this machine (2026-12-25, eight runs on 8 cores), and ``python3 tools/step_compare.py TRANSISTOR_RUN COSIMULATED_RUN`` compared them with the step study's tolerances: every locked cycle's phase error within 2 ps and its average within 0.2 mV, the same lock cycle, the first div_out edge, the last-ten-cycle phase error and offset within 2 ps and fout within 0.01 MHz; for the strike bench the recovery within 1 ns and the peak within 1 mV. CPU is the user time of each ``signoff sim`` command (``/usr/bin/time``), which includes its block decks and the layout's extraction.
+Each pair below ran one commit's deck twice, once with the routed divider's transistors (``KULM_DIVIDER=transistors signoff sim signoff/kulm_clock.toml BENCH --corner CORNER``) and once co-simulated, side by side on this machine (2026-12-25, the strike pairs among eight runs and the lock pairs among five on 8 cores), and ``python3 tools/step_compare.py TRANSISTOR_RUN COSIMULATED_RUN`` compared them with the step study's tolerances: every locked cycle's phase error within 2 ps and its average within 0.2 mV, the same lock cycle, the first div_out edge, the last-ten-cycle phase error and offset within 2 ps and fout within 0.01 MHz; for the strike bench the recovery within 1 ns and the peak within 1 mV. CPU is the user time of each ``signoff sim`` command (``/usr/bin/time``), which includes its block decks and the layout's extraction.
 
 .. list-table::
    :header-rows: 1
