@@ -287,6 +287,52 @@ def test_strike_that_never_settles_is_missing():
     assert figures["recovery_us"] is None
 
 
+# continuation of the strike run
+
+def test_strike_run_ends_after_recovery_and_window():
+    # the run may end 0.5 us of window and 0.3 us of margin after the recovery that its own
+    # waveforms show, and is looked at again there
+    waves = strike_run(0.2e-6, 30e-3, 0.1e-6, stop=2.0e-6)
+    found = measure.strike_figures(cut(waves, 1.0e-6))["recovery_us"] * 1e-6
+    needed = 0.2e-6 + found + 10 * REF + 0.3e-6
+    assert measure.strike_next_stop(cut(waves, 1.0e-6)) == pytest.approx(needed, abs=1e-12)
+    assert measure.strike_next_stop(cut(waves, 1.9e-6)) == 0.0
+
+
+def test_strike_run_ended_early_keeps_its_figures():
+    waves = strike_run(0.2e-6, 30e-3, 0.1e-6, stop=2.0e-6)
+    stop = 1.0e-6
+    # the deck's stop falls at the first time point past the asked time
+    while (following := measure.strike_next_stop(cut(waves, stop))) > 0:
+        assert following > stop
+        stop = following + 20e-12
+    assert stop < 1.5e-6
+    early, whole = measure.strike_figures(cut(waves, stop)), measure.strike_figures(waves)
+    assert early["recovery_us"] == pytest.approx(whole["recovery_us"], abs=1e-3)
+    assert early["peak_mv"] == pytest.approx(whole["peak_mv"], abs=1e-6)
+
+
+def test_strike_run_without_recovery_goes_on_to_the_limit():
+    waves = strike_run(0.2e-6, 30e-3, 3e-6, stop=2.0e-6)
+    assert measure.strike_next_stop(cut(waves, 1.0e-6)) == pytest.approx(1.1e-6)
+    assert measure.strike_next_stop(cut(waves, 1.95e-6)) == pytest.approx(2.0e-6)
+    assert measure.strike_next_stop(waves) == 0.0
+
+
+def test_stalled_strike_resume_fails(tmp_path, capsys):
+    waves = cut(strike_run(0.2e-6, 30e-3, 3e-6, stop=2.0e-6), 1.0e-6)
+    write_waves(tmp_path / "strike_hard.dat", waves, measure.STRIKE_COLUMNS)
+    assert measure.main(["measure.py", "strike_next", str(tmp_path), "hard"]) == 0
+    assert "next stop at 1.1000 us" in capsys.readouterr().out
+    lines = (tmp_path / "strike_hard_next.raw").read_text().splitlines()
+    assert float(lines[-1].split()[1]) == pytest.approx(1.1e-6)
+    # the same waveforms again: the resumed run did not advance
+    assert measure.main(["measure.py", "strike_next", str(tmp_path), "hard"]) == 1
+    assert "Error: the strike run ended again" in capsys.readouterr().out
+    lines = (tmp_path / "strike_hard_next.raw").read_text().splitlines()
+    assert float(lines[-1].split()[1]) == 0.0
+
+
 # files and the command line
 
 def write_waves(path, waves, columns):

@@ -12,6 +12,8 @@
     measure.py clk_div_routed DIR           the same without the co-simulated divider
     measure.py lock_reset DIR               lock.dat in DIR, the divider released at 1 us
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
+    measure.py strike_next DIR MODE         where the paused strike run of MODE in DIR stops next
+                                            (strike_MODE_next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
     measure.py mode_change_pll DIR          mode_change_pll.dat in DIR, the locked loop's mode toggled twice
     measure.py cpu                          CPU seconds of the ngspice process that runs this command
@@ -39,6 +41,7 @@ PRESTRIKE_BAND = 1e-3
 # edge, and releases the divider so that its first div_out edge, on the ninth clk_div edge after
 # the release, meets that reference edge.
 STRIKE_START = 55e-9
+STRIKE_LIMIT = 2.0e-6
 RELEASE_EDGES = 9
 
 # The lock run pauses at each stop and goes on until its locked tail is 0.3 us longer than
@@ -244,6 +247,27 @@ def next_stop(waves, limit=LOCK_LIMIT, margin=LOCK_MARGIN, step=LOCK_STEP, previ
     if found is None:
         return min(limit, now + step)
     needed = found * 1e-6 + WINDOW_CYCLES * REF_PERIOD + margin
+    return 0.0 if now >= needed else min(limit, needed)
+
+
+def strike_next_stop(waves, strike_time=STRIKE_TIME, limit=STRIKE_LIMIT, margin=LOCK_MARGIN,
+                     step=LOCK_STEP, previous=None):
+    """Time at which the paused strike run is looked at again, or 0 where it may end.
+
+    The run may end once the recovery is found and the run goes on past it by the ten-cycle
+    window that sets the lock value and the lock bench's margin; without a recovery it goes on
+    to the limit. previous is as in next_stop.
+    """
+    now = float(waves["time"][-1])
+    if previous is not None and now <= previous:
+        raise WaveformError(f"the strike run ended again at {now * 1e6:.6f} us, where it paused "
+                            "before: the resumed transient did not advance")
+    if now >= limit - step / 100:
+        return 0.0
+    found = strike_figures(waves, strike_time)["recovery_us"]
+    if found is None:
+        return min(limit, now + step)
+    needed = strike_time + found * 1e-6 + WINDOW_CYCLES * REF_PERIOD + margin
     return 0.0 if now >= needed else min(limit, needed)
 
 
@@ -674,6 +698,20 @@ def main(argv):
         periods = " ".join(f"{f:.3f} ({t:.1f})" for f, t in zip(figures["settling_mhz"], figures["settling_ns"]))
         print(f"settling of {argv[3]}, MHz over each divider period (edge ns): {periods}")
         show("release_ns", figures["release_ns"])
+        return 0
+    if len(argv) == 4 and argv[1] == "strike_next" and argv[3] in ("hard", "normal"):
+        folder, stem = Path(argv[2]), f"strike_{argv[3]}"
+        try:
+            waves = read_waveforms(folder / f"{stem}.dat", STRIKE_COLUMNS)
+            stop = strike_next_stop(waves, previous=read_end(folder / f"{stem}_next.end"))
+        except WaveformError as error:
+            # the deck's log then fails the bench, and the deck's loop ends
+            write_stop(folder / f"{stem}_next.raw", 0.0)
+            print(f"Error: {error}")
+            return 1
+        (folder / f"{stem}_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
+        write_stop(folder / f"{stem}_next.raw", stop)
+        print(f"next stop at {stop * 1e6:.4f} us" if stop else "strike run ends")
         return 0
     if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div", "clk_div_routed",
                                          "mode_change", "mode_change_pll"):
