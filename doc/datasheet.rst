@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then drive vc in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time. In normal mode the other three slices stay biased and steer their currents into the dummy branch, so the pin may change while the loop is locked.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit cb6e326 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit d474908 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -202,7 +202,7 @@ Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 
 Strike response
 ---------------
 
-The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
+The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value, the mean of the run's last ten reference cycles. A transistor run ends 0.3 us after its recovery and that window, at 1.09 to 1.23 us in the CI run; the model runs go on to 2.0 us. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
 
 .. table strike_response, filled by tools/datasheet.py
 .. list-table::
@@ -221,23 +221,23 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 0.095 / 0.085
      - 0.086 / 0.066
    * - Recovery, normal: transistors / model (us)
-     - 0.192 / 0.178
-     - 0.227 / 0.211
-     - 0.224 / 0.200
-     - 0.196 / 0.185
-     - 0.163 / 0.152
+     - 0.194 / 0.178
+     - 0.229 / 0.211
+     - 0.225 / 0.200
+     - 0.197 / 0.185
+     - 0.166 / 0.152
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
-     - 14.4 / 7.1
-     - 14.2 / 7.2
-     - 16.9 / 10.5
-     - 10.8 / 5.5
-     - 23.6 / 6.7
+     - 14.6 / 8.0
+     - 14.4 / 7.8
+     - 17.3 / 11.1
+     - 10.8 / 5.8
+     - 23.6 / 8.3
    * - Recovery ratio, transistors, at most 0.6
+     - 0.489
      - 0.493
-     - 0.496
-     - 0.499
-     - 0.485
-     - 0.528
+     - 0.497
+     - 0.484
+     - 0.519
    * - Peak, hardened / normal (mV), hardened at most 150
      - 76.2 / 79.4
      - 70.6 / 72.9
@@ -245,9 +245,9 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 70.3 / 72.9
      - 82.4 / 86.6
    * - Last cycle before the strike, hardened (mV / ps)
-     - -0.26 / 42.05
-     - 0.17 / 85.59
-     - -0.08 / 14.61
+     - -0.25 / 42.05
+     - 0.19 / 85.59
+     - -0.06 / 14.61
      - -0.14 / 32.03
      - -0.02 / 59.76
    * - V480 in the macro (V)

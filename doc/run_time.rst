@@ -8,9 +8,9 @@ Every deck prints, after each transient, its end time and ngspice's ``rusage`` (
 Profile of CI
 -------------
 
-The CI run of cb6e326 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 8 cores, nothing beside it) took 57 minutes from build to verdict and 351 CPU minutes, read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. Its ngspice processes took at least 334.8 core-minutes (745 of 820 logs print a figure; the model bench's block decks print none): strike 140.6, lock 123.2, vco 30.2, mode change 10.2, pump samples 6.7, model 6.5, buffer 3.9, the faults 9.2, the drawn blocks' own benches 4.3. The sign-off's wall time, 55.7 minutes by the runs' file times, held 445.3 core-minutes, of which 110.5 (25 %) were idle or outside ngspice. The last whole-PLL run, the strike bench at ff_cold (41.9 core-minutes, two decks side by side), ended 3.5 minutes before the faults.
+The CI run of d474908 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 8 cores; beside it, one bench deck at nice 19 took 22 s of CPU before it was stopped) took 39 minutes from build to verdict and 261 CPU minutes, read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. Its ngspice processes took at least 246.5 core-minutes (745 of 820 logs print a figure; the model bench's block decks print none): lock 106.8, strike 75.8, vco 27.8, mode change 8.8, pump samples 5.8, model 5.9, buffer 3.4, the faults 7.9, the drawn blocks' own benches 4.4. The sign-off's wall time, 38.3 minutes by the runs' file times, held 306.0 core-minutes, of which 59.5 (19 %) were idle or outside ngspice. The last run to end was the model bench of fault c1_units_half_size at ff_cold; the faults start once every row is judged, and took 3.7 minutes.
 
-.. list-table:: Whole-PLL runs of the CI run of cb6e326, core-minutes and core-seconds a simulated nanosecond
+.. list-table:: Whole-PLL runs of the CI run of d474908, core-minutes and core-seconds a simulated nanosecond
    :header-rows: 1
 
    * - Bench, divider
@@ -20,25 +20,29 @@ The CI run of cb6e326 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-
      - ss_cold_hv
      - ff_cold
    * - lock normal / hardened; transistors at tt, co-simulated elsewhere
-     - 26.5 / 17.6 (0.71 / 0.66)
-     - 8.7 / 5.9 (0.23 / 0.23)
-     - 7.3 / 6.8 (0.25 / 0.25)
-     - 8.0 / 6.5 (0.25 / 0.26)
-     - 20.9 / 15.0 (0.57 / 0.58)
+     - 21.2 / 15.2 (0.56 / 0.57)
+     - 8.7 / 5.4 (0.23 / 0.21)
+     - 6.5 / 6.4 (0.22 / 0.23)
+     - 7.7 / 5.9 (0.24 / 0.24)
+     - 17.5 / 12.4 (0.48 / 0.48)
    * - strike, co-simulated
-     - 25.1 (0.30)
-     - 23.5 (0.28)
-     - 24.5 (0.29)
-     - 25.7 (0.31)
-     - 41.9 (0.50)
+     - 13.6 (0.25)
+     - 13.0 (0.23)
+     - 13.7 (0.24)
+     - 14.5 (0.26)
+     - 21.0 (0.38)
    * - vco, routed divider's transistors at f_top
-     - 6.1
      - 5.7
-     - 5.9
-     - 6.2
-     - 6.4
+     - 5.0
+     - 5.6
+     - 5.5
+     - 6.0
 
-Budget of the co-simulated divider. The plan set this step at about 250 to 280 core-minutes saved, to about 370 CPU minutes, with CI within 50 minutes on 8 cores. Against the CI run of 1869548 (648 CPU minutes; strike 350, lock 195 core-minutes) the run saved 297 CPU minutes, strike 209 and lock 72 of them, and CI's 351 CPU minutes are within the line. Its 57 minutes are not: a quarter of the cores stood idle, and the co-simulated runs at ff_cold cost twice those at the other corners (0.50 to 0.58 core-seconds a nanosecond against 0.23 to 0.31) with more rejected time points (4,848 to 15,880 against 0 to 4,471); neither cause was traced. The lock runs at tt keep the transistor divider, 44 of the lock bench's 123 core-minutes.
+Against the CI run of cb6e326 only the strike bench changed (Run lengths, below): it simulated 3.29 to 3.38 us a corner instead of 5.04, and its CPU fell from 140.6 to 75.8 core-minutes. The lock runs simulated the same time points in both runs (120,281 accepted at ff_cold in normal mode in each) for 13 % less CPU, 106.8 against 123.2 core-minutes, as the machine carried less load. CI fell from 57 to 39 minutes.
+
+Budget of the co-simulated divider. The plan set this step at about 250 to 280 core-minutes saved, to about 370 CPU minutes, with CI within 50 minutes on 8 cores. Against the CI run of 1869548 (648 CPU minutes; strike 350, lock 195 core-minutes) the CI run of cb6e326 saved 297 CPU minutes, strike 209 and lock 72 of them, and took 57 minutes, with a quarter of the cores idle while the strike bench at ff_cold, started last, ran on alone. With the strike runs ended early the CI run of d474908 took 261 CPU minutes and 39 minutes, within both lines. The lock runs at tt keep the transistor divider, 36 of the lock bench's 107 core-minutes.
+
+The co-simulated runs at ff_cold still cost about twice those at the other corners (0.38 to 0.48 core-seconds a nanosecond against 0.21 to 0.26), with more rejected time points (4,848 to 8,908 against 0 to 3,005). A probe on the decks of the CI run of cb6e326 (its snapshot, the first 300 ns of the hardened strike run, ``rusage all``, two runs side by side) took 111,459 Newton iterations over 22,329 time points at ff_cold against 69,868 over 19,373 at ss_cold, 5.0 against 3.6 a point, at 0.88 ms an iteration in both; the held run with vc on a source took 88,248 against 73,194 iterations over 320 ns, and the VCO's block deck 54,867 against 45,651 over 250 ns. The closed loop at ff_cold needs the extra iterations; which node was not traced.
 
 The profile of the CI run of 0b57203 follows, with the runs that came after it.
 
@@ -162,6 +166,8 @@ Run lengths
 -----------
 
 The lock bench pauses its run at 1.5 us in normal mode and 0.9 us hardened, reads its own waveforms (``measure.py lock_next``) and goes on in steps of 0.1 us until the locked tail is 0.3 us longer than the ten-cycle window that decides lock, or to 3.5 us. A lock at the row's 3 us therefore still has its window, and a run ends 0.8 us after its lock edge, as the fixed 2.5 us run did for the slowest lock seen (1.705 us at tt). Only a corner that locks late pays for it. The figures read over the last ten cycles (phase error, offset, fout, supply current) then come from a window that ends 0.8 us after lock at every corner, where a fixed run read them later at the fast-locking corners: at tt hardened the phase error reads 11.3 ps at 1.355 us (CI run of 0b57203) where it read 8.1 ps at 1.8 us (CI run of f7a1619). The lock times are the same at every corner in both runs.
+
+The strike bench's runs pause at 1.0 us, read their own waveforms (``measure.py strike_next``) and end once they run 0.3 us past the recovery and the ten-cycle window of the lock value after it, or at 2.0 us, the fixed length they had before, which holds the longest recovery a row allows (1.2 us, hardened) with that window. The rule was tried on the strike waveforms of the CI run of cb6e326, each cut where the rule would have ended it: the runs end at 1.086 to 1.113 us hardened and 1.166 to 1.229 us in normal mode, 57 % of the 2.0 us on average. The peaks are the same to the printed digits. The hardened recoveries move by at most 0.5 ns (ss_cold, 111.6 to 112.1 ns); the normal-mode recoveries lengthen at every corner, by 0.7 ns (ss_cold_hv) to 2.7 ns (ff_cold, 163.0 to 165.7 ns, 1.7 %), because the lock value's window lies 0.8 us earlier on a tail that still rises by about 0.04 mV, as the pre-strike deviation from it shows (at ff_cold -0.143 mV against the 2.0 us window and -0.090 mV against the early one). That is more than the step study's 1 ns tolerance for recovery; the recovery ratio moves by at most 1.7 %, against its row's 0.6 at 0.53 in that run. ``signoff sim signoff/kulm_clock.toml strike --corner tt`` on d474908 read 94.76 and 193.66 ns, where the cut waveforms gave 94.8 and 193.7 ns, and its strike runs ended at 1.095 and 1.194 us.
 
 The strike bench's runs with vc held last 300 ns instead of 420 ns. With the detector's reference input tied to div_out, the ring's frequency holds within 0.03 % from the first whole divider period, which ends 110 to 145 ns into the run (the level runs print each period's frequency; in the CI run of 0b57203 the periods differ by at most 0.03 % at every corner, the most at ff_cold). V480 is read over one divider period after 150 ns and the snapshot is taken before a div_out edge after 200 ns; at tt V480 reads 0.78213 V in hardened mode as with the 420 ns runs of the CI run of f7a1619 (0.782 V), and the other corners agree with that run to its three digits.
 

@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit cb6e326 with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated in the strike bench, the lock bench off tt and the mode-change runs), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 57 minutes from build to verdict and 351 CPU minutes, with nothing beside it, and exited 0. The PLL's configuration ended SIGNOFF OPEN: 36 of its 38 rows passed, the two failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold) are on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps and the areas; its corner tables were not refilled from this run.
+Every figure below is from one `.ci/run` on a clean clone of commit d474908 with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated in the strike bench, the lock bench off tt and the mode-change runs), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 39 minutes from build to verdict and 261 CPU minutes and exited 0; beside it, one bench deck at nice 19 took 22 s of CPU before it was stopped. The PLL's configuration ended SIGNOFF OPEN: 36 of its 38 rows passed, the two failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold) are on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
@@ -27,11 +27,11 @@ Every figure below is from one `.ci/run` on a clean clone of commit cb6e326 with
 | Static phase offset, normal / hardened (ps, stretch) | at most 50 | 67.2 / 53.5 | 61.9 / 57.2 | 1.4 / 8.4 | 24.1 / 29.9 | 57.5 / 48.3 |
 | Supply current, hardened (mA) | at most 2 (row at tt) | 0.911 | 0.814 | 0.749 | 0.841 | 0.855 |
 | Hardened recovery (us) | at most 1.2 | 0.095 | 0.113 | 0.112 | 0.095 | 0.086 |
-| Normal recovery (us) |  | 0.192 | 0.227 | 0.224 | 0.196 | 0.163 |
-| Recovery ratio | at most 0.6 | 0.493 | 0.496 | 0.499 | 0.485 | 0.528 |
+| Normal recovery (us) |  | 0.194 | 0.229 | 0.225 | 0.197 | 0.166 |
+| Recovery ratio | at most 0.6 | 0.489 | 0.493 | 0.497 | 0.484 | 0.519 |
 | Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.2 / 79.4 | 70.6 / 72.9 | 70.2 / 72.6 | 70.3 / 72.9 | 82.4 / 86.6 |
 | Model recovery, hardened (us), strike bench |  | 0.081 | 0.097 | 0.093 | 0.085 | 0.066 |
-| Model against transistors, hardened (%) | at most 20 (row at tt) | 14.4 | 14.2 | 16.9 | 10.8 | 23.6 |
+| Model against transistors, hardened (%) | at most 20 (row at tt) | 14.6 | 14.4 | 17.3 | 10.8 | 23.6 |
 | Hardened fn (MHz), model bench | at most 2 | 1.630 | 1.319 | 1.356 | 1.534 | 1.933 |
 | Hardened fn over Gardner's limit | at most 0.8 | 0.714 | 0.654 | 0.650 | 0.735 | 0.748 |
 | Model against analytic, hardened (%) | at most 10 | 3.6 | 2.1 | 4.0 | 2.5 | 10.8 |
@@ -49,7 +49,7 @@ Every figure below is from one `.ci/run` on a clean clone of commit cb6e326 with
 | Buffer tracking (mV) | at most 20 | 0.70 | 1.21 | 1.33 | 0.55 | 1.01 |
 | Output period's move at a mode change, vc held (%), project row | at most 1 | 0.16 | 0.12 | 0.19 | 0.25 | 0.25 |
 
-Against the CI run of 1869548 the ring's pull-ups became pfet_01v8 and the clamp was re-centred (design review DR30), the divider is the routed one everywhere, co-simulated off the tt lock runs (DR31), and the lock bench releases the divider on clk_div's fall. f_top now spans 532.9 to 659.5 MHz and V480 0.715 to 0.893 V; Kvco rose with it (685 to 1,164 MHz/V), so the hardened fn rose to 1.32 to 1.93 MHz and the recoveries fell, hardened by up to 23 ns and normal by up to 29 ns (ss_hot). The lock times moved by -0.25 to +0.55 us (normal mode at ff_cold, 1.405 against 0.855 us). The co-simulated phase error rows carry the input bridge's spread (README, Co-simulated divider). The supply spread at ss_cold, ss_cold_hv and ff_cold misses its 5 % after three recorded attempts, and model_analytic now misses at ff_cold (10.8 %) where it met at ss_hot (2.1 %); both stand in `signoff/pending` with their figures. The static phase offset, a stretch row, misses at tt, ss_hot and ff_cold (pending row `dr19-fixed-charge`). The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row.
+Against the CI run of cb6e326 only the strike bench changed: its runs now end 0.3 us after the recovery and its ten-cycle window instead of at 2.0 us (Run time, below), so the lock value of each run is read 0.8 us earlier. The hardened recoveries moved by at most 0.5 ns, the normal ones lengthened by 0.7 to 2.7 ns, and the recovery ratio and the model's error against the transistors moved with them; every other figure is the same. Against the CI run of 1869548 the ring's pull-ups became pfet_01v8 and the clamp was re-centred (design review DR30), the divider is the routed one everywhere, co-simulated off the tt lock runs (DR31), and the lock bench releases the divider on clk_div's fall. f_top now spans 532.9 to 659.5 MHz and V480 0.715 to 0.893 V; Kvco rose with it (685 to 1,164 MHz/V), so the hardened fn rose to 1.32 to 1.93 MHz and the recoveries fell, hardened by up to 23 ns and normal by up to 29 ns (ss_hot). The lock times moved by -0.25 to +0.55 us (normal mode at ff_cold, 1.405 against 0.855 us). The co-simulated phase error rows carry the input bridge's spread (README, Co-simulated divider). The supply spread at ss_cold, ss_cold_hv and ff_cold misses its 5 % after three recorded attempts, and model_analytic now misses at ff_cold (10.8 %) where it met at ss_hot (2.1 %); both stand in `signoff/pending` with their figures. The static phase offset, a stretch row, misses at tt, ss_hot and ff_cold (pending row `dr19-fixed-charge`). The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row.
 
 The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.03 to 0.21 mV over the corners in the CI run. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (scratch decks at tt with vc held at 0.80 V, on the circuit of 811d2f2 before the ring's wiring; the decks are not kept in the project; design review DR20).
 
@@ -159,9 +159,9 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 ## Run time
 
-The CI run took 57 minutes from build to verdict on 8 cores and 351 CPU minutes, against 90 minutes and 648 CPU minutes for the CI run of 1869548, so the goal of 50 minutes was missed by 7; the plan's budget of about 370 CPU minutes for this step was met. By `tools/run_time.py` on the run's folders its ngspice processes took at least 335 core-minutes: the strike bench 141 (350 before), the lock bench 123 (195), the vco bench 30, the mode-change bench 10, the model bench 7 and the charge pump's 300 samples 7, the faults 9. The sign-off's 56 minutes of wall time held 445 core-minutes, of which 111 (25 %) were idle or outside ngspice: the PLL configuration's runs outnumber the cores while the strike and lock benches overlap, and the strike bench at ff_cold, the dearest (42 core-minutes, its two decks side by side), started late and finished last but for the faults. The co-simulated lock runs cost 0.23 to 0.26 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv, but 0.57 to 0.58 at ff_cold, near the transistor runs at tt (0.66 to 0.71), and the strike bench 0.28 to 0.31 against 0.50 at ff_cold; why ff_cold costs more was not traced (the run-time record).
+The CI run took 39 minutes from build to verdict on 8 cores and 261 CPU minutes, against 57 minutes and 351 CPU minutes for the CI run of cb6e326 and 90 minutes and 648 CPU minutes for that of 1869548, within the plan's 50 minutes and its budget of about 370 CPU minutes. By `tools/run_time.py` on the run's folders its ngspice processes took at least 247 core-minutes: the lock bench 107, the strike bench 76 (141 before its runs ended early), the vco bench 28, the mode-change bench 9, the model bench 6, the charge pump's 300 samples 6, the faults 8. The sign-off's 38 minutes of wall time held 306 core-minutes, of which 60 (19 %) were idle or outside ngspice; the last runs were the faults, which start once every row is judged. The lock runs simulated the same time points as in the CI run of cb6e326 for 13 % less CPU, as the machine carried less load. The co-simulated lock runs cost 0.21 to 0.24 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv but 0.48 at ff_cold, near the transistor runs at tt (0.56 to 0.57), and the strike bench 0.23 to 0.26 against 0.38 at ff_cold. A probe of the first 300 ns of the hardened strike run found ff_cold taking 5.0 Newton iterations a time point against 3.6 at ss_cold, at the same cost an iteration, and only 1.2 times ss_cold's iterations with vc held; which node needs them was not traced (the run-time record).
 
-The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the charge pump's benches ramp out in 6 ms instead of sweeping it in dc. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench, so every whole-PLL run keeps the 20 ps step limit with KLU.
+The lock bench runs each lock only until 0.8 us after its lock edge, and goes on to 3.5 us where lock is not yet found, so the row's 3 us can always be seen. The strike bench's runs end 0.3 us after the recovery and the ten cycles of the lock value that follow it, and go on to 2.0 us where no recovery is found, which holds a recovery at the row's 1.2 us; they simulate 1.09 to 1.23 us instead of 2.0. The strike bench's runs with vc held last 300 ns, the vco bench runs the routed divider only at vc = vdd, and the charge pump's benches ramp out in 6 ms instead of sweeping it in dc. A study of cheaper step settings against a 5 ps reference (run-time record) found none that holds on the lock or the strike bench, so every whole-PLL run keeps the 20 ps step limit with KLU.
 
 ## Running it
 
