@@ -180,7 +180,7 @@ The tests of the measurement, loop, centroid and snapshot code:
 | `make div-flow` | the divider's stock OpenROAD flow, into `build/div/flow` (also run by `make`) |
 | `make divider-bench` | the divider's testbenches and reset test in Icarus |
 | `make strike-sweep` | the loop model over strike charge and timing at tt, for the datasheet |
-| `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/` |
+| `make plots` | the datasheet's plots from a sign-off run (`BUILD=`), into `doc/img/`; the set-up installs matplotlib for it |
 | `make lock-from-reset` | the lock run from reset at ss_cold, both modes (`HARD=0` for one) |
 | `make crossings` | the crossing runs, outside CI |
 | `make transistor-divider BENCH=B CORNER=C` | a whole-PLL bench with the routed divider's transistors where it is co-simulated |
