@@ -57,7 +57,9 @@ set cells {
     pout  p 3 0.15
     pdiode p 2 1
     pswitch p 1 0.15
+    pnand p 1 0.15
     pdrive p 4 0.15
+    pnor p 4 0.15
     pcasv p 15 0.5
     nsrc  n 12 3
     ncas  n 10 0.5
@@ -65,6 +67,8 @@ set cells {
     ndiode n 1 1
     ninv  n 0.5 0.15
     nswitch n 1 0.15
+    nnand n 2 0.15
+    nnor n 2 0.15
     ncasr n 5 0.5
 }
 foreach {name type w l} $cells {
@@ -136,15 +140,15 @@ set units {}
 foreach s {1 2 3 4} {
     lappend units [list xs${s}_xndn1 nswitch ndn$s dn dnb_s$s] \
         [list xs${s}_xndn2 nswitch vss [enable $s] ndn$s] \
-        [list xs${s}_xndnb1 nswitch vss dnb dn_s$s] \
-        [list xs${s}_xndnb2 nswitch vss [enableb $s] dn_s$s]
+        [list xs${s}_xndnb1 nnor vss dnb dn_s$s] \
+        [list xs${s}_xndnb2 nnor vss [enableb $s] dn_s$s]
 }
 lappend rows [list n $units]
 
 set units {}
 foreach s {1 2 3 4} {
-    lappend units [list xs${s}_xnup1 nswitch nup$s up upb_s$s] \
-        [list xs${s}_xnup2 nswitch vss [enable $s] nup$s] \
+    lappend units [list xs${s}_xnup1 nnand nup$s up upb_s$s] \
+        [list xs${s}_xnup2 nnand vss [enable $s] nup$s] \
         [list xs${s}_xnupb1 nswitch vss upb up_s$s] \
         [list xs${s}_xnupb2 nswitch vss [enableb $s] up_s$s]
 }
@@ -154,15 +158,15 @@ set units {}
 foreach s {1 2 3 4} {
     lappend units [list xs${s}_xpdn1 pswitch vdd dn dnb_s$s] \
         [list xs${s}_xpdn2 pswitch vdd [enable $s] dnb_s$s] \
-        [list xs${s}_xpdnb1 pdrive vdd dnb pdnb$s] \
-        [list xs${s}_xpdnb2 pdrive pdnb$s [enableb $s] dn_s$s]
+        [list xs${s}_xpdnb1 pnor vdd dnb pdnb$s] \
+        [list xs${s}_xpdnb2 pnor pdnb$s [enableb $s] dn_s$s]
 }
 lappend rows [list p $units]
 
 set units {}
 foreach s {1 2 3 4} {
-    lappend units [list xs${s}_xpup1 pswitch vdd up upb_s$s] \
-        [list xs${s}_xpup2 pswitch vdd [enable $s] upb_s$s] \
+    lappend units [list xs${s}_xpup1 pnand vdd up upb_s$s] \
+        [list xs${s}_xpup2 pnand vdd [enable $s] upb_s$s] \
         [list xs${s}_xpupb1 pdrive vdd upb pupb$s] \
         [list xs${s}_xpupb2 pdrive pupb$s [enableb $s] up_s$s]
 }
