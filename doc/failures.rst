@@ -198,3 +198,10 @@ Lock run resumed for ever
 -------------------------
 
 In the CI run of cb9c7c0 the co-simulated lock run at ss_hot in normal mode aborted when it resumed from its first stop at 1.5 us ("Timestep too small", at a step of 2.5e-23 s). The deck's loop then resumed the aborted transient 1,779 times at the same point, and the bench check did not see the abort, because ngspice writes "Timestep" with a capital; CI was stopped after 54 minutes. Copies of that deck stopped first at 100 ns aborted the same way, with the release latched by a switch, by a smooth current into a held capacitor, and with the fixed release of 3ac5454 alike; a copy stopped at 100.0013 ns resumed, and so did its later stops (copies of the run folder's deck, not kept). The other lock runs of the equivalence record had resumed from the same 1.5 us and 0.9 us. A stop 1.3 ps past 1.5 us aborted the same way in the full run. The cause inside ngspice was not found; every abort came exactly at the time of a stop on ``time``. The stops now watch a ramp of the run's time (``v(run_us)``), and a copy at ss_hot so stopped at 100 ns resumed at each of its 0.1 us stops (``stop when v(run_us) > 0.1``, the run folder's deck, not kept). ``measure.py lock_next`` fails the run when its waveforms end where they ended at the last pause (``test_stalled_resume_fails_instead_of_looping``). Its first form compared the end with the stop asked for, and in the CI run of 939dde5 it failed three sound lock runs at ss_cold and ss_cold_hv, whose stops ngspice met a hair before the asked time because the deck passes the stop as printed digits; that CI run was stopped at 22 minutes, and the bench check matches the abort with either capital. The release is the smooth current, which needs no switch model.
+
+Pump's down window longer than its up window
+--------------------------------------------
+
+The pump's net charge per locked cycle, with reference and feedback edges together so that the detector gives up and down its reset pulse at once (``benches/cp_charge.sp``, ``signoff sim signoff/kulm_clock.toml cp_charge --corner tt`` on the commit before 7ab802f, with a 50 ps step limit, which reads the schematic's charge 7 % larger than 20 ps), was -3.70 fC at out = 0.80 V on the drawn pump in normal mode, -4.65 fC at 0.65 V and -2.98 fC at 0.95 V, an offset of 70 to 110 ps at 42 uA; hardened -9.7 to -17.8 fC at 165 uA, 58 to 108 ps. The schematic alone gave -2.4 to -2.6 fC (59 to 65 ps). Cause: out's up switch, a pmos whose source sits near 1.13 V, conducts only once upb_s has fallen below about 0.6 V, and out's down switch, an nmos whose source sits near 0.67 V, only once dn_s has risen above about 1.1 V (waveforms of the schematic at tt), so with drive edges of equal speed the down window at out opens earlier and shuts later. The drawn steering lines (about 15 fF each) slow the edges and widen the gap.
+
+Scratch runs on the schematic at tt varied one drive device at a time: the out switches' drives (the nand of upb_s, the nor of dn_s) moved the charge most, the dummy switches' drives and the switches' own widths little. Halving the pull-ups of upb_s and dn_s and doubling their pull-downs cancelled the schematic's charge at four corners (within 0.6 fC), but drawn it gave +12.4 fC at tt and 0.80 V, because a 0.5 um pull-up on the drawn line lets upb_s rise late and holds the up window open. Doubling the pull-downs alone (nand of upb_s and nor of dn_s, 2 um) gave, drawn, -0.72 to +1.58 fC over out = 0.65 to 0.95 V in normal mode at tt (17 to 39 ps) and +0.44 to +10.7 fC hardened (3 to 66 ps), with the 20 ps step of the bench (``signoff sim ... cp_charge --corner tt`` on 7ab802f). The drawn charge still rises with out, by about 8 fC a volt for each slice that steers into out, which the schematic does not show; its source in the layout was not found.
