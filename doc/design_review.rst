@@ -115,8 +115,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR21
      - model_analytic is missed at ss_hot, where the 3 mV band sits on the tail of the response.
      - binding row pending
-     - Two attempts recorded in the design failures; the analysis and a third attempt are open.
-     - Row ``model_analytic``, in the pending list with its best figure.
+     - Analysed in the design failures: the sampled loop's recovery runs a sawtooth over the strike's phase (at ff_cold 0 to 99 ns against the analytic 73.0 to 73.8 ns), because it corrects at reference edges, and 0.2 pC leaves 3.3 mV on C1 against the 3 mV band. Three attempts recorded (finer model steps, an ideal detector, C2 in the analytic response); none closes it. Since the ring's pull-ups changed the miss is at ff_cold (10.8 %), not ss_hot (2.1 %).
+     - Row ``model_analytic`` (model bench, every corner), in the pending list with its best figure and its three attempts.
    * - DR22
      - The divider's full-rate flops miss their minimum pulse width at the 1.36 ns closure period.
      - divider limit under its budget

@@ -87,6 +87,15 @@ The model's hardened recovery meets the analytic second-order response within 0.
 
 Two attempts were recorded. A step of 1 ps in place of 5 ps and a vc sample every 5 ps in place of 20 ps gave 0.104518 us against 0.104519 us, so the figure is not a numerical error of the model. An ideal detector (reset pulse 20 ps, equal up and down currents) gave 0.104516 us, so it is not the detector's reset pulse or the pump mismatch either. A change to the loop that moves the crossing into the other cycle was not tried, because it would tune the loop to the measurement rather than to a requirement. The row stays in the pending list with its best figure, 15.2 %.
 
+Model against the analytic response at ff_cold
+----------------------------------------------
+
+Since the ring's pull-ups changed, row model_analytic misses at ff_cold (10.8 %: model 65.8 ns, analytic 73.8 ns, hardened, CI runs of cb6e326 and d474908) and meets at ss_hot (2.1 %). At ff_cold the hardened loop is the fastest of the five corners (fn 1.93 MHz, about a tenth of the reference), so the response is back near the band within one or two reference cycles, and a 0.2 pC strike leaves 3.3 mV on C1 alone, just over the 3 mV band: the recovery is decided by whether the first cycle averages after the strike land just over or just under 3 mV.
+
+Against strike phase. Scratch runs of the loop model and of the analytic response with the block parameters of the CI run of d474908's model bench (a script outside the project that calls ``tools/strike_sweep.py``'s model run and ``tools/loop.py``'s analytic response, at nice 19 beside the CI run of 6fe6131), hardened, the strike moved across one reference period in 5 ns steps: at ff_cold the model's recovery reads 99.1, 92.9, 86.5, 79.4 and 63.0 ns for strikes 50 to 30 ns before a reference edge, 0 for strikes 25 to 10 ns before it (no cycle average after the strike leaves the band), and 65.8 ns at the bench's 5 ns, while the analytic response reads 73.0 to 73.8 ns at every phase. At tt the model reads 40.4 to 102.7 ns against 81.7 to 84.0 ns, at ss_hot 83.9 to 118.8 ns against 93.2 to 95.5 ns. The sampled loop corrects at the reference edges, so its recovery ends at an edge and falls by about the strike's advance between edges, a sawtooth a reference period long; the continuous response has no edges and follows the strike. How far the sampled correction lags the continuous one therefore runs from about -25 ns to +25 ns with the phase at ff_cold's loop parameters, and at the bench's phase the model leads. The error at the bench's phase is 10.8 % at ff_cold, 3.6 % at tt and 2.1 % at ss_hot, and over the phases 8.4 to 100 %, 1.1 to 51.5 % and 0.8 to 26.4 %.
+
+Third attempt, in the analytic response: C2 added, as a continuous third-order loop integrated numerically (the same scratch script, 5 ps steps), gave 84.3 ns at ff_cold, further from the model's 65.8 ns (22 %) and near the transistors' 86.1 ns; the second-order response the row names stays at 73.8 ns. C2 does not explain the gap; the sampling does. No change of the model, the analytic response or the loop that a requirement asks for closes it, and one chosen to move the crossing into the other cycle would tune the loop to the measurement. The row stays in the pending list with its best figure, 10.8 % at ff_cold, after three recorded attempts.
+
 CI past two hours with the routed divider
 -----------------------------------------
 
