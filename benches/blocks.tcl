@@ -86,8 +86,10 @@ proc simulate {names {may_fail {}}} {
         }
         regsub -all -line {^Error: time reversal \(.*$} $log "" log
         # a 'stop when' breakpoint, where the lock bench reads its waveforms and goes on, prints
-        # 'simulation interrupted' as well; only more interruptions than breakpoints fail
-        set stops [llength [regexp -all -line -inline {^\s*\d+\s*: condition met: stop} $log]]
+        # 'simulation interrupted' as well; only more interruptions than breakpoints fail. The
+        # breakpoint's line may follow other output on the same line, as 'Name: next20: condition
+        # met' did when the raw file's loading printed beside it (design failures)
+        set stops [llength [regexp -all -line -inline {\d+\s*: condition met: stop} $log]]
         set interrupts [llength [regexp -all -line -inline {simulation interrupted} $log]]
         if {$interrupts <= $stops} {
             regsub -all -line {^(tran )?simulation interrupted$} $log "" log

@@ -4,14 +4,14 @@
 * out's up switch (pmos, source near 1.1 V) conducts only once upb_s is below about 0.6 V, and
 * its down switch (nmos, source near 0.65 V) only once dn_s is above about 1.1 V, so with equal
 * edges the down window at out was the longer: -3.7 fC a cycle at tt and out = 0.8 V, drawn
-* (cp_charge bench). Pull-downs of twice the width make upb_s fall early and dn_s fall early,
-* which opens the up window sooner and shuts the down window sooner: -0.9 to +1.4 fC over out =
-* 0.65 to 0.95 V at tt. Weakening the pull-ups instead overshot by 12 fC on the drawn lines'
-* 15 fF (design failures)
+* (cp_charge bench). Pull-downs of 1.5 times the width make upb_s and dn_s fall early, which
+* opens the up window sooner and shuts the down window sooner: within 2.3 fC a slice over out =
+* 0.65 to 0.95 V at every corner, drawn. Twice the width left ss_cold and ss_hot 3 fC a slice
+* positive, and weaker pull-ups overshot by 12 fC on the drawn lines (design failures)
 xpup1 upb_s up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpup2 upb_s enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnup1 upb_s up nup vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong: upb_s falls early, so out's up switch turns on early
-xnup2 nup enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnup1 upb_s up nup vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ stronger: upb_s falls early, so out's up switch turns on early
+xnup2 nup enable vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpupb1 pupb upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpupb2 up_s enableb pupb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnupb1 up_s upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,8 +23,8 @@ xndn1 dnb_s dn ndn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xndn2 ndn enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdnb1 pdnb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdnb2 dn_s enableb pdnb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xndnb1 dn_s dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ strong: dn_s falls early, so out's down switch turns off early
-xndnb2 dn_s enableb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndnb1 dn_s dnb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ stronger: dn_s falls early, so out's down switch turns off early
+xndnb2 dn_s enableb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * up source, four units of wl 96 um2 for 0.3% sigma
 xpsrc1 ps pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58

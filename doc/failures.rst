@@ -214,3 +214,10 @@ Pump's down window longer than its up window
 The pump's net charge per locked cycle, with reference and feedback edges together so that the detector gives up and down its reset pulse at once (``benches/cp_charge.sp``, ``signoff sim signoff/kulm_clock.toml cp_charge --corner tt`` on the commit before 7ab802f, with a 50 ps step limit, which reads the schematic's charge 7 % larger than 20 ps), was -3.70 fC at out = 0.80 V on the drawn pump in normal mode, -4.65 fC at 0.65 V and -2.98 fC at 0.95 V, an offset of 70 to 110 ps at 42 uA; hardened -9.7 to -17.8 fC at 165 uA, 58 to 108 ps. The schematic alone gave -2.4 to -2.6 fC (59 to 65 ps). Cause: out's up switch, a pmos whose source sits near 1.13 V, conducts only once upb_s has fallen below about 0.6 V, and out's down switch, an nmos whose source sits near 0.67 V, only once dn_s has risen above about 1.1 V (waveforms of the schematic at tt), so with drive edges of equal speed the down window at out opens earlier and shuts later. The drawn steering lines (about 15 fF each) slow the edges and widen the gap.
 
 Scratch runs on the schematic at tt varied one drive device at a time: the out switches' drives (the nand of upb_s, the nor of dn_s) moved the charge most, the dummy switches' drives and the switches' own widths little. Halving the pull-ups of upb_s and dn_s and doubling their pull-downs cancelled the schematic's charge at four corners (within 0.6 fC), but drawn it gave +12.4 fC at tt and 0.80 V, because a 0.5 um pull-up on the drawn line lets upb_s rise late and holds the up window open. Doubling the pull-downs alone (nand of upb_s and nor of dn_s, 2 um) gave, drawn, -0.72 to +1.58 fC over out = 0.65 to 0.95 V in normal mode at tt (17 to 39 ps) and +0.44 to +10.7 fC hardened (3 to 66 ps), with the 20 ps step of the bench (``signoff sim ... cp_charge --corner tt`` on 7ab802f). The drawn charge still rises with out, by about 8 fC a volt for each slice that steers into out, which the schematic does not show; its source in the layout was not found.
+
+Twice the pull-down width was taken into the CI run of 6fe6131. There the lock bench's static phase offset fell from 67.2 / 53.5 ps (normal / hardened) to 13.0 / 17.3 ps at tt and from 57.5 / 48.3 to 18.4 / 5.1 ps at ff_cold, but rose at ss_cold, where it had been 1.4 / 8.4 ps, to 71.5 / 79.5 ps, and the phase error in normal mode at ss_cold to 85.4 ps against the row's 100. The charge bench of that run showed why: at ss_cold and ss_hot the drawn pump now gave +1.4 to +2.0 fC in normal mode and +8 to +13.7 fC hardened, up to 83.6 ps (ss_hot, hardened, out = 0.95 V). Pull-down widths tried drawn at tt, ss_cold and ss_hot in both modes (scratch copies of the project, ``signoff sim ... cp_charge``): 1.5 and 1.5 um for the nand of upb_s and the nor of dn_s, 2 and 1.5, 1.5 and 2, and, at tt, 4 and 4 with pull-ups of 2 and 8 um and 3 and 3 with 1.5 and 6 um, which left the charge's rise with out as it was. 1.5 and 1.5 um gave the smallest worst case: -2.26 to +0.12 fC in normal mode and -7.2 to +3.7 fC hardened over the five corners and out = 0.65 to 0.95 V, an offset of at most 55 ps (ff_cold, normal, out = 0.65 V), against 110 ps before and 84 ps with 2 um; it is the one drawn.
+
+Lock run failed by a breakpoint printed mid-line
+------------------------------------------------
+
+In the CI run of 6fe6131 the hardened lock run at ss_cold failed its bench although ngspice exited 0 and the run had locked (1.605 us, read afterwards from its waveforms). Its log held 14 interruptions and 14 breakpoints, but the last breakpoint was printed on the line of the raw file's loading, as ``Name: next20: condition met``, and the check counted breakpoints only at the start of a line, so it found 13. The check now counts a breakpoint anywhere in a line.

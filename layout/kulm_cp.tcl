@@ -67,8 +67,8 @@ set cells {
     ndiode n 1 1
     ninv  n 0.5 0.15
     nswitch n 1 0.15
-    nnand n 2 0.15
-    nnor n 2 0.15
+    nnand n 1.5 0.15
+    nnor n 1.5 0.15
     ncasr n 5 0.5
 }
 foreach {name type w l} $cells {
