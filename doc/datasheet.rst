@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then drive vc in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time. In normal mode the other three slices stay biased and steer their currents into the dummy branch, so the pin may change while the loop is locked.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit d474908 (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit 729b01f (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -100,19 +100,19 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 933
      - 685
      - 724
-     - 921
+     - 922
      - 1159
    * - f_top (MHz)
-     - 656.1
+     - 656.2
      - 621.1
      - 529.7
      - 623.9
      - 656.7
    * - Reset pulse (ps)
-     - 324
-     - 457
+     - 325
+     - 459
      - 449
-     - 310
+     - 311
      - 261
    * - fn, normal / hardened (MHz)
      - 0.815 / 1.630
@@ -135,7 +135,7 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
    * - Kp, normal / hardened
      - 0.441 / 0.889
      - 0.380 / 0.768
-     - 0.374 / 0.755
+     - 0.375 / 0.755
      - 0.479 / 0.965
      - 0.465 / 0.935
    * - Phase margin, normal / hardened (deg)
@@ -173,29 +173,29 @@ Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 
      - ss_cold_hv
      - ff_cold
    * - Lock time, normal / hardened (us), at most 3
-     - 1.455 / 0.805
-     - 1.505 / 0.705
-     - 0.955 / 0.855
-     - 1.155 / 0.705
-     - 1.405 / 0.755
+     - 1.105 / 0.705
+     - 1.605 / 0.755
+     - 0.955 / 1.005
+     - 1.205 / 0.755
+     - 1.355 / 0.705
    * - Output frequency, normal / hardened (MHz), 479.52 to 480.48
-     - 480.01 / 480.00
-     - 479.98 / 479.97
-     - 479.97 / 480.01
-     - 479.97 / 479.99
-     - 480.00 / 480.00
+     - 480.04 / 480.01
+     - 479.99 / 479.99
+     - 479.97 / 479.98
+     - 479.98 / 479.99
+     - 479.99 / 479.98
    * - Phase error, last ten cycles, normal / hardened (ps), at most 100
-     - 72.5 / 56.6
-     - 66.2 / 65.2
-     - 25.4 / 33.6
-     - 35.2 / 39.5
-     - 72.5 / 53.6
+     - 63.8 / 12.5
+     - 14.6 / 34.6
+     - 86.4 / 66.4
+     - 27.8 / 19.8
+     - 40.3 / 40.3
    * - Static phase offset, normal / hardened (ps), stretch at most 50
-     - 67.2 / 53.5
-     - 61.9 / 57.2
-     - 1.4 / 8.4
-     - 24.1 / 29.9
-     - 57.5 / 48.3
+     - 39.2 / 6.6
+     - 13.7 / 22.6
+     - 61.5 / 53.6
+     - 13.0 / 10.3
+     - 30.6 / 18.7
 
 .. image:: img/lock.png
 
@@ -215,28 +215,28 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - ss_cold_hv
      - ff_cold
    * - Recovery, hardened: transistors / model (us), at most 1.2
-     - 0.095 / 0.081
+     - 0.097 / 0.081
      - 0.113 / 0.097
-     - 0.112 / 0.093
-     - 0.095 / 0.085
+     - 0.116 / 0.093
+     - 0.096 / 0.085
      - 0.086 / 0.066
    * - Recovery, normal: transistors / model (us)
-     - 0.194 / 0.178
+     - 0.191 / 0.178
      - 0.229 / 0.211
      - 0.225 / 0.200
-     - 0.197 / 0.185
+     - 0.196 / 0.185
      - 0.166 / 0.152
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
-     - 14.6 / 8.0
-     - 14.4 / 7.8
-     - 17.3 / 11.1
-     - 10.8 / 5.8
+     - 16.5 / 6.6
+     - 14.8 / 8.0
+     - 20.0 / 11.1
+     - 12.0 / 5.6
      - 23.6 / 8.3
    * - Recovery ratio, transistors, at most 0.6
-     - 0.489
-     - 0.493
-     - 0.497
-     - 0.484
+     - 0.508
+     - 0.495
+     - 0.514
+     - 0.492
      - 0.519
    * - Peak, hardened / normal (mV), hardened at most 150
      - 76.2 / 79.4
@@ -245,19 +245,19 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 70.3 / 72.9
      - 82.4 / 86.6
    * - Last cycle before the strike, hardened (mV / ps)
-     - -0.25 / 42.05
-     - 0.19 / 85.59
-     - -0.06 / 14.61
-     - -0.14 / 32.03
-     - -0.02 / 59.76
+     - -0.12 / 4.74
+     - 0.05 / -14.56
+     - 0.12 / -45.46
+     - -0.10 / -10.67
+     - -0.09 / 17.85
    * - V480 in the macro (V)
-     - 0.716
+     - 0.715
      - 0.715
      - 0.893
      - 0.821
      - 0.728
    * - V480, block simulations against the macro (mV), at most 3
-     - 0.04
+     - 0.17
      - 0.07
      - 0.21
      - 0.03
@@ -397,7 +397,7 @@ VCO
      - 0.728
    * - Kvco at V480 (MHz/V)
      - 933
-     - 685
+     - 684
      - 723
      - 922
      - 1164
@@ -421,6 +421,8 @@ Charge pump
 
 The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples at each corner, is held under 3 %.
 
+The pump's net charge per locked cycle, with the detector driving it from reference and feedback edges together, is printed by ``benches/cp_charge.sp`` at out = 0.65, 0.80 and 0.95 V in both modes at every corner (the CI run, drawn pump): -2.26 to +0.12 fC in normal mode and -7.2 to +3.7 fC hardened, at most 55.4 ps of static phase offset at the pump's current (ff_cold, normal, out = 0.65 V), against 50 ps of the stretch row ``pump_charge_offset``, which gates nothing. Out's up switch is a pmos and its down switch an nmos, so each turns at another level of its gate's swing; the pull-downs of their drive gates are 1.5 um wide instead of 1 um, which opens the up window sooner and shuts the down window sooner (design review DR19).
+
 .. table charge_pump, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
@@ -432,11 +434,11 @@ The worst up/down mismatch over vc from 0.5 to 1.1 V, over 30 mismatch samples a
      - ss_cold_hv
      - ff_cold
    * - CP mismatch, normal / hardened (%), at most 3
-     - 1.85 / 1.05
-     - 1.68 / 0.93
-     - 2.08 / 1.47
-     - 2.15 / 1.25
-     - 2.19 / 1.26
+     - 1.19 / 1.04
+     - 1.05 / 0.89
+     - 1.57 / 1.45
+     - 1.30 / 1.23
+     - 1.41 / 1.23
    * - Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60
      - 85.6 / 79.6 / 79.8
      - 85.7 / 79.8 / 77.2
@@ -469,7 +471,7 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - Area (um2)
      - Source
    * - kulm_cp
-     - 37,919
+     - 38,052
      - drawn layout
    * - kulm_cpbuf
      - 21,760

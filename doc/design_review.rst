@@ -105,8 +105,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR19
      - The drawn pump adds a fixed charge per cycle: the static phase offset in normal mode is 52.7 ps at tt and 70.2 ps at ff_cold against 11.0 ps with every block a schematic.
      - stretch offset missed, phase-error margin
-     - Open. The cp bench is to print the net charge per locked cycle on the schematic and the extracted block, and the source to be mended in the layout or the circuit. Since each pump slice has its own steering drive (DR23), the hardened offset has grown too (7.6 to 53.6 ps in the CI run of 1869548, against 3.4 to 25.0 ps), while the detector's own skew is 0.7 ps at tt.
-     - Stretch row ``static_phase_offset`` at every corner (missed in normal mode at three corners and hardened at ss_hot); the pending row ``dr19-fixed-charge``.
+     - The bench ``benches/cp_charge.sp`` prints the pump's net charge per locked cycle, driven by the detector, at out = 0.65, 0.80 and 0.95 V. It found the source in the circuit, not only the layout: out's pmos up switch and nmos down switch turn at different levels of their drives' swing, so the down window was the longer (-2.4 to -2.6 fC on the schematic at tt, -3.0 to -4.65 fC drawn). The pull-downs of the out switches' drive gates became 1.5 um: drawn, -2.26 to +0.12 fC in normal mode and -7.2 to +3.7 fC hardened over the corners, at most 55.4 ps at the pump's current (CI run of 729b01f), against 110 ps before. Attempts with weaker pull-ups and with 2 um are in the design failures. The lock bench's offset fell at tt, ss_hot and ff_cold and rose at ss_cold (61.5 / 53.6 ps), where the pump's charge is at most 3.6 fC hardened and 0.42 fC in normal mode, so that offset has another source, not found. The drawn charge still rises with out by about 8 fC a volt for each slice on out, which the schematic does not show.
+     - Stretch rows ``static_phase_offset`` (lock bench; missed at ss_cold in both modes in the CI run of 729b01f) and ``pump_charge_offset`` (``cp_charge``; missed at ff_cold and ss_cold_hv in normal mode, out = 0.65 V), at every corner in both modes; the pending row ``dr19-fixed-charge``.
    * - DR20
      - The vco bench reads V480 15 to 20 mV above where the macro settles, so the model's block parameters are off.
      - model parameters, model error

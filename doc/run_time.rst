@@ -38,6 +38,8 @@ The CI run of d474908 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-
      - 5.5
      - 6.0
 
+The CI run of 729b01f (the same, 2026-12-25; beside it ran a one-minute probe deck) took 54 minutes from build to verdict and 359 CPU minutes, and its ngspice processes at least 340.8 core-minutes: lock 149.0, strike 96.8, vco 39.6, mode change 13.5, model 7.8, the pump's new charge bench 7.1 (10 runs), pump samples 6.9, buffer 4.0. Only the charge pump's drive and that bench changed, yet the hardened lock run at ss_cold took 88,407 time points (88,414 in the CI run of d474908) for 552.6 s of CPU against 392.5 s, and the probe deck (the first 300 ns of the hardened strike run of cb6e326 at ss_cold, ``rusage all``) took the same 69,868 Newton iterations in 165 s of analysis against 62 s when it ran earlier that day beside two other runs. The machine, not the change, made most of the difference, and CI then exceeds its 50 minutes (pending row ``ci-time``).
+
 Against the CI run of cb6e326 only the strike bench changed (Run lengths, below): it simulated 3.29 to 3.38 us a corner instead of 5.04, and its CPU fell from 140.6 to 75.8 core-minutes. The lock runs simulated the same time points in both runs (120,281 accepted at ff_cold in normal mode in each) for 13 % less CPU, 106.8 against 123.2 core-minutes, as the machine carried less load. CI fell from 57 to 39 minutes.
 
 Budget of the co-simulated divider. The plan set this step at about 250 to 280 core-minutes saved, to about 370 CPU minutes, with CI within 50 minutes on 8 cores. Against the CI run of 1869548 (648 CPU minutes; strike 350, lock 195 core-minutes) the CI run of cb6e326 saved 297 CPU minutes, strike 209 and lock 72 of them, and took 57 minutes, with a quarter of the cores idle while the strike bench at ff_cold, started last, ran on alone. With the strike runs ended early the CI run of d474908 took 261 CPU minutes and 39 minutes, within both lines. The lock runs at tt keep the transistor divider, 36 of the lock bench's 107 core-minutes.
