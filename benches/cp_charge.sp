@@ -42,12 +42,18 @@ set vsup = "$&vsupply"
 * 2 ns more, which turns a charge into a phase offset
 set worst_fc = 0
 set worst_ps = 0
+* a transient that ends short of its window would still give a number from meas, so every run
+* is checked and the figures print as missing if one did not reach 80 ns
+set short = 0
 save vout#branch
 alter @vfb[pulse] = [ 0 $vsup 6.95n 100p 100p 24.9n 50n ]
 tran 2p 80n 0 20p
 let tran_end_ns = time[length(time) - 1] * 1e9
 echo "tran_end_ns $&tran_end_ns"
 rusage time tranpoints accept rejected
+if tran_end_ns < 79.999
+  set short = 1
+end
 meas tran q_late integ i(vout) from=30n to=80n
 set q_late_text = "$&q_late"
 alter @vfb[pulse] = [ 0 $vsup 4.95n 100p 100p 24.9n 50n ]
@@ -59,6 +65,9 @@ foreach level 0.80 0.65 0.95
   let tran_end_ns = time[length(time) - 1] * 1e9
   echo "tran_end_ns $&tran_end_ns"
   rusage time tranpoints accept rejected
+  if tran_end_ns < 79.999
+    set short = 1
+  end
   meas tran q_locked integ i(vout) from=30n to=80n
   if $level = 0.80
     let ip = ($q_late_text - q_locked) / 2n
@@ -78,10 +87,15 @@ foreach level 0.80 0.65 0.95
 end
 * the largest charge of the three levels, with its sign (positive: up gives more), and the
 * largest offset that a charge gives
-echo "charge_fc = $worst_fc"
-let worst_offset = abs($worst_ps)
-set worst_ps = "$&worst_offset"
-echo "charge_offset_ps = $worst_ps"
+if $short > 0
+  echo "charge_fc = missing"
+  echo "charge_offset_ps = missing"
+else
+  echo "charge_fc = $worst_fc"
+  let worst_offset = abs($worst_ps)
+  set worst_ps = "$&worst_offset"
+  echo "charge_offset_ps = $worst_ps"
+end
 shell python3 $ROOT/tools/measure.py cpu
 .endc
 .end
