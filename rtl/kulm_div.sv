@@ -21,39 +21,117 @@ module kulm_div (
     .half_clk (half_clk)
   );
 
-  // reset release at half rate
-  // half_clk is held still while the prescaler is in reset, so the
-  // asynchronous release of rst_n cannot meet a half_clk edge
-  logic [1:0] count_sync;
-  always_ff @(posedge half_clk or negedge rst_n)
-    if (!rst_n) count_sync <= 2'b00;
-    else        count_sync <= {count_sync[0], 1'b1};
+  // The half-rate state is tripled against single-event upsets: three copies of the reset
+  // synchroniser, the count, the terminal count, the load flag and the output flop. Each copy
+  // counts from its own state, so no voter sits in the counting loop, whose path leaves about
+  // 0.03 ns of the 2.72 ns half-rate period at ss_n40C_1v60, where a maj3 takes up to 0.95 ns. Each copy reloads on its own load flag, registered from the majority
+  // of the three terminal counts, so a copy that an upset has put out of step is outvoted and
+  // rewritten at the next reload. The modulus is registered in copy a alone, as the
+  // prescaler reads it and a voter has no room on that path, so it stays single like the
+  // prescaler's own flops.
+  logic [2:0] terminal;
+  logic [2:0] div_q;
 
-  // cycle counter, P = n[4:1] half-rate cycles per output cycle
-  logic [3:0] count;
-  logic       terminal;
-  logic       div_q;
+  kulm_div_count #(.HAS_MODULUS(1'b1)) copy_a (
+    .half_clk (half_clk),
+    .rst_n    (rst_n),
+    .n        (n),
+    .terminal_all (terminal),
+    .terminal (terminal[0]),
+    .modulus  (modulus),
+    .div_q    (div_q[0])
+  );
 
-  always_ff @(posedge half_clk or negedge count_sync[1])
-    if (!count_sync[1]) begin
-      count    <= 4'd0;
-      terminal <= 1'b1;
-      modulus  <= 1'b0;
-      div_q    <= 1'b0;
-    end else begin
-      count    <= terminal ? n[4:1] : count - 4'd1;
-      terminal <= count == 4'd2;
-      modulus  <= terminal & n[0];
-      div_q    <= terminal;
-    end
+  kulm_div_count copy_b (
+    .half_clk (half_clk),
+    .rst_n    (rst_n),
+    .n        (n),
+    .terminal_all (terminal),
+    .terminal (terminal[1]),
+    .modulus  (),
+    .div_q    (div_q[1])
+  );
+
+  kulm_div_count copy_c (
+    .half_clk (half_clk),
+    .rst_n    (rst_n),
+    .n        (n),
+    .terminal_all (terminal),
+    .terminal (terminal[2]),
+    .modulus  (),
+    .div_q    (div_q[2])
+  );
+
+  // the output is the majority of the three output flops, a fixed delay inside the loop
+  logic div_vote;
+  sky130_fd_sc_hd__maj3_1 div_voter (
+    .A (div_q[0]),
+    .B (div_q[1]),
+    .C (div_q[2]),
+    .X (div_vote)
+  );
 
   // A flop's own output drives the pin, its wire and the detector's input with an edge of
   // 0.8 ns at ss, -40 C, 1.62 V, and the detector then fires about 120 ps from the pin's
   // mid-point. The buffer gives div_out an edge as sharp as the reference's.
   sky130_fd_sc_hd__clkbuf_4 div_out_buf (
-    .A (div_q),
+    .A (div_vote),
     .X (div_out)
   );
+
+endmodule
+
+// One copy of the half-rate state. P = n[4:1] half-rate cycles per output cycle: the count
+// runs from P down to 1, terminal rises after the count reads 3 and load after terminal, so
+// that load is high while the count reads 1 and the next edge reloads P.
+module kulm_div_count #(
+  parameter bit HAS_MODULUS = 1'b0
+) (
+  input  logic       half_clk,
+  input  logic       rst_n,
+  input  logic [4:0] n,
+  input  logic [2:0] terminal_all,
+  output logic       terminal,
+  output logic       modulus,
+  output logic       div_q
+);
+
+  // reset release at half rate; half_clk is held still while the prescaler is in reset, so
+  // the asynchronous release of rst_n cannot meet a half_clk edge
+  // keep: the three copies see the same inputs, and synthesis would merge them into one
+  logic [1:0] count_sync;
+  (* keep *)
+  always_ff @(posedge half_clk or negedge rst_n)
+    if (!rst_n) count_sync <= 2'b00;
+    else        count_sync <= {count_sync[0], 1'b1};
+
+  logic [3:0] count;
+  logic       load;
+
+  (* keep *)
+  always_ff @(posedge half_clk or negedge count_sync[1])
+    if (!count_sync[1]) begin
+      count    <= 4'd0;
+      terminal <= 1'b0;
+      load     <= 1'b1;
+      div_q    <= 1'b0;
+    end else begin
+      count    <= load ? n[4:1] : count - 4'd1;
+      terminal <= count == 4'd3;
+      load     <= (terminal_all[0] & terminal_all[1]) | (terminal_all[0] & terminal_all[2])
+                | (terminal_all[1] & terminal_all[2]);
+      div_q    <= load;
+    end
+
+  // the modulus for the next half-rate cycle, in the one copy that the prescaler reads
+  if (HAS_MODULUS) begin : with_modulus
+    (* keep *)
+    always_ff @(posedge half_clk or negedge count_sync[1])
+      if (!count_sync[1]) modulus <= 1'b0;
+      else                modulus <= load & n[0];
+  end else begin : without_modulus
+    assign modulus = 1'b0;
+  end
 
 endmodule
 

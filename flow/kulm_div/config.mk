@@ -14,9 +14,10 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOT_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5.52 5.44 44.62 43.52
+# floorplan: the tripled half-rate state (34 flops) fills 83 % of a 39 um square core, where
+# the detailed router took five minutes; this core is 55 um square
+export DIE_AREA = 0 0 66 66
+export CORE_AREA = 5.52 5.44 60.26 59.84
 export PLACE_DENSITY = 0.5
 
 # prescaler kept as drawn

@@ -37,11 +37,30 @@ module kulm_div_reset_tb;
   // reset shorter than two VCO edges is not supported.
   task automatic sample_all(input string phase);
     expect_known(div_out, "div_out", phase);
-    expect_known({low.count, low.terminal, low.modulus, low.div_q}, "N = 16 counter state", phase);
-    expect_known({lock.count, lock.terminal, lock.modulus, lock.div_q}, "N = 24 counter state", phase);
-    expect_known({high.count, high.terminal, high.modulus, high.div_q}, "N = 31 counter state", phase);
-    expect_known({low.run_sync, low.count_sync, lock.run_sync, lock.count_sync}, "synchronisers", phase);
-    expect_known({high.run_sync, high.count_sync}, "N = 31 synchronisers", phase);
+    expect_known({low.copy_a.count, low.copy_a.terminal, low.copy_a.load, low.copy_a.div_q, low.copy_a.modulus},
+                 "N = 16 counter state, copy a", phase);
+    expect_known({low.copy_b.count, low.copy_b.terminal, low.copy_b.load, low.copy_b.div_q},
+                 "N = 16 counter state, copy b", phase);
+    expect_known({low.copy_c.count, low.copy_c.terminal, low.copy_c.load, low.copy_c.div_q},
+                 "N = 16 counter state, copy c", phase);
+    expect_known({low.run_sync, low.copy_a.count_sync, low.copy_b.count_sync, low.copy_c.count_sync},
+                 "N = 16 synchronisers", phase);
+    expect_known({lock.copy_a.count, lock.copy_a.terminal, lock.copy_a.load, lock.copy_a.div_q, lock.copy_a.modulus},
+                 "N = 24 counter state, copy a", phase);
+    expect_known({lock.copy_b.count, lock.copy_b.terminal, lock.copy_b.load, lock.copy_b.div_q},
+                 "N = 24 counter state, copy b", phase);
+    expect_known({lock.copy_c.count, lock.copy_c.terminal, lock.copy_c.load, lock.copy_c.div_q},
+                 "N = 24 counter state, copy c", phase);
+    expect_known({lock.run_sync, lock.copy_a.count_sync, lock.copy_b.count_sync, lock.copy_c.count_sync},
+                 "N = 24 synchronisers", phase);
+    expect_known({high.copy_a.count, high.copy_a.terminal, high.copy_a.load, high.copy_a.div_q, high.copy_a.modulus},
+                 "N = 31 counter state, copy a", phase);
+    expect_known({high.copy_b.count, high.copy_b.terminal, high.copy_b.load, high.copy_b.div_q},
+                 "N = 31 counter state, copy b", phase);
+    expect_known({high.copy_c.count, high.copy_c.terminal, high.copy_c.load, high.copy_c.div_q},
+                 "N = 31 counter state, copy c", phase);
+    expect_known({high.run_sync, high.copy_a.count_sync, high.copy_b.count_sync, high.copy_c.count_sync},
+                 "N = 31 synchronisers", phase);
     expect_known({low.prescaler.toggle, low.prescaler.hold_n, low.half_clk,
                   lock.prescaler.toggle, lock.prescaler.hold_n, lock.half_clk},
                  "prescalers", phase);
