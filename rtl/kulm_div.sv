@@ -26,19 +26,20 @@ module kulm_div (
   // counts from its own state, so no voter sits in the counting loop, whose path leaves about
   // 0.03 ns of the 2.72 ns half-rate period at ss_n40C_1v60, where a maj3 takes up to 0.95 ns. Each copy reloads on its own load flag, registered from the majority
   // of the three terminal counts, so a copy that an upset has put out of step is outvoted and
-  // rewritten at the next reload. The modulus is registered in copy a alone, as the
-  // prescaler reads it and a voter has no room on that path, so it stays single like the
-  // prescaler's own flops.
+  // rewritten at the next reload.
   logic [2:0] terminal;
+  logic [2:0] load;
+  logic [2:0] running;
   logic [2:0] div_q;
 
-  kulm_div_count #(.HAS_MODULUS(1'b1)) copy_a (
+  kulm_div_count copy_a (
     .half_clk (half_clk),
     .rst_n    (rst_n),
     .n        (n),
     .terminal_all (terminal),
     .terminal (terminal[0]),
-    .modulus  (modulus),
+    .load     (load[0]),
+    .running  (running[0]),
     .div_q    (div_q[0])
   );
 
@@ -48,7 +49,8 @@ module kulm_div (
     .n        (n),
     .terminal_all (terminal),
     .terminal (terminal[1]),
-    .modulus  (),
+    .load     (load[1]),
+    .running  (running[1]),
     .div_q    (div_q[1])
   );
 
@@ -58,9 +60,25 @@ module kulm_div (
     .n        (n),
     .terminal_all (terminal),
     .terminal (terminal[2]),
-    .modulus  (),
+    .load     (load[2]),
+    .running  (running[2]),
     .div_q    (div_q[2])
   );
+
+  // The modulus for the next half-rate cycle, from the majority of the load flags, so that no
+  // upset copy reaches it. It stays low until the copies run, as each copy's own flops do; an
+  // upset can only clear a copy's running flag, so any running copy will do, and an or is
+  // faster than a voter on a path with 0.15 ns to spare at ss_n40C_1v60. The modulus flop is
+  // single: the prescaler reads it on a path with no room for a voter, and the flow gives it a
+  // clock branch ahead of the half-rate root buffer. Its reset is rst_n itself, whose release
+  // cannot meet a half_clk edge.
+  logic load_vote, running_any;
+  assign load_vote = (load[0] & load[1]) | (load[0] & load[2]) | (load[1] & load[2]);
+  assign running_any = running[0] | running[1] | running[2];
+  (* keep *)
+  always_ff @(posedge half_clk or negedge rst_n)
+    if (!rst_n) modulus <= 1'b0;
+    else        modulus <= n[0] & load_vote & running_any;
 
   // the output is the majority of the three output flops, a fixed delay inside the loop
   logic div_vote;
@@ -84,15 +102,14 @@ endmodule
 // One copy of the half-rate state. P = n[4:1] half-rate cycles per output cycle: the count
 // runs from P down to 1, terminal rises after the count reads 3 and load after terminal, so
 // that load is high while the count reads 1 and the next edge reloads P.
-module kulm_div_count #(
-  parameter bit HAS_MODULUS = 1'b0
-) (
+module kulm_div_count (
   input  logic       half_clk,
   input  logic       rst_n,
   input  logic [4:0] n,
   input  logic [2:0] terminal_all,
   output logic       terminal,
-  output logic       modulus,
+  output logic       load,
+  output logic       running,
   output logic       div_q
 );
 
@@ -105,33 +122,28 @@ module kulm_div_count #(
     if (!rst_n) count_sync <= 2'b00;
     else        count_sync <= {count_sync[0], 1'b1};
 
+  // The load flag is held inverted, as counting, so that its flop resets rather than sets:
+  // a set flop's clock-to-output was 1.6 ns at ss_n40C_1v60 on this load, a reset flop's
+  // about half that.
   logic [3:0] count;
-  logic       load;
+  logic       counting;
+  assign running = count_sync[1];
+  assign load = ~counting;
 
   (* keep *)
   always_ff @(posedge half_clk or negedge count_sync[1])
     if (!count_sync[1]) begin
       count    <= 4'd0;
       terminal <= 1'b0;
-      load     <= 1'b1;
+      counting <= 1'b0;
       div_q    <= 1'b0;
     end else begin
-      count    <= load ? n[4:1] : count - 4'd1;
+      count    <= counting ? count - 4'd1 : n[4:1];
       terminal <= count == 4'd3;
-      load     <= (terminal_all[0] & terminal_all[1]) | (terminal_all[0] & terminal_all[2])
-                | (terminal_all[1] & terminal_all[2]);
-      div_q    <= load;
+      counting <= ~((terminal_all[0] & terminal_all[1]) | (terminal_all[0] & terminal_all[2])
+                  | (terminal_all[1] & terminal_all[2]));
+      div_q    <= ~counting;
     end
-
-  // the modulus for the next half-rate cycle, in the one copy that the prescaler reads
-  if (HAS_MODULUS) begin : with_modulus
-    (* keep *)
-    always_ff @(posedge half_clk or negedge count_sync[1])
-      if (!count_sync[1]) modulus <= 1'b0;
-      else                modulus <= load & n[0];
-  end else begin : without_modulus
-    assign modulus = 1'b0;
-  end
 
 endmodule
 

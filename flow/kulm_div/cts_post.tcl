@@ -13,7 +13,7 @@ remove_buffers {*}[lsearch -all -inline -exact -not $tree $root]
 # The modulus flop, which the prescaler reads, takes its clock ahead of the root buffer on a
 # branch of its own: behind the root, loaded by the 27 tripled flops, its path to hold_reg
 # missed by 0.065 ns at ss_n40C_1v60.
-set modulus [get_cells copy_a.modulus*]
+set modulus [get_cells modulus*]
 if {[llength $modulus] != 1} {
     error "no single modulus flop: [lmap cell $modulus {get_full_name $cell}]"
 }

@@ -37,27 +37,27 @@ module kulm_div_reset_tb;
   // reset shorter than two VCO edges is not supported.
   task automatic sample_all(input string phase);
     expect_known(div_out, "div_out", phase);
-    expect_known({low.copy_a.count, low.copy_a.terminal, low.copy_a.load, low.copy_a.div_q, low.copy_a.modulus},
+    expect_known({low.copy_a.count, low.copy_a.terminal, low.copy_a.counting, low.copy_a.div_q, low.modulus},
                  "N = 16 counter state, copy a", phase);
-    expect_known({low.copy_b.count, low.copy_b.terminal, low.copy_b.load, low.copy_b.div_q},
+    expect_known({low.copy_b.count, low.copy_b.terminal, low.copy_b.counting, low.copy_b.div_q},
                  "N = 16 counter state, copy b", phase);
-    expect_known({low.copy_c.count, low.copy_c.terminal, low.copy_c.load, low.copy_c.div_q},
+    expect_known({low.copy_c.count, low.copy_c.terminal, low.copy_c.counting, low.copy_c.div_q},
                  "N = 16 counter state, copy c", phase);
     expect_known({low.run_sync, low.copy_a.count_sync, low.copy_b.count_sync, low.copy_c.count_sync},
                  "N = 16 synchronisers", phase);
-    expect_known({lock.copy_a.count, lock.copy_a.terminal, lock.copy_a.load, lock.copy_a.div_q, lock.copy_a.modulus},
+    expect_known({lock.copy_a.count, lock.copy_a.terminal, lock.copy_a.counting, lock.copy_a.div_q, lock.modulus},
                  "N = 24 counter state, copy a", phase);
-    expect_known({lock.copy_b.count, lock.copy_b.terminal, lock.copy_b.load, lock.copy_b.div_q},
+    expect_known({lock.copy_b.count, lock.copy_b.terminal, lock.copy_b.counting, lock.copy_b.div_q},
                  "N = 24 counter state, copy b", phase);
-    expect_known({lock.copy_c.count, lock.copy_c.terminal, lock.copy_c.load, lock.copy_c.div_q},
+    expect_known({lock.copy_c.count, lock.copy_c.terminal, lock.copy_c.counting, lock.copy_c.div_q},
                  "N = 24 counter state, copy c", phase);
     expect_known({lock.run_sync, lock.copy_a.count_sync, lock.copy_b.count_sync, lock.copy_c.count_sync},
                  "N = 24 synchronisers", phase);
-    expect_known({high.copy_a.count, high.copy_a.terminal, high.copy_a.load, high.copy_a.div_q, high.copy_a.modulus},
+    expect_known({high.copy_a.count, high.copy_a.terminal, high.copy_a.counting, high.copy_a.div_q, high.modulus},
                  "N = 31 counter state, copy a", phase);
-    expect_known({high.copy_b.count, high.copy_b.terminal, high.copy_b.load, high.copy_b.div_q},
+    expect_known({high.copy_b.count, high.copy_b.terminal, high.copy_b.counting, high.copy_b.div_q},
                  "N = 31 counter state, copy b", phase);
-    expect_known({high.copy_c.count, high.copy_c.terminal, high.copy_c.load, high.copy_c.div_q},
+    expect_known({high.copy_c.count, high.copy_c.terminal, high.copy_c.counting, high.copy_c.div_q},
                  "N = 31 counter state, copy c", phase);
     expect_known({high.run_sync, high.copy_a.count_sync, high.copy_b.count_sync, high.copy_c.count_sync},
                  "N = 31 synchronisers", phase);
