@@ -111,18 +111,18 @@ proc simulate {names {may_fail {}}} {
 # and 0.354 ns gave 3.5, 7.5 and 11.1 ps on the present ring, and 0.343 ns gave -19.3 ps with
 # the clamp at 5.75 units instead of 5.55. Re-set these after any change to the ring.
 array set div_delay {
-    tt         0.752e-9
-    ss_hot     1.166e-9
-    ss_cold    1.262e-9
-    ss_cold_hv 0.776e-9
-    ff_cold    0.536e-9
+    tt         0.962e-9
+    ss_hot     1.474e-9
+    ss_cold    1.643e-9
+    ss_cold_hv 1.002e-9
+    ff_cold    0.697e-9
 }
 array set div_cosim_delay {
-    tt         0.330n
-    ss_hot     0.697n
-    ss_cold    0.797n
-    ss_cold_hv 0.343n
-    ff_cold    0.135n
+    tt         0.543n
+    ss_hot     1.004n
+    ss_cold    1.176n
+    ss_cold_hv 0.567n
+    ff_cold    0.298n
 }
 
 # the divider of a whole-PLL deck: co-simulated (1) or the routed netlist's transistors (0),

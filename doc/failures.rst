@@ -221,3 +221,10 @@ Lock run failed by a breakpoint printed mid-line
 ------------------------------------------------
 
 In the CI run of 6fe6131 the hardened lock run at ss_cold failed its bench although ngspice exited 0 and the run had locked (1.605 us, read afterwards from its waveforms). Its log held 14 interruptions and 14 breakpoints, but the last breakpoint was printed on the line of the raw file's loading, as ``Name: next20: condition met``, and the check counted breakpoints only at the start of a line, so it found 13. The check now counts a breakpoint anywhere in a line.
+
+Tripled divider: copies merged, tree removed, modulus upset
+-----------------------------------------------------------
+
+The first synthesis of the tripled half-rate state gave 24 flops instead of 32: the three copies see the same inputs, and synthesis merged them into one. Each copy's flops now carry ``keep``. The first flow run then put all 28 half-rate flops on ``half_clk_buf``, a clkbuf_1, with a half-rate latency of 2.43 ns and 1.59 ns of negative setup slack at ss_n40C_1v60, because the net that the buffer drives took a copy's port name and the post-tree script kept only a root buffer of the old name; it now keeps the root buffer named after whatever net ``half_clk_buf`` drives, and fails if there is none. The same run filled 83 % of the 39 um core and took five minutes in detailed routing; the core is now 55 um square.
+
+In the first form of the upset test the prescaler read its modulus from copy a, which registered it from its own load flag. At N = 31 an upset of copy a's load flag or reset synchroniser then reached the prescaler and lengthened one period by a VCO cycle, 11 wrong periods in 384 flips of tripled flops (``tclsh benches/divider.tcl``). The modulus is now one flop at the top, fed by the majority of the three load flags. Gated by the majority of the copies' reset releases it missed setup by 0.149 ns at ss_n40C_1v60, as that voter sat on a path launched from the clock tree and captured on the modulus flop's early branch; an or of the releases (an upset can only clear one) closes it at 0.036 ns. The load flag is held inverted so that its flop resets: as a set flop it took 1.6 ns from clock to output on its load at that corner.

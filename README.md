@@ -68,39 +68,52 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 ## Divider
 
-The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. `make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95. `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On c18dd1d, after `make div`, `signoff sim signoff/kulm_clock.toml divider_flow` gives:
+The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. The half-rate state is tripled against single-event upsets: each of three copies holds its reset synchroniser, count, terminal count, load flag and output flop and counts from its own state, so no voter sits in the counting loop (design review DR35). Each copy's load flag is registered from the majority of the three terminal counts, so a copy put out of step by an upset is rewritten at the next reload, and `div_out` is the majority of the three output flops, buffered by a clkbuf_4. The modulus that the prescaler reads is one flop fed by the majority of the load flags. The prescaler, the modulus flop and the full-rate reset synchroniser stay single, since their 1.36 ns paths have no room for a voter.
+
+`make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, in a 55 um square core (1,229 um2 of cells, 41 % utilisation, against 541 um2 before the tripling). The half-rate clock's root buffer drives the 27 tripled flops, and the modulus flop takes its clock ahead of it on a branch of its own (`flow/kulm_div/cts_post.tcl`). `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On the tripled divider, after `make div`, `tclsh benches/divider_flow.tcl` gives:
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Minimum pulse width slack (ns) |
 |---|---|---|---|
-| ss_n40C_1v60 | 0.041 | 0.255 | 0.048 |
-| ss_100C_1v60 | 0.193 | 0.300 | 0.132 |
-| ff_n40C_1v95 | 1.013 | 0.114 | 0.497 |
+| ss_n40C_1v60 | 0.036 | 0.236 | 0.048 |
+| ss_100C_1v60 | 0.190 | 0.285 | 0.132 |
+| ff_n40C_1v95 | 1.007 | 0.112 | 0.497 |
 
-The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 39 cells against the synthesised 34 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
+The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 100 cells against the synthesised 90 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
 
-The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On c18dd1d (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`):
+The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On the tripled divider (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`, the five corners run together):
 
 | Corner | clk_div rise, worst (ps) | clk_div fall, worst (ps) | Low phase at 480 MHz (%) | Low phase at f_top (%) | Delay to div_out rising (ns) | Delay to div_out falling (ns) |
 |---|---|---|---|---|---|---|
-| tt | 48.1 | 39.2 | 50.22 | 50.03 | 0.752 | 0.783 |
-| ss_hot | 61.4 | 52.0 | 48.82 | 48.55 | 1.166 | 1.198 |
-| ss_cold | 65.8 | 43.1 | 51.55 | 51.45 | 1.262 | 1.337 |
-| ss_cold_hv | 46.5 | 35.8 | 50.29 | 50.22 | 0.776 | 0.815 |
-| ff_cold | 41.2 | 31.9 | 51.16 | 51.16 | 0.536 | 0.560 |
+| tt | 47.9 | 38.9 | 50.53 | 50.61 | 0.962 | 1.025 |
+| ss_hot | 61.0 | 51.7 | 49.76 | 49.63 | 1.474 | 1.563 |
+| ss_cold | 65.1 | 42.8 | 51.60 | 51.55 | 1.643 | 1.766 |
+| ss_cold_hv | 46.3 | 34.7 | 50.81 | 50.85 | 1.002 | 1.072 |
+| ff_cold | 40.9 | 31.7 | 50.65 | 51.08 | 0.697 | 0.738 |
 
-`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On f31313a (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
+The output voter and the slower half-rate clock add 0.16 to 0.38 ns to the delay against the single divider (0.536 to 1.262 ns rising). The delay sits inside the loop and moves no row.
+
+`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On the tripled divider (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
 
 | Corner | Library | Transition (ns) | Low phase (%) | Setup limit (ns) | Pulse width limit (ns) | Ceiling (MHz) |
 |---|---|---|---|---|---|---|
-| tt | tt_025C_1v80 | 0.048 | 50.03 | 0.587 | 0.518 | 1705 |
-| ss_hot | ss_100C_1v60 | 0.061 | 48.55 | 1.169 | 1.114 | 855 |
-| ss_cold | ss_n40C_1v60 | 0.066 | 51.45 | 1.340 | 1.228 | 746 |
-| ss_cold_hv | ss_n40C_1v76 | 0.046 | 50.22 | 0.962 | 0.809 | 1040 |
-| ff_cold | ff_n40C_1v95 | 0.041 | 51.16 | 0.374 | 0.285 | 2672 |
+| tt | tt_025C_1v80 | 0.048 | 50.53 | 0.600 | 0.513 | 1667 |
+| ss_hot | ss_100C_1v60 | 0.061 | 49.63 | 1.203 | 1.089 | 831.5 |
+| ss_cold | ss_n40C_1v60 | 0.065 | 51.55 | 1.324 | 1.224 | 755.6 |
+| ss_cold_hv | ss_n40C_1v76 | 0.046 | 50.81 | 0.955 | 0.800 | 1047 |
+| ff_cold | ff_n40C_1v95 | 0.041 | 50.65 | 0.384 | 0.288 | 2606 |
 
-Setup binds first at every corner. The worst setup path at ss_n40C_1v60 spans two full-rate periods, so its setup limit is 1.36 ns less half of its 0.041 ns slack.
+Rows `vco_fmax_*` hold the lock bench's shortest single VCO period 5 % inside each ceiling. At ss_cold and ss_cold_hv the ceilings before the tripling (746 and 1040 MHz) were lower, and those rows keep them.
 
-The divider's testbenches run in Icarus on the RTL with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. The planted fault `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) is caught by the testbench.
+The divider's testbenches run in Icarus with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). On the RTL, `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. On the routed gate netlist, `tests/divider/kulm_div_upset_tb.sv` flips each flop in turn for one clock: its output nets are forced to their complement just after an edge of its own clock and released just after the next, at four points of an output period, for N = 16, 24 and 31, after a fresh reset each time, and the six periods from the flip are counted. The bench writes the forces from the routed netlist's flops. On the tripled divider it gives:
+
+| Flops | Flips | Wrong periods | Worst period |
+|---|---|---|---|
+| 27 tripled (three copies of nine) | 324 | none | N |
+| modulus, prescaler's hold flop | 24 each | one per flip | N ± 1 |
+| prescaler's toggle flop | 12 | one per flip | N - 1, and N - 2 once (N = 31, flipped in the cycle where the modulus holds it) |
+| full-rate synchroniser's two flops | 24 | one per flip | N + 1 or N + 2 (the second flop's upset resets the hold flop through the release delay) |
+
+Rows `divider_upset_tripled` (no wrong period) and `divider_upset_single_periods` (one at most) hold; `divider_upset_single_cycles` misses its one cycle with two and stands in `signoff/pending`. The planted faults `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) and `tests/faults/div_voter_one_copy_twice.patch` (the output voter fed copy b's flop twice, so that its upsets reach div_out) are caught by `divider_bench` and `divider_upset_tripled`.
 
 ### Co-simulated divider
 
