@@ -483,8 +483,8 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - 185
      - drawn layout
    * - kulm_div
-     - 2,500 (cells 702)
-     - routed by the stock flow, die of 50 by 50 um
+     - 4,356 (cells 1,229)
+     - routed by the stock flow, die of 66 by 66 um, the half-rate state tripled (2,500, cells 541, before)
    * - kulm_lpfcap
      - 33,400
      - estimated, 12 units of 49.85 um and one of 31.47 um
@@ -498,15 +498,15 @@ Only the four drawn blocks and the divider have a layout. The other areas are es
      - 1,400
      - estimated
    * - macro
-     - about 130,000
-     - estimated, the blocks' sum of 108,000 and a fifth more for the wiring between them and the guard rings
+     - about 132,000
+     - estimated, the blocks' sum of 110,000 and a fifth more for the wiring between them and the guard rings
 
 The loop-filter capacitors are MIM between metal 3 and metal 4 and could be placed over other blocks; the estimate does not assume it.
 
 Divider timing
 --------------
 
-The divider is routed by the kit's stock OpenROAD flow (``make div-flow``) and timed one corner at a time with the flow's parasitics and a 5 % derate, early and late (``benches/divider_flow.tcl``, ``signoff sim ... divider_flow`` in the CI run of 0b57203). The full-rate clock is closed at 1.36 ns (735 MHz) and the half-rate clock, created on the buffer after the toggle flop, at 2.72 ns.
+The divider is routed by the kit's stock OpenROAD flow (``make div-flow``) and timed one corner at a time with the flow's parasitics and a 5 % derate, early and late (``benches/divider_flow.tcl`` after ``make div`` on ce99217, the tripled divider). The full-rate clock is closed at 1.36 ns (735 MHz) and the half-rate clock, created on the buffer after the toggle flop, at 2.72 ns.
 
 .. list-table::
    :header-rows: 1
@@ -514,17 +514,21 @@ The divider is routed by the kit's stock OpenROAD flow (``make div-flow``) and t
    * - Corner
      - Setup slack (ns)
      - Hold slack (ns)
+     - Pulse width slack (ns)
    * - ss_n40C_1v60
-     - 0.028
-     - 0.266
+     - 0.036
+     - 0.236
+     - 0.048
    * - ss_100C_1v60
-     - 0.175
-     - 0.312
+     - 0.190
+     - 0.285
+     - 0.132
    * - ff_n40C_1v95
-     - 1.003
-     - 0.116
+     - 1.007
+     - 0.112
+     - 0.497
 
-The slacks are from the CI run of 0b57203, on the flow with the clock tree and port buffers trimmed (39 cells). The detailed route has no violation. The minimum pulse width at the full-rate flops misses by 0.074 ns at 1.36 ns and ss_n40C_1v60 and passes by 0.004 ns at 1.515 ns (660 MHz, the highest f_top allowed). In ngspice the routed netlist divides by 24 with the VCO at f_top at every corner (VCO table).
+The routed netlist holds 100 cells. The detailed route has no violation. The pulse width is checked with the clock transition that the vco bench measures at the full-rate flops (README, Divider). In ngspice the routed netlist divides by 24 with the VCO at f_top at every corner (VCO table).
 
 Whole PLL on the routed divider
 -------------------------------

@@ -165,7 +165,7 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR31
      - The divider's cell transistors cost 60 to 75 % of every whole-PLL run, and CI took 90 minutes.
      - CI time, no room for the rest of the core
-     - The routed divider's gate netlist runs in Icarus inside ngspice through d_cosim (``rtl/kulm_div_cosim.sv``, compiled by make with the kit's functional cell models) behind a subcircuit with kulm_div's ports (``benches/kulm_div_cosim.spice``): bridges at half the corner's supply, the clock net's cells and wiring and the output buffer as transistors. The strike bench at every corner, the lock bench off tt and the mode-change runs use it; the lock bench at tt and the vco bench keep the routed divider's transistors. ``make transistor-divider BENCH=... CORNER=...`` reruns any whole-PLL bench on the transistors.
+     - The routed divider's gate netlist runs in Icarus inside ngspice through d_cosim (``rtl/kulm_div_cosim.sv``, compiled by make with the kit's functional cell models) behind a subcircuit with kulm_div's ports (``benches/kulm_div_cosim.spice``): bridges at half the corner's supply, the clock net's cells and wiring and the output buffer as transistors. Every whole-PLL run uses it since the divider was tripled; the vco bench keeps the routed divider's transistors, and the hardened lock runs add the current of the routed divider alone (README, Co-simulated divider). ``make transistor-divider BENCH=... CORNER=...`` reruns any whole-PLL bench on the transistors.
      - The equivalence record in the run-time record (strike at tt and ss_cold, lock at ss_cold in both modes, each both ways on one commit, compared by ``tools/step_compare.py``): lock times, peaks and recoveries agree, the locked cycles' phase error does not (DR37, pending row ``dr37-bridge-quantisation``); the co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU; the CI time that ``.ci/run`` prints.
    * - DR32
      - A co-simulated strike run cannot restore the divider's state from a snapshot, and its first div_out edge comes nine clk_div edges after the release.
@@ -185,8 +185,8 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR35
      - Voters in the counting loop of a hardened divider do not fit the half-rate period at ss_n40C_1v60.
      - the hardened divider
-     - Not built: the divider is not yet hardened. The finding stands in ``signoff/pending`` until the hardened divider is built with its flow and planted voter bug.
-     - The pending row ``dr35-voters``.
+     - Each of three copies of the half-rate state (reset synchroniser, count, terminal count, load flag, output flop) counts from its own state; each load flag is registered from the majority of the three terminal counts, and div_out is the majority of the three output flops, so no voter sits in the counting loop. The modulus is one flop fed by the majority of the load flags, clocked ahead of the half-rate root buffer; the prescaler and the full-rate synchroniser stay single. The flow closes at 1.36 ns with 0.036 ns of setup slack at ss_n40C_1v60 (README, Divider).
+     - Rows ``divider_setup_slack``, ``divider_hold_slack`` and ``divider_pulse_width_slack`` on the tripled netlist at the flow's three corners; the upset test of the divider bench (``tests/divider/kulm_div_upset_tb.sv``, rows ``divider_upset_tripled``, ``divider_upset_single_periods`` and ``divider_upset_single_cycles``, the last pending); the planted fault ``div_voter_one_copy_twice``; the whole-PLL upset bench (``benches/upset.tcl``).
    * - DR36
      - The co-simulation keeps 122 of the divider's transistors and costs 0.36 to 0.44 of a transistor run, not a quarter, so CI would not close after the rest of the core.
      - CI budget

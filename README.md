@@ -117,7 +117,7 @@ Rows `divider_upset_tripled` (no wrong period) and `divider_upset_single_periods
 
 ### Co-simulated divider
 
-The divider's cell transistors were 60 to 75 % of every whole-PLL run, and no row reads them but the supply current and the divider's own speed. Wherever no row reads them, the routed gate netlist therefore runs in Icarus inside ngspice through XSPICE's d_cosim, and the rest of the macro stays on transistors. `rtl/kulm_div_cosim.sv` gives `kulm_div` scalar ports, and make compiles it with the flow's final Verilog and the kit's functional cell models (`build/div/kulm_div_cosim.vvp`, 150 ps on each flop, none on the gates). `benches/kulm_div_cosim.spice` holds the co-simulated divider under the routed netlist's name and ports:
+The divider's cell transistors were 60 to 75 % of every whole-PLL run, and no row reads them but the supply current and the divider's own speed. The tripled divider has 1,480 of them against 582. Every whole-PLL run therefore runs the routed gate netlist in Icarus inside ngspice through XSPICE's d_cosim, and the rest of the macro stays on transistors. `rtl/kulm_div_cosim.sv` gives `kulm_div` scalar ports, and make compiles it with the flow's final Verilog and the kit's functional cell models (`build/div/kulm_div_cosim.vvp`, 150 ps on each flop, none on the gates). `benches/kulm_div_cosim.spice` holds the co-simulated divider under the routed netlist's name and ports:
 
 | Part | As | Why |
 |---|---|---|
@@ -130,11 +130,13 @@ A deck that co-simulates reads a copy of the cells' netlist in which the routed 
 
 | Bench | Divider | Rows that read it |
 |---|---|---|
-| lock at tt, both modes | routed, transistors | lock_typical, fout_typical, supply current, offset at tt |
-| lock at ss_hot, ss_cold, ss_cold_hv, ff_cold | co-simulated | lock_time, fout, lock_phase_error, static_phase_offset, vco_fmax at those corners |
+| lock at every corner | co-simulated | lock_time, lock_typical, fout, fout_typical, lock_phase_error, static_phase_offset, vco_fmax |
+| lock, hardened, the divider alone beside it | routed, transistors, and the co-simulated stand-in | supply_current |
 | strike at every corner | co-simulated | every strike row |
 | vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
 | lock from reset, mode change | co-simulated | none |
+
+The co-simulated divider draws only its clock pins' and output buffer's current, so each hardened lock run also simulates the divider alone, clocked at 480 MHz with 66 ps edges and counting N = 24: once as the routed transistors and once as the co-simulated stand-in, each averaged over two output periods. The supply current is the lock run's plus the difference (`idd_ma`; the lock run's own is `idd_cosim_ma`). At tt, before the CI run: 0.830 mA co-simulated, 0.223 mA the routed divider alone, 0.019 mA the stand-in, 1.035 mA in all, against 0.918 mA for the single divider as transistors in the CI run of 729b01f (`signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=0,1` on 43f1ba7). The normal-mode runs print no supply current.
 
 `make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it. The prescaler's toggle flop has no reset and takes its value on a clk_div edge under reset, so every whole-PLL deck releases rst_n only after the ring's first edges: the lock bench at clk_div's first fall after 10 ns, midway between the rising edges that sample it, and the mode-change runs at 10 ns (design failures). After the release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on one commit, the lock bench at ss_cold in both modes and the strike bench at tt and ss_cold (run-time record, equivalence): the lock times and peaks agree, the recoveries within 1.4 ns and the first div_out edges within 15 ps, and no run printed a time reversal, but each locked cycle's phase error differs by up to 20.5 ps, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The input bridge posts clk_div's crossing at an analog time point, up to one 20 ps step late, and the co-simulated phase error rows carry that spread: at ss_cold they read 8 to 17 ps above the transistor runs (the other co-simulated corners were not compared). That miss stands in `signoff/pending`. The co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU.
 
