@@ -21,7 +21,7 @@ layout-png: layout
 
 DIV_FLOW := build/div/flow/results/sky130hd/kulm_div/base
 
-div: build/div/kulm_div.spice build/div/kulm_div_routed.spice build/div/kulm_div_pll.spice build/div/kulm_div_clock_load.spice build/div/kulm_div_cosim.vvp
+div: build/div/kulm_div.spice build/div/kulm_div_routed.spice build/div/kulm_div_pll.spice build/div/kulm_div_clock_load.spice build/div/kulm_div_cosim.vvp build/div/kulm_div_upset_cosim.vvp
 
 build/div/kulm_div.spice: rtl/kulm_div.sv rtl/kulm_div.tcl
 	TMPDIR=/tmp yosys -q -c rtl/kulm_div.tcl
@@ -48,6 +48,10 @@ SC_HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 build/div/kulm_div_cosim.vvp: $(DIV_FLOW)/6_final.spef rtl/kulm_div_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.15 -o $@ -s kulm_div_cosim \
 	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v $(DIV_FLOW)/6_final.v rtl/kulm_div_cosim.sv
+
+build/div/kulm_div_upset_cosim.vvp: $(DIV_FLOW)/6_final.spef benches/kulm_div_upset_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.15 -o $@ -s kulm_div_upset_cosim \
+	  $(SC_HD_VERILOG)/primitives.v $(SC_HD_VERILOG)/sky130_fd_sc_hd.v $(DIV_FLOW)/6_final.v benches/kulm_div_upset_cosim.sv
 
 lock-from-reset: div layout
 	signoff sim $(CONFIG) lock_reset --corner ss_cold --at hard=$(HARD) --out build/lock_reset

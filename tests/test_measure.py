@@ -762,3 +762,116 @@ def test_stalled_resume_fails_instead_of_looping(tmp_path):
     assert measure.read_end(tmp_path / "lock_next.end") is None
     (tmp_path / "lock_next.end").write_text("1.5e-6\n")
     assert measure.read_end(tmp_path / "lock_next.end") == pytest.approx(1.5e-6)
+
+
+# upset bench
+
+UPSET_FIRST = 55e-9
+
+
+def pulses(time, edges, width=REF / 2):
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge) / RISE + 0.5, 0, 1) - np.clip((time - edge - width) / RISE + 0.5, 0, 1)
+    return VDD * level
+
+
+def upset_run(error, stop=1.85e-6, drop=None):
+    """Locked run whose feedback edge k is error(reference edge k) late; drop removes one."""
+    time = grid(stop, 10e-12)
+    ref_edges = UPSET_FIRST + REF * np.arange(int((stop - UPSET_FIRST) / REF) + 1)
+    div_edges = np.array([edge + error(edge) for edge in ref_edges])
+    if drop is not None:
+        div_edges = np.delete(div_edges, np.argmin(np.abs(div_edges - drop)))
+    return {"time": time, "vref": pulses(time, ref_edges), "vdiv": pulses(time, div_edges), "vctl": np.full_like(time, 0.8)}
+
+
+def prescaler_flip(tau):
+    # 2 ns early after the prescaler's flip, decaying; 10 ps after the counter's
+    def error(edge):
+        if edge > 0.4e-6:
+            return -2e-9 * math.exp(-(edge - 0.4e-6) / tau)
+        return 10e-12 if edge > 0.2e-6 else 0.0
+    return error
+
+
+def test_upset_recovery_found():
+    # under 100 ps from the edge 305 ns after the flip: 2 ns exp(-x / 0.1 us) < 100 ps past 299.6 ns
+    figures = measure.upset_figures(upset_run(prescaler_flip(0.1e-6)))
+    assert figures["slip_cycles"] == 0
+    assert figures["recovery_us"] == pytest.approx(0.305, abs=1e-4)
+    assert figures["count_phase_ps"] == pytest.approx(10.0, abs=0.5)
+    assert figures["peak_phase_ns"] == pytest.approx(2 * math.exp(-0.05), abs=1e-3)
+
+
+def test_upset_recovery_too_close_to_the_end_is_missing():
+    figures = measure.upset_figures(upset_run(prescaler_flip(0.1e-6), stop=0.905e-6))
+    assert figures["recovery_us"] is None
+
+
+def test_upset_that_never_recovers_is_missing():
+    figures = measure.upset_figures(upset_run(prescaler_flip(3e-6)))
+    assert figures["recovery_us"] is None
+    assert figures["slip_cycles"] == 0
+
+
+def test_upset_without_phase_step_recovers_at_once():
+    figures = measure.upset_figures(upset_run(lambda edge: 20e-12))
+    assert figures["recovery_us"] == 0.0
+    assert figures["slip_cycles"] == 0
+
+
+def test_missing_feedback_edge_is_a_slip():
+    figures = measure.upset_figures(upset_run(prescaler_flip(0.1e-6), drop=0.6e-6))
+    assert figures["slip_cycles"] >= 1
+
+
+def test_feedback_a_cycle_behind_is_a_slip():
+    # every edge after 0.6 us a whole reference period late: one edge fewer, none over half
+    # a period from its nearest reference edge
+    figures = measure.upset_figures(upset_run(lambda edge: REF if edge > 0.6e-6 else 0.0))
+    assert figures["slip_cycles"] >= 1
+
+
+def test_phase_error_over_half_a_period_is_a_slip():
+    figures = measure.upset_figures(upset_run(lambda edge: 0.0, drop=1.0e-6))
+    assert figures["slip_cycles"] >= 1
+    assert measure.upset_figures(upset_run(lambda edge: 0.0))["slip_cycles"] == 0
+
+
+def test_upset_run_stops_past_the_recovery():
+    waves = upset_run(prescaler_flip(0.1e-6))
+    assert measure.upset_next_stop(cut(waves, 0.9e-6)) == pytest.approx(0.705e-6 + 0.25e-6)
+    assert measure.upset_next_stop(cut(waves, 0.96e-6)) == 0.0
+    late = upset_run(prescaler_flip(3e-6))
+    assert measure.upset_next_stop(cut(late, 1.0e-6)) == pytest.approx(1.1e-6, rel=1e-3)
+    assert measure.upset_next_stop(cut(late, 1.8e-6)) == pytest.approx(1.85e-6)
+    assert measure.upset_next_stop(late) == 0.0
+    with pytest.raises(measure.WaveformError):
+        measure.upset_next_stop(cut(late, 1.0e-6), previous=float(cut(late, 1.0e-6)["time"][-1]))
+
+
+def test_upset_command_prints_both_modes(tmp_path, capsys):
+    write_waves(tmp_path / "upset_hard.dat", upset_run(prescaler_flip(0.1e-6)), measure.STRIKE_COLUMNS)
+    write_waves(tmp_path / "upset_normal.dat", upset_run(prescaler_flip(3e-6)), measure.STRIKE_COLUMNS)
+    assert measure.main(["measure.py", "upset", str(tmp_path)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "upset_slip_cycles_hard = 0" in out
+    assert "upset_recovery_hard_us = 0.305" in out
+    assert "upset_recovery_normal_us = missing" in out
+    assert any(line.startswith("upset_count_phase_ps_normal = ") for line in out)
+    assert any(line.startswith("upset_peak_phase_ns_normal = ") for line in out)
+
+
+def test_upset_command_fails_without_a_file(tmp_path, capsys):
+    write_waves(tmp_path / "upset_hard.dat", upset_run(prescaler_flip(0.1e-6)), measure.STRIKE_COLUMNS)
+    assert measure.main(["measure.py", "upset", str(tmp_path)]) == 1
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_upset_next_command_writes_the_stop(tmp_path, capsys):
+    write_waves(tmp_path / "upset_hard.dat", cut(upset_run(prescaler_flip(0.1e-6)), 0.9e-6), measure.STRIKE_COLUMNS)
+    assert measure.main(["measure.py", "upset_next", str(tmp_path), "hard"]) == 0
+    assert "next stop at 0.9550 us" in capsys.readouterr().out
+    lines = (tmp_path / "upset_hard_next.raw").read_text().splitlines()
+    assert float(lines[-1].split()[1]) == pytest.approx(0.955e-6)

@@ -14,6 +14,9 @@
     measure.py lock_next DIR                where the paused lock run in DIR stops next (next.raw)
     measure.py strike_next DIR MODE         where the paused strike run of MODE in DIR stops next
                                             (strike_MODE_next.raw)
+    measure.py upset DIR                    upset_hard.dat and upset_normal.dat in DIR
+    measure.py upset_next DIR MODE          where the paused upset run of MODE in DIR stops next
+                                            (upset_MODE_next.raw)
     measure.py mode_change DIR              mode_change.dat in DIR, the loop mode toggled twice
     measure.py mode_change_pll DIR          mode_change_pll.dat in DIR, the locked loop's mode toggled twice
     measure.py cpu                          CPU seconds of the ngspice process that runs this command
@@ -50,6 +53,13 @@ RELEASE_EDGES = 9
 LOCK_LIMIT = 3.5e-6
 LOCK_MARGIN = 0.3e-6
 LOCK_STEP = 0.1e-6
+
+# An upset run flips a tripled counter flop at 0.2 us and the prescaler at 0.4 us, and goes
+# on 0.25 us past the recovery from the second, or to 1.85 us.
+UPSET_COUNT_TIME = 0.2e-6
+UPSET_PRESCALER_TIME = 0.4e-6
+UPSET_LIMIT = 1.85e-6
+UPSET_MARGIN = 0.25e-6
 
 LOCK_COLUMNS = ("time", "vref", "vdiv", "vctl", "vclk", "idd")
 STRIKE_COLUMNS = ("time", "vref", "vdiv", "vctl")
@@ -268,6 +278,82 @@ def strike_next_stop(waves, strike_time=STRIKE_TIME, limit=STRIKE_LIMIT, margin=
     if found is None:
         return min(limit, now + step)
     needed = strike_time + found * 1e-6 + WINDOW_CYCLES * REF_PERIOD + margin
+    return 0.0 if now >= needed else min(limit, needed)
+
+
+def upset_phase(waves):
+    """Reference edges from the first locked one, feedback edges and the phase error at each.
+
+    A reference edge counts only while a feedback edge half a period late would still fall
+    inside the run.
+    """
+    time = waves["time"]
+    threshold = float(np.max(waves["vref"])) / 2
+    ref_edges, div_edges = centred_on_reference(time, waves["vref"], waves["vdiv"], threshold)
+    ref_edges = ref_edges[(ref_edges >= STRIKE_START - REF_PERIOD / 2) & (ref_edges <= time[-1] - REF_PERIOD / 2)]
+    if len(ref_edges) == 0:
+        raise WaveformError("no reference edge in the upset run")
+    return ref_edges, div_edges, phase_errors(ref_edges, div_edges)
+
+
+def upset_settled(ref_edges, errors, flip_time, limit=PHASE_LIMIT):
+    """First reference edge after the flip from which the phase error stays under limit, or None."""
+    after = ref_edges > flip_time
+    edges, late = ref_edges[after], np.abs(errors[after])
+    if len(edges) == 0:
+        return None
+    # a missing feedback edge (nan) is out of limit
+    out = np.nonzero(~(late < limit))[0]
+    if len(out) == 0:
+        return float(flip_time)
+    if out[-1] == len(edges) - 1:
+        return None
+    return float(edges[out[-1] + 1])
+
+
+def upset_figures(waves, flip_time=UPSET_PRESCALER_TIME, count_time=UPSET_COUNT_TIME, margin=UPSET_MARGIN):
+    """Slips, the phase error after each flip and the recovery from the prescaler's."""
+    ref_edges, div_edges, errors = upset_phase(waves)
+    counted = div_edges[(div_edges >= ref_edges[0] - REF_PERIOD / 2) & (div_edges <= ref_edges[-1] + REF_PERIOD / 2)]
+    slips = abs(len(counted) - len(ref_edges)) + int(np.count_nonzero(~(np.abs(errors) <= REF_PERIOD / 2)))
+
+    def largest(start, stop):
+        inside = errors[(ref_edges >= start) & (ref_edges < stop)]
+        if len(inside) == 0 or not np.all(np.isfinite(inside)):
+            return None
+        return float(np.max(np.abs(inside)))
+
+    count = largest(count_time, flip_time)
+    peak = largest(flip_time, np.inf)
+    settled = upset_settled(ref_edges, errors, flip_time)
+    end = float(waves["time"][-1])
+    recovery = None if settled is None or end - settled < margin else settled - flip_time
+    return {
+        "slip_cycles": slips,
+        "count_phase_ps": None if count is None else count * 1e12,
+        "recovery_us": None if recovery is None else recovery * 1e6,
+        "peak_phase_ns": None if peak is None else peak * 1e9,
+    }
+
+
+def upset_next_stop(waves, flip_time=UPSET_PRESCALER_TIME, limit=UPSET_LIMIT, margin=UPSET_MARGIN,
+                    step=LOCK_STEP, previous=None):
+    """Time at which the paused upset run is looked at again, or 0 where it may end.
+
+    The run ends the margin past the recovery from the prescaler's flip; without one yet it is
+    looked at again a step later, up to the limit. previous is as in next_stop.
+    """
+    now = float(waves["time"][-1])
+    if previous is not None and now <= previous:
+        raise WaveformError(f"the upset run ended again at {now * 1e6:.6f} us, where it paused "
+                            "before: the resumed transient did not advance")
+    if now >= limit - step / 100:
+        return 0.0
+    ref_edges, _, errors = upset_phase(waves)
+    settled = upset_settled(ref_edges, errors, flip_time)
+    if settled is None:
+        return min(limit, now + step)
+    needed = settled + margin
     return 0.0 if now >= needed else min(limit, needed)
 
 
@@ -713,8 +799,22 @@ def main(argv):
         write_stop(folder / f"{stem}_next.raw", stop)
         print(f"next stop at {stop * 1e6:.4f} us" if stop else "strike run ends")
         return 0
-    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "vco", "clk_div", "clk_div_routed",
-                                         "mode_change", "mode_change_pll"):
+    if len(argv) == 4 and argv[1] == "upset_next" and argv[3] in ("hard", "normal"):
+        folder, stem = Path(argv[2]), f"upset_{argv[3]}"
+        try:
+            waves = read_waveforms(folder / f"{stem}.dat", STRIKE_COLUMNS)
+            stop = upset_next_stop(waves, previous=read_end(folder / f"{stem}_next.end"))
+        except WaveformError as error:
+            # the deck's log then fails the bench, and the deck's loop ends
+            write_stop(folder / f"{stem}_next.raw", 0.0)
+            print(f"Error: {error}")
+            return 1
+        (folder / f"{stem}_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
+        write_stop(folder / f"{stem}_next.raw", stop)
+        print(f"next stop at {stop * 1e6:.4f} us" if stop else "upset run ends")
+        return 0
+    if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "upset", "vco", "clk_div",
+                                         "clk_div_routed", "mode_change", "mode_change_pll"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[2])
@@ -744,6 +844,13 @@ def main(argv):
             (folder / "lock_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
             write_stop(folder / "next.raw", stop)
             print(f"next stop at {stop * 1e6:.4f} us" if stop else "lock run ends")
+        elif argv[1] == "upset":
+            for mode in ("hard", "normal"):
+                figures = upset_figures(read_waveforms(folder / f"upset_{mode}.dat", STRIKE_COLUMNS))
+                show(f"upset_slip_cycles_{mode}", figures["slip_cycles"])
+                show(f"upset_count_phase_ps_{mode}", figures["count_phase_ps"])
+                show(f"upset_recovery_{mode}_us", figures["recovery_us"])
+                show(f"upset_peak_phase_ns_{mode}", figures["peak_phase_ns"])
         elif argv[1] in ("lock", "lock_reset"):
             figures = lock_figures if argv[1] == "lock" else lock_reset_figures
             for name, value in figures(read_waveforms(folder / "lock.dat", LOCK_COLUMNS)).items():

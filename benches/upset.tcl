@@ -1,0 +1,69 @@
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set vdd $env(SIGNOFF_VDD)
+
+source [file join $root benches locked.tcl]
+if {!$cosim} {fail "the upset runs flip flops of the co-simulated divider, not of its transistors"}
+snapshots
+
+# the divider with its upset inputs, beside the decks
+set upset_vvp [file join $root build div kulm_div_upset_cosim.vvp]
+if {![file exists $upset_vvp]} {fail "$upset_vvp is missing, run make div"}
+if {![file exists [file join $dir kulm_div_upset_cosim.vvp]]} {
+    file link -symbolic [file join $dir kulm_div_upset_cosim.vvp] $upset_vvp
+}
+set includes [list [file join $root build div kulm_div_clock_load.spice] [file join $root benches kulm_div_upset_cosim.spice]]
+
+# Both modes from the snapshot, locked as in the strike bench: copy_a's count[3] flipped at
+# 0.2 us, then the prescaler's toggle flop at 0.4 us. The run pauses at 1 us and then where
+# measure.py upset_next says, 0.25 us past the recovery or at 1.85 us, which holds the longest
+# recovery a row allows (1.2 us) and that margin.
+set measure [file join $root tools measure.py]
+foreach mode {hard normal} hard {1 0} {
+    write_deck upset_$mode "upset bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
+vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
+rref ref_src ref 100
+vflip_count flip_count 0 pwl(0 0 200n 0 200.1n {vdd} 205n {vdd} 205.1n 0)
+vflip_prescaler flip_prescaler 0 pwl(0 0 400n 0 400.1n {vdd} 405n {vdd} 405.1n 0)
+vrun run_us 0 pwl(0 0 2u 2)
+.ic v(xpll.vc)=$v480($mode) v(xpll.x)=0 v(xpll.m)=0
+.control
+set wr_singlescale
+set wr_vecnames
+save v(run_us) v(ref) v(div_out) v(xpll.vc)
+[step_options]shell rm -f upset_${mode}_next.raw upset_${mode}_next.end
+stop when v(run_us) > 1.0
+tran 5p 1.85u 0 $step(tmax)
+set upset_plot = \$curplot
+set next_stop = 1
+while \$next_stop > 0
+  let vref = v(ref)
+  let vdiv = v(div_out)
+  let vctl = v(xpll.vc)
+  wrdata upset_$mode.dat vref vdiv vctl
+  delete all
+  shell python3 $measure upset_next . $mode
+  load upset_${mode}_next.raw
+  let stop_time = stop_at
+  let stop_us = stop_at * 1e6
+  set next_stop = \"\$&stop_time\"
+  set stop_us = \"\$&stop_us\"
+  setplot \$upset_plot
+  if \$next_stop > 0
+    stop when v(run_us) > \$stop_us
+    resume
+  end
+end
+$usage
+.endc" $includes
+}
+simulate {upset_hard upset_normal}
+puts "div_cosim = $cosim"
+puts [reversal_figures {snap_hard snap_normal upset_hard upset_normal}]
+
+if {[catch {exec python3 $measure upset $dir 2>@ stderr} measured]} {
+    fail "measure.py: $measured"
+}
+puts $measured
