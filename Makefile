@@ -2,7 +2,7 @@ CONFIG := signoff/kulm_clock.toml
 PYTHON ?= python3
 HARD ?= 0,1
 
-.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change transistor-divider test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
+.PHONY: all div div-flow layout layout-png crossings lock-from-reset mode-change transistor-divider divider-strike test lock-tt strike-tt divider-bench strike-sweep plots datasheet signoff clean
 
 DRAWN := kulm_cp kulm_cpbuf kulm_rp kulm_modesw
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -75,6 +75,15 @@ BENCH ?= strike
 CORNER ?= tt
 transistor-divider: div layout
 	KULM_DIVIDER=transistors signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/transistor_divider/$(BENCH)_$(CORNER)
+
+# 0.2 pC on the slave latch of copy a's count[3] in the routed divider's transistors, while it
+# holds a 1 and half_clk is low, locked at tt in both modes; outside CI
+divider-strike: div layout
+	inst=$$(awk '$$NF == "sky130_fd_sc_hd__dfrtp_1" && $$(NF-1) == "copy_a_count_3" {print $$1}' build/div/kulm_div_pll.spice); \
+	test -n "$$inst" || { echo "no copy_a count[3] flop in build/div/kulm_div_pll.spice" >&2; exit 1; }; \
+	KULM_DIVIDER=transistors KULM_STRIKE_NODE="xpll.xdiv.$$inst.a_1108_47#" KULM_STRIKE_NS=211.3 \
+	  KULM_STRIKE_WATCH=xpll.xdiv.copy_a_count_3 \
+	  signoff sim $(CONFIG) strike --corner tt --out build/divider_strike
 
 strike-tt: div layout
 	signoff sim $(CONFIG) strike --corner tt

@@ -5,6 +5,22 @@ set netlist $env(SIGNOFF_NETLIST)
 set vdd $env(SIGNOFF_VDD)
 
 source [file join $root benches locked.tcl]
+
+# The strike goes into vc, or into a node of the divider's transistors where KULM_STRIKE_NODE
+# names one (make divider-strike), at KULM_STRIKE_NS.
+set strike_node xpll.vc
+set strike_ns 200
+if {[info exists env(KULM_STRIKE_NODE)]} {
+    if {$cosim} {fail "a strike into the divider needs its transistors (KULM_DIVIDER=transistors)"}
+    set strike_node $env(KULM_STRIKE_NODE)
+}
+# a divider node to write beside the waveforms, KULM_STRIKE_WATCH, for a strike into the divider
+set watch {}
+if {[info exists env(KULM_STRIKE_WATCH)]} {set watch $env(KULM_STRIKE_WATCH)}
+if {[info exists env(KULM_STRIKE_NS)]} {
+    set strike_ns $env(KULM_STRIKE_NS)
+    if {![string is double -strict $strike_ns]} {fail "KULM_STRIKE_NS is $strike_ns, not a time in ns"}
+}
 snapshots
 
 # both modes, strike at 0.2 us on vc with the polarity of a hit on an nmos drain; the divider
@@ -19,13 +35,13 @@ foreach mode {hard normal} hard {1 0} {
 vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
 rref ref_src ref 100
 * 0.2 pc: 1.333 ma x (200 ps - 50 ps)
-istrike xpll.vc 0 exp(0 1.3333m 200n 50p 200n 200p)
+istrike $strike_node 0 exp(0 1.3333m ${strike_ns}n 50p ${strike_ns}n 200p)
 vrun run_us 0 pwl(0 0 2u 2)
 .ic v(xpll.vc)=$v480($mode) v(xpll.x)=0 v(xpll.m)=0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(run_us) v(ref) v(div_out) v(xpll.vc)
+save v(run_us) v(ref) v(div_out) v(xpll.vc)[expr {$watch eq {} ? {} : " v($watch)"}]
 [step_options]shell rm -f strike_${mode}_next.raw strike_${mode}_next.end
 stop when v(run_us) > 1.0
 tran 5p 2.0u 0 $step(tmax)
@@ -36,7 +52,7 @@ while \$next_stop > 0
   let vdiv = v(div_out)
   let vctl = v(xpll.vc)
   wrdata strike_$mode.dat vref vdiv vctl
-  delete all
+[expr {$watch eq {} ? {} : "  let vwatch = v($watch)\n  wrdata strike_$mode.watch vwatch\n"}]  delete all
   shell python3 $measure strike_next . $mode
   load strike_${mode}_next.raw
   let stop_time = stop_at

@@ -17,7 +17,10 @@ if {![file exists [file join $dir kulm_div_upset_cosim.vvp]]} {
 set includes [list [file join $root build div kulm_div_clock_load.spice] [file join $root benches kulm_div_upset_cosim.spice]]
 
 # Both modes from the snapshot, locked as in the strike bench: copy_a's count[3] flipped at
-# 0.2 us, then the prescaler's toggle flop at 0.4 us. The run pauses at 1 us and then where
+# 215 ns, mid-count, since a flip in the last half-rate cycle before a reload is overwritten by
+# it, then the prescaler's toggle flop at 0.4 us. The flip requests are smooth sources: at
+# ss_hot a pwl corner at 200 ns aborted the transient there ("Timestep too small"), as stops
+# on time did in the lock bench (design failures). The run pauses at 1 us and then where
 # measure.py upset_next says, 0.25 us past the recovery or at 1.85 us, which holds the longest
 # recovery a row allows (1.2 us) and that margin.
 set measure [file join $root tools measure.py]
@@ -25,8 +28,8 @@ foreach mode {hard normal} hard {1 0} {
     write_deck upset_$mode "upset bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
 vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
 rref ref_src ref 100
-vflip_count flip_count 0 pwl(0 0 200n 0 200.1n {vdd} 205n {vdd} 205.1n 0)
-vflip_prescaler flip_prescaler 0 pwl(0 0 400n 0 400.1n {vdd} 405n {vdd} 405.1n 0)
+bflip_count flip_count 0 v={vdd}*(0.5+0.5*tanh((time-215n)/0.1n))*(0.5-0.5*tanh((time-220n)/0.1n))
+bflip_prescaler flip_prescaler 0 v={vdd}*(0.5+0.5*tanh((time-400n)/0.1n))*(0.5-0.5*tanh((time-405n)/0.1n))
 vrun run_us 0 pwl(0 0 2u 2)
 .ic v(xpll.vc)=$v480($mode) v(xpll.x)=0 v(xpll.m)=0
 .control

@@ -54,7 +54,7 @@ LOCK_LIMIT = 3.5e-6
 LOCK_MARGIN = 0.3e-6
 LOCK_STEP = 0.1e-6
 
-# An upset run flips a tripled counter flop at 0.2 us and the prescaler at 0.4 us, and goes
+# An upset run flips a tripled counter flop at 215 ns and the prescaler at 0.4 us, and goes
 # on 0.25 us past the recovery from the second, or to 1.85 us.
 UPSET_COUNT_TIME = 0.2e-6
 UPSET_PRESCALER_TIME = 0.4e-6
