@@ -228,3 +228,8 @@ Tripled divider: copies merged, tree removed, modulus upset
 The first synthesis of the tripled half-rate state gave 24 flops instead of 32: the three copies see the same inputs, and synthesis merged them into one. Each copy's flops now carry ``keep``. The first flow run then put all 28 half-rate flops on ``half_clk_buf``, a clkbuf_1, with a half-rate latency of 2.43 ns and 1.59 ns of negative setup slack at ss_n40C_1v60, because the net that the buffer drives took a copy's port name and the post-tree script kept only a root buffer of the old name; it now keeps the root buffer named after whatever net ``half_clk_buf`` drives, and fails if there is none. The same run filled 83 % of the 39 um core and took five minutes in detailed routing; the core is now 55 um square.
 
 In the first form of the upset test the prescaler read its modulus from copy a, which registered it from its own load flag. At N = 31 an upset of copy a's load flag or reset synchroniser then reached the prescaler and lengthened one period by a VCO cycle, 11 wrong periods in 384 flips of tripled flops (``tclsh benches/divider.tcl``). The modulus is now one flop at the top, fed by the majority of the three load flags. Gated by the majority of the copies' reset releases it missed setup by 0.149 ns at ss_n40C_1v60, as that voter sat on a path launched from the clock tree and captured on the modulus flop's early branch; an or of the releases (an upset can only clear one) closes it at 0.036 ns. The load flag is held inverted so that its flop resets: as a set flop it took 1.6 ns from clock to output on its load at that corner.
+
+Upset bench: a masked flip and an abort at a source corner
+-----------------------------------------------------------
+
+The first upset runs flipped copy a's count[3] at 0.2 us, 5 ns before a reference edge, where the count sits in its last half-rate cycle before the reload: the reload overwrote the flipped bit, and the same run on the single divider moved the phase by 16 ps, no more than the hardened one (``signoff sim ... upset --corner tt`` on 538501e, and on a copy of 26fe916 with the bench added). The flip now comes at 215 ns, mid-count. In the same batch the hardened run at ss_hot aborted at 200 ns ("Timestep too small", at a step of 2.5e-23 s), exactly at the corner of the flip request's pwl source, as stops on time had aborted the lock bench there. The flip requests are now smooth sources with no breakpoint.
