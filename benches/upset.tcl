@@ -23,10 +23,18 @@ set includes [list [file join $root build div kulm_div_clock_load.spice] [file j
 # on time did in the lock bench (design failures). The run pauses at 1 us and then where
 # measure.py upset_next says, 0.25 us past the recovery or at 1.85 us, which holds the longest
 # recovery a row allows (1.2 us) and that margin.
+# The reference as a smooth source, rising at 55 ns + k x 50 ns with the pulse's 80 ps from 10
+# to 90 %: at ss_hot in normal mode the pulse's corner at 979.95 ns aborted the run after the
+# prescaler flip ("Timestep too small"), as the flip request's pwl corner did at 200 ns.
+proc ref_edge {at direction} {
+    set phase "(time-54.95n-50n*floor((time-54.95n)/50n)-$at)/0.036n"
+    return [expr {$direction eq "rise" ? "(0.5+0.5*tanh($phase))" : "(0.5-0.5*tanh($phase))"}]
+}
+
 set measure [file join $root tools measure.py]
 foreach mode {hard normal} hard {1 0} {
     write_deck upset_$mode "upset bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
-vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
+bref ref_src 0 v={vdd}*(0.5+0.5*tanh((time-54n)/0.1n))*[ref_edge 0.05n rise]*[ref_edge 25.05n fall]
 rref ref_src ref 100
 bflip_count flip_count 0 v={vdd}*(0.5+0.5*tanh((time-215n)/0.1n))*(0.5-0.5*tanh((time-220n)/0.1n))
 bflip_prescaler flip_prescaler 0 v={vdd}*(0.5+0.5*tanh((time-400n)/0.1n))*(0.5-0.5*tanh((time-405n)/0.1n))

@@ -115,6 +115,14 @@ The divider's testbenches run in Icarus with the kit's Verilog models (`make div
 
 Rows `divider_upset_tripled` (no wrong period) and `divider_upset_single_periods` (one at most) hold; `divider_upset_single_cycles` misses its one cycle with two and stands in `signoff/pending`. The planted faults `tests/faults/div_terminal_one_late.patch` (the terminal count compared one late) and `tests/faults/div_voter_one_copy_twice.patch` (the output voter fed copy b's flop twice, so that its upsets reach div_out) are caught by `divider_bench` and `divider_upset_tripled`.
 
+### Upsets in the locked loop
+
+The upset bench (`benches/upset.tcl`) starts both loop modes locked at N = 24 from the strike bench's snapshots (`benches/locked.tcl`, which both benches source) with the co-simulated divider compiled behind a wrapper (`benches/kulm_div_upset_cosim.sv`) that flips a flop's output nets for one clock of its own on a request from the deck. Copy a's count[3] is flipped at 215 ns, mid-count, and the prescaler's toggle flop at 0.4 us. The bench prints the slips (div_out edges against reference edges from 55 ns, and any phase error over half a reference period), the largest phase error between the two flips, the recovery from the prescaler's flip (until the phase error stays under 100 ps) and its peak. A run pauses at 1 us and goes on 0.25 us past the recovery, looked at every 0.1 us, or ends at 1.85 us. Rows `upset_slip_hard` and `upset_slip_normal` hold no slip and `upset_recovery_hard` and `upset_recovery_normal` a recovery within 1.2 us, at every corner.
+
+Before the tripling, the same bench on a copy of 26fe916 with the flip named for that netlist (`\count[3]`; `signoff sim signoff/kulm_clock.toml upset --corner tt`, recorded once) moved the phase by 25.8 ns hardened and 27.5 ns normal at the counter's flip, over half a reference period, so each mode counted one slip, and the loop settled 0.505 and 1.005 us after the prescaler's flip, which came during that recovery. On the tripled divider the counter's flip leaves the phase error at the loop's own spread.
+
+`make divider-strike` puts the specification's 0.2 pC double exponential on the slave latch of copy a's count[3] (node `a_1108_47#` of its dfrtp_1) in the routed divider's transistors at 211.3 ns, while the count holds a 1 there and half_clk is low, locked at tt in both modes, and writes that flop's output beside the waveforms; it runs outside CI. On 0ded547 the strike flipped the flop from 1 to 0 at 211.4 ns in both modes, the macro's phase error stayed within 6.1 ps hardened and 26.2 ps normal after it (22.5 to 28.3 ps before), and vc never left the 3 mV band, so no recovery was counted. The two runs took 66 core-minutes. The same charge on the single divider's count[3] while it held a 1 shortened one output period to 8 VCO cycles and swung vc from 0.33 to 1.07 V (the plan's record, on b71de9c).
+
 ### Co-simulated divider
 
 The divider's cell transistors were 60 to 75 % of every whole-PLL run, and no row reads them but the supply current and the divider's own speed. The tripled divider has 1,480 of them against 582. Every whole-PLL run therefore runs the routed gate netlist in Icarus inside ngspice through XSPICE's d_cosim, and the rest of the macro stays on transistors. `rtl/kulm_div_cosim.sv` gives `kulm_div` scalar ports, and make compiles it with the flow's final Verilog and the kit's functional cell models (`build/div/kulm_div_cosim.vvp`, 150 ps on each flop, none on the gates). `benches/kulm_div_cosim.spice` holds the co-simulated divider under the routed netlist's name and ports:
