@@ -5,7 +5,7 @@ KULM-CLOCK is a charge-pump PLL hard macro on SKY130 that multiplies a 20 MHz re
 
 The ``hard`` pin selects the strike-hardened loop. Four pump slices then drive vc in place of one and a transmission gate shorts Rseg2, so Rp halves and Ip quadruples. The damping is kept, the natural frequency doubles, and a single-event charge on vc is removed in about half the time. In normal mode the other three slices stay biased and steer their currents into the dummy branch, so the pin may change while the loop is locked.
 
-Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit 729b01f (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance, as transistors in the lock bench at tt and in the vco bench and co-simulated elsewhere (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
+Every figure below names the run that made it and what was simulated. Unless a table says otherwise, the figures come from one ``.ci/run`` on a clean clone of commit 611717b (the CI run), the run of the README's results table, and the corner tables were filled from its folders by ``make datasheet`` (``tools/datasheet.py``). In that run the charge pump, its buffer, Rp and the mode switch are extracted layouts (capacitance only), the divider is the routed one with each net's extracted capacitance and its half-rate state tripled, as transistors in the vco bench and in the hardened lock runs' decks of the divider alone and co-simulated in every whole-PLL run (the README, Co-simulated divider), and the detector, the capacitors, the V-to-I and the VCO (its pull-ups pfet_01v8) are schematics with estimated wire loads, the ring's own nodes included. Prose figures that name an earlier run are from that run; the prose was not reread against the refilled tables. Figures marked "model" come from the real-number loop model with parameters from block simulations at the same corner.
 
 Pins
 ----
@@ -100,7 +100,7 @@ Ip is the mean of the up and down currents at V480, Kvco the slope between V480 
      - 933
      - 685
      - 724
-     - 922
+     - 921
      - 1159
    * - f_top (MHz)
      - 656.2
@@ -173,29 +173,29 @@ Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 
      - ss_cold_hv
      - ff_cold
    * - Lock time, normal / hardened (us), at most 3
-     - 1.105 / 0.705
+     - 1.105 / 0.755
      - 1.605 / 0.755
-     - 0.955 / 1.005
+     - 0.905 / 1.005
      - 1.205 / 0.755
      - 1.355 / 0.705
    * - Output frequency, normal / hardened (MHz), 479.52 to 480.48
-     - 480.04 / 480.01
-     - 479.99 / 479.99
+     - 480.03 / 480.02
+     - 479.98 / 480.00
      - 479.97 / 479.98
      - 479.98 / 479.99
-     - 479.99 / 479.98
+     - 479.99 / 480.00
    * - Phase error, last ten cycles, normal / hardened (ps), at most 100
-     - 63.8 / 12.5
-     - 14.6 / 34.6
-     - 86.4 / 66.4
-     - 27.8 / 19.8
-     - 40.3 / 40.3
+     - 61.9 / 35.8
+     - 27.8 / 47.8
+     - 86.6 / 67.6
+     - 27.0 / 16.9
+     - 38.0 / 43.6
    * - Static phase offset, normal / hardened (ps), stretch at most 50
-     - 39.2 / 6.6
-     - 13.7 / 22.6
-     - 61.5 / 53.6
-     - 13.0 / 10.3
-     - 30.6 / 18.7
+     - 38.5 / 7.6
+     - 12.9 / 21.8
+     - 66.5 / 52.9
+     - 12.8 / 10.0
+     - 29.6 / 21.8
 
 .. image:: img/lock.png
 
@@ -216,28 +216,28 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - ff_cold
    * - Recovery, hardened: transistors / model (us), at most 1.2
      - 0.097 / 0.081
-     - 0.113 / 0.097
-     - 0.116 / 0.093
-     - 0.096 / 0.085
-     - 0.086 / 0.066
+     - 0.116 / 0.097
+     - 0.117 / 0.093
+     - 0.097 / 0.085
+     - 0.087 / 0.066
    * - Recovery, normal: transistors / model (us)
-     - 0.191 / 0.178
-     - 0.229 / 0.211
-     - 0.225 / 0.200
-     - 0.196 / 0.185
-     - 0.166 / 0.152
+     - 0.195 / 0.178
+     - 0.232 / 0.211
+     - 0.227 / 0.200
+     - 0.198 / 0.185
+     - 0.165 / 0.152
    * - Model against transistors, hardened / normal (%), hardened at most 20 at tt
-     - 16.5 / 6.6
-     - 14.8 / 8.0
-     - 20.0 / 11.1
-     - 12.0 / 5.6
-     - 23.6 / 8.3
+     - 16.6 / 8.5
+     - 16.4 / 8.9
+     - 20.6 / 11.8
+     - 12.4 / 6.4
+     - 24.2 / 7.6
    * - Recovery ratio, transistors, at most 0.6
-     - 0.508
-     - 0.495
+     - 0.498
+     - 0.499
      - 0.514
-     - 0.492
-     - 0.519
+     - 0.489
+     - 0.527
    * - Peak, hardened / normal (mV), hardened at most 150
      - 76.2 / 79.4
      - 70.6 / 72.9
@@ -245,23 +245,23 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 70.3 / 72.9
      - 82.4 / 86.6
    * - Last cycle before the strike, hardened (mV / ps)
-     - -0.12 / 4.74
-     - 0.05 / -14.56
-     - 0.12 / -45.46
-     - -0.10 / -10.67
-     - -0.09 / 17.85
+     - -0.08 / -0.44
+     - -0.09 / -27.77
+     - 0.33 / -27.60
+     - -0.13 / -11.83
+     - -0.03 / 24.49
    * - V480 in the macro (V)
-     - 0.715
+     - 0.716
      - 0.715
      - 0.893
      - 0.821
      - 0.728
    * - V480, block simulations against the macro (mV), at most 3
-     - 0.17
-     - 0.07
-     - 0.21
-     - 0.03
-     - 0.03
+     - 0.14
+     - 0.13
+     - 0.23
+     - 0.02
+     - 0.11
    * - Model bench, hardened: model / analytic (us)
      - 0.081 / 0.084
      - 0.097 / 0.095
@@ -279,7 +279,7 @@ The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 u
      - 2.1 / 14.2
      - 4.0 / 15.6
      - 2.5 / 12.1
-     - 10.8 / 5.6
+     - 10.9 / 5.6
 
 .. image:: img/strike.png
 
@@ -457,7 +457,7 @@ The pump's net charge per locked cycle, with the detector driving it from refere
 Supply current
 --------------
 
-The supply current is the mean over the last ten reference cycles of each lock run, normal / hardened, in mA: tt 0.906 / 0.918, ss_hot 0.880 / 0.891, ss_cold 0.815 / 0.825, ss_cold_hv 0.918 / 0.931, ff_cold 0.941 / 0.954. The two modes draw nearly the same, because the idle slices stay biased in normal mode. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench.
+The supply current is the mean over the last ten reference cycles of each hardened lock run, in which the divider's logic is co-simulated, plus the current of the routed divider's transistors alone, clocked at 480 MHz and counting N = 24, less that of its co-simulated stand-in (README, Co-simulated divider), in mA: tt 1.035 (0.830 co-simulated, 0.223 the divider alone, 0.019 its stand-in), ss_hot 0.998, ss_cold 0.922, ss_cold_hv 1.060, ff_cold 1.084. The normal-mode runs draw within about 0.012 mA of the hardened ones (0.819 against 0.830 mA co-simulated at tt), because the idle slices stay biased in normal mode. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench. The tripled divider draws 0.223 mA alone at tt against the single divider's 0.100 mA.
 
 Area
 ----
@@ -530,10 +530,69 @@ The divider is routed by the kit's stock OpenROAD flow (``make div-flow``) and t
 
 The routed netlist holds 100 cells. The detailed route has no violation. The pulse width is checked with the clock transition that the vco bench measures at the full-rate flops (README, Divider). In ngspice the routed netlist divides by 24 with the VCO at f_top at every corner (VCO table).
 
+Divider upsets
+--------------
+
+The divider's half-rate state (reset synchroniser, count, terminal count, load flag and output flop) is held in three copies that each count from their own state. Each copy reloads on a flag registered from the majority of the three terminal counts, and ``div_out`` is the majority of the three output flops, so an upset copy is outvoted at the output and rewritten at the next reload. The 2/3 prescaler, the modulus flop and the full-rate reset synchroniser stay single. The voters are always on, in both loop modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Upset
+     - Single divider
+     - Tripled divider
+   * - any half-rate flop, divider alone (upset test, 384 flips)
+     - not run
+     - no wrong output period
+   * - prescaler, modulus or full-rate synchroniser flop, divider alone
+     - not run
+     - one output period off by one VCO cycle, by two in some cases (README, Divider)
+   * - count[3] flipped mid-count, locked loop at tt (upset bench)
+     - 25.8 ns hardened, 27.5 ns normal of phase step, counted as a slip
+     - phase error at the loop's own spread (table below)
+   * - 0.2 pC on count[3]'s slave latch, transistors at tt (``make divider-strike``)
+     - one period of 8 VCO cycles, vc from 0.33 to 1.07 V (the plan's record, on b71de9c)
+     - the flop flips; the phase error stays within 26.2 ps and vc within 3 mV
+   * - divider's supply current alone at 480 MHz, N = 24, tt
+     - 0.100 mA
+     - 0.223 mA
+
+The single divider's upset bench ran on a copy of 26fe916 with the bench added, and the divider-alone currents come from the lock bench's deck of the divider alone on each netlist. In the locked loop the upset bench flips copy a's count[3] at 215 ns and the prescaler's toggle flop at 0.4 us; the prescaler's flip adds or swallows one VCO cycle, a 2.08 ns phase step, which the loop removes without a slip. The rows hold no slip and a recovery within 1.2 us at every corner. From the CI run (largest phase error between the flips, recovery from the prescaler's flip and its peak, hardened / normal):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase error between the flips (ps)
+     - Recovery from the prescaler's flip (us)
+     - Peak after it (ns)
+   * - tt
+     - 30.4 / 53.4
+     - 0.355 / 0.805
+     - 2.04 / 2.00
+   * - ss_hot
+     - 31.8 / 23.2
+     - 0.355 / 0.905
+     - 2.06 / 2.03
+   * - ss_cold
+     - 64.8 / 30.0
+     - 0.355 / 0.805
+     - 2.07 / 2.07
+   * - ss_cold_hv
+     - 8.1 / 9.1
+     - 0.355 / 0.805
+     - 2.04 / 2.02
+   * - ff_cold
+     - 27.8 / 34.0
+     - 0.305 / 0.705
+     - 2.01 / 2.00
+
+No run slipped a cycle. The phase error between the flips is the locked loop's own spread, the same as before the counter's flip; the recovery is read at reference edges, so it moves in steps of 50 ns.
+
 Whole PLL on the routed divider
 -------------------------------
 
-Every whole-PLL figure of this datasheet is on the routed divider. The lock bench at tt and the vco bench run its transistors; the strike bench at every corner, the lock bench at the other corners and the mode-change runs run its gate netlist in Icarus through ngspice's d_cosim, with its clock pins' cells and its output buffer as transistors (the README, Co-simulated divider, which names the rows that come from co-simulated runs). ``make transistor-divider BENCH=lock CORNER=ss_cold`` runs any whole-PLL bench at any corner on the transistors. The separate runs on the routed netlist that this section held before (``make routed-pll``, CI run of 530e8f7 and eeeb275) were taken off with that target; the run-time record keeps the equivalence of the two dividers.
+Every whole-PLL figure of this datasheet is on the routed divider. The vco bench runs its transistors; every whole-PLL run runs its gate netlist in Icarus through ngspice's d_cosim, with its clock pins' cells and its output buffer as transistors (the README, Co-simulated divider, which names the rows that come from co-simulated runs). ``make transistor-divider BENCH=lock CORNER=ss_cold`` runs any whole-PLL bench at any corner on the transistors. The separate runs on the routed netlist that this section held before (``make routed-pll``, CI run of 530e8f7 and eeeb275) were taken off with that target; the run-time record keeps the equivalence of the two dividers.
 
 Layout
 ------

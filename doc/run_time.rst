@@ -8,6 +8,10 @@ Every deck prints, after each transient, its end time and ngspice's ``rusage`` (
 Profile of CI
 -------------
 
+The CI run of 2826eb6 (the same, 2026-12-25), the first with the tripled divider, took 53 minutes from build to verdict and 357 CPU minutes, and failed only its faults check, on a planted patch that no longer applied (611717b regenerates it). Its ngspice processes took at least 323.1 core-minutes (785 of 895 logs print a figure): lock 85.8, strike 76.5, the new upset bench 75.0, vco 41.8, mode change 9.2, model 6.3, pump samples 5.8, the pump's charge bench 5.2, buffer 3.5, the faults 8.7. The lock bench's ten runs now all co-simulate the divider: 6.1 to 15.0 core-minutes each, the two at tt 7.9 and 6.6 against 28.7 and 22.3 with the single divider's transistors in the CI run of 729b01f; the hardened runs' decks of the divider alone, about 2.5 core-minutes each by their own CPU lines, print no ``rusage`` and are outside that sum. The upset bench took 12.5 to 13.8 core-minutes a corner and 22.6 at ff_cold, about what the strike bench takes, whose held runs and block decks it repeats (about 4 core-minutes a corner). The vco bench rose from 39.6 to 41.8 core-minutes, as its deck at f_top runs the tripled divider's 1,480 transistors. The sign-off's 52.1 minutes of wall time held 416.6 core-minutes, of which 93.5 (22 %) were idle or outside ngspice; the upset bench, whose rows come last in the configuration, started about 30 minutes in and ended with the faults.
+
+The CI run of 611717b, the same circuit and benches with the planted patch mended, exited 0 after 60 minutes from build to verdict and 403 CPU minutes. Its ngspice processes took at least 364.6 core-minutes for the same simulations (lock 93.1, strike 87.6, upset 88.3, vco 46.1), 13 % more than an hour earlier on the same machine, and its sign-off's 58.9 minutes of wall time held 23 % idle or outside ngspice. Its figures are those of the CI run of 2826eb6 to the printed digits.
+
 The CI run of d474908 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 8 cores; beside it, one bench deck at nice 19 took 22 s of CPU before it was stopped) took 39 minutes from build to verdict and 261 CPU minutes, read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. Its ngspice processes took at least 246.5 core-minutes (745 of 820 logs print a figure; the model bench's block decks print none): lock 106.8, strike 75.8, vco 27.8, mode change 8.8, pump samples 5.8, model 5.9, buffer 3.4, the faults 7.9, the drawn blocks' own benches 4.4. The sign-off's wall time, 38.3 minutes by the runs' file times, held 306.0 core-minutes, of which 59.5 (19 %) were idle or outside ngspice. The last run to end was the model bench of fault c1_units_half_size at ff_cold; the faults start once every row is judged, and took 3.7 minutes.
 
 .. list-table:: Whole-PLL runs of the CI run of d474908, core-minutes and core-seconds a simulated nanosecond

@@ -70,6 +70,14 @@ LINES = (
     Line("Buffer tracking (mV)", "at most 20", (Figure("buffer", "track_error_mv", "buffer_tracking"),), 2),
     Line("Output period's move at a mode change, vc held (%), project row", "at most 1",
          (Figure("mode_change", "mode_step_pct", "mode_step"),), 2),
+    Line("Slips after divider upsets, hardened / normal, project row", "none",
+         (Figure("upset", "upset_slip_cycles_hard", "upset_slip_hard"),
+          Figure("upset", "upset_slip_cycles_normal", "upset_slip_normal")), 0),
+    Line("Phase error after a counter upset, hardened / normal (ps)", "",
+         (Figure("upset", "upset_count_phase_ps_hard"), Figure("upset", "upset_count_phase_ps_normal")), 1),
+    Line("Recovery from a prescaler upset, hardened / normal (us), project row", "at most 1.2",
+         (Figure("upset", "upset_recovery_hard_us", "upset_recovery_hard"),
+          Figure("upset", "upset_recovery_normal_us", "upset_recovery_normal")), 3),
 )
 
 

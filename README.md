@@ -17,30 +17,30 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 729b01f with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its transistors in the lock bench at tt and in the vco bench, its gate netlist co-simulated in the strike bench, the lock bench off tt and the mode-change runs), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 54 minutes from build to verdict and 359 CPU minutes and exited 0; beside it ran one deck of a one-minute probe (Run time, below). The machine ran slower than in the CI run of d474908 (39 minutes, 261 CPU minutes): the same lock runs took the same time points for about 40 % more CPU. The PLL's configuration ended SIGNOFF OPEN: 36 of its 38 rows passed, the two failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold) are on the pending list, and its three planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
+Every figure below is from one `.ci/run` on a clean clone of commit 611717b with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its gate netlist co-simulated in every whole-PLL run, its transistors in the vco bench and in the hardened lock runs' decks of the divider alone), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 60 minutes from build to verdict and 403 CPU minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 42 of its 45 rows passed, the three failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold, divider_upset_single_cycles) are on the pending list, and its four planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the divider's upsets, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock time, normal / hardened (us) | at most 3 | 1.105 / 0.705 | 1.605 / 0.755 | 0.955 / 1.005 | 1.205 / 0.755 | 1.355 / 0.705 |
-| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.04 / 480.01 | 479.99 / 479.99 | 479.97 / 479.98 | 479.98 / 479.99 | 479.99 / 479.98 |
-| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 63.8 / 12.5 | 14.6 / 34.6 | 86.4 / 66.4 | 27.8 / 19.8 | 40.3 / 40.3 |
-| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 39.2 / 6.6 | 13.7 / 22.6 | 61.5 / 53.6 | 13.0 / 10.3 | 30.6 / 18.7 |
-| Supply current, hardened (mA) | at most 2 (row at tt) | 0.912 | 0.815 | 0.750 | 0.842 | 0.855 |
-| Hardened recovery (us) | at most 1.2 | 0.097 | 0.113 | 0.116 | 0.096 | 0.086 |
-| Normal recovery (us) |  | 0.191 | 0.229 | 0.225 | 0.196 | 0.166 |
-| Recovery ratio | at most 0.6 | 0.508 | 0.495 | 0.514 | 0.492 | 0.519 |
+| Lock time, normal / hardened (us) | at most 3 | 1.105 / 0.755 | 1.605 / 0.755 | 0.905 / 1.005 | 1.205 / 0.755 | 1.355 / 0.705 |
+| Output frequency, normal / hardened (MHz) | 479.52 to 480.48 | 480.03 / 480.02 | 479.98 / 480.00 | 479.97 / 479.98 | 479.98 / 479.99 | 479.99 / 480.00 |
+| Phase error, last ten cycles, normal / hardened (ps) | at most 100 | 61.9 / 35.8 | 27.8 / 47.8 | 86.6 / 67.6 | 27.0 / 16.9 | 38.0 / 43.6 |
+| Static phase offset, normal / hardened (ps, stretch) | at most 50 | 38.5 / 7.6 | 12.9 / 21.8 | 66.5 / 52.9 | 12.8 / 10.0 | 29.6 / 21.8 |
+| Supply current, hardened (mA) | at most 2 (row at tt) | 1.035 | 0.998 | 0.922 | 1.060 | 1.084 |
+| Hardened recovery (us) | at most 1.2 | 0.097 | 0.116 | 0.117 | 0.097 | 0.087 |
+| Normal recovery (us) |  | 0.195 | 0.232 | 0.227 | 0.198 | 0.165 |
+| Recovery ratio | at most 0.6 | 0.498 | 0.499 | 0.514 | 0.489 | 0.527 |
 | Strike peak, hardened / normal (mV) | at most 150 (hardened) | 76.2 / 79.4 | 70.6 / 72.9 | 70.2 / 72.6 | 70.3 / 72.9 | 82.4 / 86.6 |
 | Model recovery, hardened (us), strike bench |  | 0.081 | 0.097 | 0.093 | 0.085 | 0.066 |
-| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.5 | 14.8 | 20.0 | 12.0 | 23.6 |
+| Model against transistors, hardened (%) | at most 20 (row at tt) | 16.6 | 16.4 | 20.6 | 12.4 | 24.2 |
 | Hardened fn (MHz), model bench | at most 2 | 1.630 | 1.319 | 1.356 | 1.534 | 1.933 |
 | Hardened fn over Gardner's limit | at most 0.8 | 0.714 | 0.654 | 0.650 | 0.735 | 0.748 |
-| Model against analytic, hardened (%) | at most 10 | 3.6 | 2.1 | 4.0 | 2.5 | 10.8 |
+| Model against analytic, hardened (%) | at most 10 | 3.6 | 2.1 | 4.0 | 2.5 | 10.9 |
 | VCO at Vc = 0.5 V (MHz) | at most 480 | 338.7 | 356.3 | 282.5 | 300.1 | 325.6 |
 | VCO at Vc = 1.1 V (MHz) | at least 480 | 654.8 | 620.2 | 529.0 | 623.1 | 655.2 |
 | f_top, Vc = vdd (MHz), project row | 530 to 660 | 658.5 | 623.0 | 532.9 | 627.0 | 659.5 |
 | V480, vco bench (V), project row | 0.65 to 0.95 | 0.716 | 0.715 | 0.893 | 0.821 | 0.728 |
-| V480 in the macro, strike bench (V) |  | 0.715 | 0.715 | 0.893 | 0.821 | 0.728 |
-| V480, block simulations against the macro (mV), project row | at most 3 | 0.17 | 0.07 | 0.21 | 0.03 | 0.03 |
+| V480 in the macro, strike bench (V) |  | 0.716 | 0.715 | 0.893 | 0.821 | 0.728 |
+| V480, block simulations against the macro (mV), project row | at most 3 | 0.14 | 0.13 | 0.23 | 0.02 | 0.11 |
 | Frequency over 1.62 to 1.98 V at V480 (%), project row | at most 5 | 4.64 | 1.94 | 13.96 | 11.03 | 9.84 |
 | Kvco at V480 (MHz/V) |  | 933 | 684 | 723 | 922 | 1164 |
 | Routed divider's ratio at f_top | 23.9 to 24.1 | 24.00 | 24.00 | 24.00 | 24.00 | 24.00 |
@@ -48,8 +48,13 @@ Every figure below is from one `.ci/run` on a clean clone of commit 729b01f with
 | Buffer phase margin, Vc 0.5 / 0.8 / 1.1 V (deg) | at least 60 | 85.6 / 79.6 / 79.8 | 85.7 / 79.8 / 77.2 | 86.6 / 80.9 / 80.4 | 86.9 / 79.8 / 80.0 | 86.5 / 79.0 / 78.8 |
 | Buffer tracking (mV) | at most 20 | 0.70 | 1.21 | 1.33 | 0.55 | 1.01 |
 | Output period's move at a mode change, vc held (%), project row | at most 1 | 0.16 | 0.12 | 0.19 | 0.25 | 0.25 |
+| Slips after divider upsets, hardened / normal, project row | none | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| Phase error after a counter upset, hardened / normal (ps) |  | 30.4 / 53.4 | 31.8 / 23.2 | 64.8 / 30.0 | 8.1 / 9.1 | 27.8 / 34.0 |
+| Recovery from a prescaler upset, hardened / normal (us), project row | at most 1.2 | 0.355 / 0.805 | 0.355 / 0.905 | 0.355 / 0.805 | 0.355 / 0.805 | 0.305 / 0.705 |
 
-Against the CI run of d474908 only the charge pump changed (design review DR19): the pull-downs of the gates that drive its out switches are 1.5 times as wide, so that out's up and down windows match. The new bench cp_charge prints the pump's net charge per locked cycle, driven by the detector with reference and feedback together, at out = 0.65, 0.80 and 0.95 V: drawn, -2.26 to +0.12 fC in normal mode and -7.2 to +3.7 fC hardened over the five corners, at most 55.4 ps of offset (ff_cold, normal, out = 0.65 V; stretch row `pump_charge_offset`), against -4.65 fC and 110 ps at tt before. The lock bench's static phase offset fell at tt, ss_hot and ff_cold (tt 39.2 / 6.6 ps against 67.2 / 53.5) and rose at ss_cold (61.5 / 53.6 against 1.4 / 8.4 ps), where the pump's charge is near nil, so another source sets the offset there; the worst over the corners is 61.5 ps against 67.2 before. The phase error in normal mode at ss_cold rose to 86.4 ps, under its row's 100. The lock times moved by -0.35 to +0.15 us, and the pump's mismatch fell to at most 1.57 %. Against the CI run of cb6e326 the strike bench's runs end 0.3 us after the recovery and its ten-cycle window instead of at 2.0 us (Run time, below), so the lock value of each run is read 0.8 us earlier; the normal recoveries lengthened by 0.7 to 2.7 ns. Against the CI run of 1869548 the ring's pull-ups became pfet_01v8 and the clamp was re-centred (design review DR30), the divider is the routed one everywhere, co-simulated off the tt lock runs (DR31), and the lock bench releases the divider on clk_div's fall. f_top now spans 532.9 to 659.5 MHz and V480 0.715 to 0.893 V; Kvco rose with it (685 to 1,164 MHz/V), so the hardened fn rose to 1.32 to 1.93 MHz and the recoveries fell, hardened by up to 23 ns and normal by up to 29 ns (ss_hot). The lock times moved by -0.25 to +0.55 us (normal mode at ff_cold, 1.405 against 0.855 us). The co-simulated phase error rows carry the input bridge's spread (README, Co-simulated divider). The supply spread at ss_cold, ss_cold_hv and ff_cold misses its 5 % after three recorded attempts, and model_analytic now misses at ff_cold (10.8 %) where it met at ss_hot (2.1 %); both stand in `signoff/pending` with their figures. The static phase offset, a stretch row, misses at ss_cold in both modes (pending row `dr19-fixed-charge`). The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row.
+Against the CI run of 729b01f the divider's half-rate state is tripled (design review DR35; Divider, below), every whole-PLL run co-simulates the divider's gate netlist, the lock bench at tt included, and the hardened lock runs add the routed divider's own current from decks of the divider alone (Co-simulated divider, below). The supply current now includes the divider's logic at every corner: 0.922 to 1.084 mA, 1.035 mA at tt against 0.912 mA with the single divider's transistors; before, the corners other than tt printed the co-simulated runs' current without the divider's logic (0.750 to 0.855 mA). At tt the hardened phase error reads 35.8 ps co-simulated against 12.5 ps on the transistors, the input bridge's spread (DR37). The co-simulation delays were re-set for the voter's delay (0.16 to 0.38 ns longer), and the co-simulated runs moved with them: lock times by one reference cycle at tt (hardened) and ss_cold (normal), the phase error by up to 13.2 ps (ss_hot), the static phase offset at ss_cold in normal mode from 61.5 to 66.5 ps, the recoveries by up to 4 ns. The new upset bench finds no slip at any corner and recoveries from a prescaler upset of 0.305 to 0.355 us hardened and 0.705 to 0.905 us normal, and the divider bench's upset test gives the tripled flops no wrong period.
+
+In the CI run of 729b01f, against that of d474908, only the charge pump changed (design review DR19): the pull-downs of the gates that drive its out switches are 1.5 times as wide, so that out's up and down windows match. The new bench cp_charge prints the pump's net charge per locked cycle, driven by the detector with reference and feedback together, at out = 0.65, 0.80 and 0.95 V: drawn, -2.26 to +0.12 fC in normal mode and -7.2 to +3.7 fC hardened over the five corners, at most 55.4 ps of offset (ff_cold, normal, out = 0.65 V; stretch row `pump_charge_offset`), against -4.65 fC and 110 ps at tt before. The lock bench's static phase offset fell at tt, ss_hot and ff_cold (tt 39.2 / 6.6 ps against 67.2 / 53.5) and rose at ss_cold (61.5 / 53.6 against 1.4 / 8.4 ps), where the pump's charge is near nil, so another source sets the offset there; the worst over the corners is 61.5 ps against 67.2 before. The phase error in normal mode at ss_cold rose to 86.4 ps, under its row's 100. The lock times moved by -0.35 to +0.15 us, and the pump's mismatch fell to at most 1.57 %. Against the CI run of cb6e326 the strike bench's runs end 0.3 us after the recovery and its ten-cycle window instead of at 2.0 us (Run time, below), so the lock value of each run is read 0.8 us earlier; the normal recoveries lengthened by 0.7 to 2.7 ns. Against the CI run of 1869548 the ring's pull-ups became pfet_01v8 and the clamp was re-centred (design review DR30), the divider is the routed one everywhere, co-simulated off the tt lock runs (DR31), and the lock bench releases the divider on clk_div's fall. f_top now spans 532.9 to 659.5 MHz and V480 0.715 to 0.893 V; Kvco rose with it (685 to 1,164 MHz/V), so the hardened fn rose to 1.32 to 1.93 MHz and the recoveries fell, hardened by up to 23 ns and normal by up to 29 ns (ss_hot). The lock times moved by -0.25 to +0.55 us (normal mode at ff_cold, 1.405 against 0.855 us). The co-simulated phase error rows carry the input bridge's spread (README, Co-simulated divider). The supply spread at ss_cold, ss_cold_hv and ff_cold misses its 5 % after three recorded attempts, and model_analytic now misses at ff_cold (10.8 %) where it met at ss_hot (2.1 %); both stand in `signoff/pending` with their figures. The static phase offset, a stretch row, misses at ss_cold in both modes (pending row `dr19-fixed-charge`). The supply current at the corners other than tt is from the same hardened lock runs; the row holds at tt. The normal recovery, the normal peak and the model's recovery at corners other than tt are printed by the strike bench and judged by no row.
 
 The vco bench and the block simulations of the model and strike benches feed the V-to-I from the charge pump's own vco_bias leg, with the pump idle and the macro's wire loads. Their V480 then agrees with the macro's: the strike bench prints the gap at every corner (row `v480_agreement`, at most 3 mV), and reads 0.03 to 0.21 mV over the corners in the CI run. Fed from an ideal 10 uA, the VCO read V480 2.3 mV high at tt, because the leg's copy of the reference holds the V-to-I's diode 0.9 mV higher (scratch decks at tt with vc held at 0.80 V, on the circuit of 811d2f2 before the ring's wiring; the decks are not kept in the project; design review DR20).
 
@@ -181,6 +186,8 @@ The phase error before a toggle is the largest over its last ten reference cycle
 `make crossings` runs each block's shortest bench once at the three crossings the corner ranges allow (fast and hot at low supply, and passives against transistors). Every figure was met; the figures are in `doc/crossings.rst`.
 
 ## Run time
+
+The CI run of 611717b took 60 minutes from build to verdict on 8 cores and 403 CPU minutes, over the plan's 50 minutes on the same slow machine, with the tripled divider and the new upset bench; the CI run of 2826eb6, the same simulations an hour earlier, took 53 minutes and 357 CPU minutes. By `tools/run_time.py` on the folders of the CI run of 2826eb6, which ran the same circuit and benches, the ngspice processes took at least 323 core-minutes: the lock bench 86 (149 with the single divider's transistors in its tt runs), the strike bench 77, the upset bench 75, the vco bench 42, the mode-change bench 9, the model bench 6, the faults 9. The upset bench starts about 30 minutes in, as its rows come last, and ends with the faults.
 
 The CI run of 729b01f took 54 minutes from build to verdict on 8 cores and 359 CPU minutes, over the plan's 50 minutes, on a machine that ran slower than for the CI run of d474908: its hardened lock run at ss_cold took the same 88,407 time points (88,414 then) for 553 s of CPU against 392 s, and a one-minute probe deck run beside it (the first 300 ns of a strike run of cb6e326 at ss_cold) took the same 69,868 Newton iterations in 165 s where it had taken 62 s that morning. Its ngspice processes took at least 341 core-minutes: the lock bench 149, the strike bench 97, the vco bench 40, the mode-change bench 13, the model bench 8, the pump's charge bench, new, 7 (10 runs), the pump's 300 samples 7. The CI run of d474908 took 39 minutes from build to verdict on 8 cores and 261 CPU minutes, against 57 minutes and 351 CPU minutes for the CI run of cb6e326 and 90 minutes and 648 CPU minutes for that of 1869548, within the plan's 50 minutes and its budget of about 370 CPU minutes. By `tools/run_time.py` on the run's folders its ngspice processes took at least 247 core-minutes: the lock bench 107, the strike bench 76 (141 before its runs ended early), the vco bench 28, the mode-change bench 9, the model bench 6, the charge pump's 300 samples 6, the faults 8. The sign-off's 38 minutes of wall time held 306 core-minutes, of which 60 (19 %) were idle or outside ngspice; the last runs were the faults, which start once every row is judged. The lock runs simulated the same time points as in the CI run of cb6e326 for 13 % less CPU, as the machine carried less load. The co-simulated lock runs cost 0.21 to 0.24 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv but 0.48 at ff_cold, near the transistor runs at tt (0.56 to 0.57), and the strike bench 0.23 to 0.26 against 0.38 at ff_cold. A probe of the first 300 ns of the hardened strike run found ff_cold taking 5.0 Newton iterations a time point against 3.6 at ss_cold, at the same cost an iteration, and only 1.2 times ss_cold's iterations with vc held; which node needs them was not traced (the run-time record).
 
