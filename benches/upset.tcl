@@ -16,13 +16,6 @@ if {![file exists [file join $dir kulm_div_upset_cosim.vvp]]} {
 }
 set includes [list [file join $root build div kulm_div_clock_load.spice] [file join $root benches kulm_div_upset_cosim.spice]]
 
-# Both modes from the snapshot, locked as in the strike bench: copy_a's count[3] flipped at
-# 215 ns, mid-count, since a flip in the last half-rate cycle before a reload is overwritten by
-# it, then the prescaler's toggle flop at 0.4 us. The flip requests are smooth sources: at
-# ss_hot a pwl corner at 200 ns aborted the transient there ("Timestep too small"), as stops
-# on time did in the lock bench (design failures). The run pauses at 1 us and then where
-# measure.py upset_next says, 0.25 us past the recovery or at 1.85 us, which holds the longest
-# recovery a row allows (1.2 us) and that margin.
 # The reference as a smooth source, rising at 55 ns + k x 50 ns with the pulse's 80 ps from 10
 # to 90 %: at ss_hot in normal mode the pulse's corner at 979.95 ns aborted the run after the
 # prescaler flip ("Timestep too small"), as the flip request's pwl corner did at 200 ns.
@@ -31,6 +24,13 @@ proc ref_edge {at direction} {
     return [expr {$direction eq "rise" ? "(0.5+0.5*tanh($phase))" : "(0.5-0.5*tanh($phase))"}]
 }
 
+# Both modes from the snapshot, locked as in the strike bench: copy_a's count[3] flipped at
+# 215 ns, mid-count, since a flip in the last half-rate cycle before a reload is overwritten by
+# it, then the prescaler's toggle flop at 0.4 us. The flip requests are smooth sources: at
+# ss_hot a pwl corner at 200 ns aborted the transient there ("Timestep too small"), as stops
+# on time did in the lock bench (design failures). The run pauses at 1 us and then where
+# measure.py upset_next says, 0.25 us past the recovery or at 1.85 us, which holds the longest
+# recovery a row allows (1.2 us) and that margin.
 set measure [file join $root tools measure.py]
 foreach mode {hard normal} hard {1 0} {
     write_deck upset_$mode "upset bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]

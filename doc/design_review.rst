@@ -186,7 +186,7 @@ The plan was read against the specification before any circuit existed, by revie
      - Voters in the counting loop of a hardened divider do not fit the half-rate period at ss_n40C_1v60.
      - the hardened divider
      - Each of three copies of the half-rate state (reset synchroniser, count, terminal count, load flag, output flop) counts from its own state; each load flag is registered from the majority of the three terminal counts, and div_out is the majority of the three output flops, so no voter sits in the counting loop. The modulus is one flop fed by the majority of the load flags, clocked ahead of the half-rate root buffer; the prescaler and the full-rate synchroniser stay single. The flow closes at 1.36 ns with 0.036 ns of setup slack at ss_n40C_1v60 (README, Divider).
-     - Rows ``divider_setup_slack``, ``divider_hold_slack`` and ``divider_pulse_width_slack`` on the tripled netlist at the flow's three corners; the upset test of the divider bench (``tests/divider/kulm_div_upset_tb.sv``, rows ``divider_upset_tripled``, ``divider_upset_single_periods`` and ``divider_upset_single_cycles``, the last pending); the planted fault ``div_voter_one_copy_twice``; the whole-PLL upset bench (``benches/upset.tcl``, rows ``upset_slip_*`` and ``upset_recovery_*`` at every corner), all in the CI run of 611717b; the same bench on the single divider and ``make divider-strike``, recorded once (README, Upsets in the locked loop). Two findings of the upset test stay open in ``kulm_clock:spec:divider_upset_single_cycles``: an upset of the full-rate synchroniser's second flop resets the prescaler's hold flop and costs two VCO cycles, and so does the toggle flop flipped in the cycle where the modulus holds it.
+     - Rows ``divider_setup_slack``, ``divider_hold_slack`` and ``divider_pulse_width_slack`` on the tripled netlist at the flow's three corners; the upset test of the divider bench (``tests/divider/kulm_div_upset_tb.sv``, rows ``divider_upset_tripled``, ``divider_upset_single_periods`` and ``divider_upset_single_cycles``, the last pending); the planted fault ``div_voter_one_copy_twice``; the whole-PLL upset bench (``benches/upset.tcl``, rows ``upset_slip_*`` and ``upset_recovery_*`` at every corner), all in the CI run of 611717b, and rows ``upset_count_phase_*``, added after it on figures that it printed; the same bench on the single divider and ``make divider-strike``, recorded once (README, Upsets in the locked loop). Two findings of the upset test stay open in ``kulm_clock:spec:divider_upset_single_cycles``: an upset of the full-rate synchroniser's second flop resets the prescaler's hold flop and costs two VCO cycles, and so does the toggle flop flipped in the cycle where the modulus holds it.
    * - DR36
      - The co-simulation keeps 122 of the divider's transistors and costs 0.36 to 0.44 of a transistor run, not a quarter, so CI would not close after the rest of the core.
      - CI budget

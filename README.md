@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 611717b with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its gate netlist co-simulated in every whole-PLL run, its transistors in the vco bench and in the hardened lock runs' decks of the divider alone), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 60 minutes from build to verdict and 403 CPU minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 42 of its 45 rows passed, the three failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold, divider_upset_single_cycles) are on the pending list, and its four planted faults were caught. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the divider's upsets, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
+Every figure below is from one `.ci/run` on a clean clone of commit 611717b with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its gate netlist co-simulated in every whole-PLL run, its transistors in the vco bench and in the hardened lock runs' decks of the divider alone), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 60 minutes from build to verdict and 403 CPU minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 42 of its 45 rows passed, the three failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold, divider_upset_single_cycles) are on the pending list, and its four planted faults were caught. The rows `upset_count_phase_hard` and `upset_count_phase_normal` came after that run; they judge figures that it printed (8.1 to 64.8 ps against 100) and were not run in CI. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the divider's upsets, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below is from one `.ci/run` on a clean clone of commit 611717b with
 | Buffer tracking (mV) | at most 20 | 0.70 | 1.21 | 1.33 | 0.55 | 1.01 |
 | Output period's move at a mode change, vc held (%), project row | at most 1 | 0.16 | 0.12 | 0.19 | 0.25 | 0.25 |
 | Slips after divider upsets, hardened / normal, project row | none | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| Phase error after a counter upset, hardened / normal (ps) |  | 30.4 / 53.4 | 31.8 / 23.2 | 64.8 / 30.0 | 8.1 / 9.1 | 27.8 / 34.0 |
+| Phase error after a counter upset, hardened / normal (ps), project row | at most 100 | 30.4 / 53.4 | 31.8 / 23.2 | 64.8 / 30.0 | 8.1 / 9.1 | 27.8 / 34.0 |
 | Recovery from a prescaler upset, hardened / normal (us), project row | at most 1.2 | 0.355 / 0.805 | 0.355 / 0.905 | 0.355 / 0.805 | 0.355 / 0.805 | 0.305 / 0.705 |
 
 Against the CI run of 729b01f the divider's half-rate state is tripled (design review DR35; Divider, below), every whole-PLL run co-simulates the divider's gate netlist, the lock bench at tt included, and the hardened lock runs add the routed divider's own current from decks of the divider alone (Co-simulated divider, below). The supply current now includes the divider's logic at every corner: 0.922 to 1.084 mA, 1.035 mA at tt against 0.912 mA with the single divider's transistors; before, the corners other than tt printed the co-simulated runs' current without the divider's logic (0.750 to 0.855 mA). At tt the hardened phase error reads 35.8 ps co-simulated against 12.5 ps on the transistors, the input bridge's spread (DR37). The co-simulation delays were re-set for the voter's delay (0.16 to 0.38 ns longer), and the co-simulated runs moved with them: lock times by one reference cycle at tt (hardened) and ss_cold (normal), the phase error by up to 13.2 ps (ss_hot), the static phase offset at ss_cold in normal mode from 61.5 to 66.5 ps, the recoveries by up to 4 ns. The new upset bench finds no slip at any corner and recoveries from a prescaler upset of 0.305 to 0.355 us hardened and 0.705 to 0.905 us normal, and the divider bench's upset test gives the tripled flops no wrong period.
@@ -75,7 +75,7 @@ The centroid rows read each matched group's unit positions from the layout with 
 
 The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadable 4-bit counter at half rate, so N = 2P + S with P = n[4:1] and S = n[0]. The prescaler's two flops and two nand2 gates are kit cells placed in the RTL. The half-rate state is tripled against single-event upsets: each of three copies holds its reset synchroniser, count, terminal count, load flag and output flop and counts from its own state, so no voter sits in the counting loop (design review DR35). Each copy's load flag is registered from the majority of the three terminal counts, so a copy put out of step by an upset is rewritten at the next reload, and `div_out` is the majority of the three output flops, buffered by a clkbuf_4. The modulus that the prescaler reads is one flop fed by the majority of the load flags. The prescaler, the modulus flop and the full-rate reset synchroniser stay single, since their 1.36 ns paths have no room for a voter.
 
-`make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, in a 55 um square core (1,229 um2 of cells, 41 % utilisation, against 541 um2 before the tripling). The half-rate clock's root buffer drives the 27 tripled flops, and the modulus flop takes its clock ahead of it on a branch of its own (`flow/kulm_div/cts_post.tcl`). `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On the tripled divider, after `make div`, `tclsh benches/divider_flow.tcl` gives:
+`make div-flow` (`tools/div_flow.sh`) runs the kit's stock OpenROAD flow on it, closed at 1.36 ns on the full-rate clock and 2.72 ns on the half-rate one, with a 5 % derate, repaired at ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, in a 55 um square core (1,229 um2 of cells, 41 % utilisation, against 541 um2 before the tripling). The half-rate clock's root buffer drives the 27 tripled flops, and the modulus flop takes its clock ahead of it on a branch of its own (`flow/kulm_div/cts_post.tcl`). `tools/div_routed.tcl` writes the routed netlist with each net's extracted capacitance to ground, and the vco bench runs it with Vc at vdd, so row `divider_at_vco_top` judges the routed divider at f_top at every corner. The vco bench's sweep and the block benches' VCO runs load the ring with the cells on the routed divider's clock net and their nets' capacitance only, which `tools/div_clock_load.py` takes from the routed netlist. Every whole-PLL bench runs the routed netlist, as transistors or co-simulated (below). The flow bench (`benches/divider_flow.tcl`) times the routed design one corner at a time with the flow's parasitics. The flow takes the clock's transition at the port as 0.066 ns, clk_div's slower edge (its rise) at the full-rate flops at ss_cold in the vco bench on 9b9ab00. On ce99217, after `make div`, `tclsh benches/divider_flow.tcl` gives (the same in the CI run of 611717b):
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Minimum pulse width slack (ns) |
 |---|---|---|---|
@@ -85,7 +85,7 @@ The divider (`rtl/kulm_div.sv`) is a 2/3 prescaler at the VCO rate and a loadabl
 
 The detailed route has no violation. The full-rate clock has no tree and the ports no buffers, so the routed netlist holds 100 cells against the synthesised 90 (design failures). The pulse width check takes the clock as 50 % high. At ss_n40C_1v60 the low pulse at the full-rate flops needs 0.63 ns at the measured transition, against 0.68 ns at 1.36 ns. With the earlier 0.15 ns it needed 0.754 ns and failed by 0.074 ns.
 
-The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On the tripled divider (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`, the five corners run together):
+The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flops' clock pins (the kit's slew thresholds) and its shortest low phase, near 480 MHz with the clock net's cells as the load and at f_top with the whole routed divider. It also prints the routed divider's delay at f_top from the rising clk_div edge that launches a div_out edge to that edge, both at mid-supply, for each edge of div_out. The co-simulated divider's delay is set from the rising edge's (below). On the RTL of ce99217 (`signoff sim signoff/kulm_clock.toml vco --corner CORNER`, the five corners run together, with the co-simulation delays of 7dedfec set from it):
 
 | Corner | clk_div rise, worst (ps) | clk_div fall, worst (ps) | Low phase at 480 MHz (%) | Low phase at f_top (%) | Delay to div_out rising (ns) | Delay to div_out falling (ns) |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The vco bench prints clk_div's worst 20-80 % rise and fall at the full-rate flop
 
 The output voter and the slower half-rate clock add 0.16 to 0.38 ns to the delay against the single divider (0.536 to 1.262 ns rising). The delay sits inside the loop and moves no row.
 
-`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On the tripled divider (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
+`tools/div_ceiling.tcl` finds the routed divider's shortest full-rate period in OpenSTA by bisection, once for setup and once for minimum pulse width, with the flow's netlist, extraction and 5 % derate and the clock at the port given a corner's worst measured edge and the shorter of its two low phases. The ceiling is the lower of the two frequencies. The flow has no tt or ss_cold_hv corner, so those rows use the kit's tt_025C_1v80 and ss_n40C_1v76 libraries (the kit has no ss library at 1.98 V, and the one at 1.76 V is slower). ff_cold uses ff_n40C_1v95 against its 1.98 V. On ce99217 (`tclsh tools/div_ceiling.tcl LIBRARY TRANSITION_NS LOW_PCT`):
 
 | Corner | Library | Transition (ns) | Low phase (%) | Setup limit (ns) | Pulse width limit (ns) | Ceiling (MHz) |
 |---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ The output voter and the slower half-rate clock add 0.16 to 0.38 ns to the delay
 
 Rows `vco_fmax_*` hold the lock bench's shortest single VCO period 5 % inside each ceiling. At ss_cold and ss_cold_hv the ceilings before the tripling (746 and 1040 MHz) were lower, and those rows keep them.
 
-The divider's testbenches run in Icarus with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). On the RTL, `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. On the routed gate netlist, `tests/divider/kulm_div_upset_tb.sv` flips each flop in turn for one clock: its output nets are forced to their complement just after an edge of its own clock and released just after the next, at four points of an output period, for N = 16, 24 and 31, after a fresh reset each time, and the six periods from the flip are counted. The bench writes the forces from the routed netlist's flops. On the tripled divider it gives:
+The divider's testbenches run in Icarus with the kit's Verilog models (`make divider-bench`, `benches/divider.tcl`). On the RTL, `tests/divider/kulm_div_tb.sv` counts every output period in VCO cycles for every N from 16 to 31, resets at every VCO edge of a count, changes N at random while running, at 480, 660 and 735 MHz. `tests/divider/kulm_div_lock_tb.sv` closes the loop model through the RTL divider and checks lock at N = 24, and `tests/divider/kulm_div_reset_tb.sv` fails on any unknown output or state after reset. On the routed gate netlist, `tests/divider/kulm_div_upset_tb.sv` flips each flop in turn for one clock: its output nets are forced to their complement just after an edge of its own clock and released just after the next, at four points of an output period, for N = 16, 24 and 31, after a fresh reset each time, and the six periods from the flip are counted. The bench writes the forces from the routed netlist's flops. In the CI run of 611717b it gives:
 
 | Flops | Flips | Wrong periods | Worst period |
 |---|---|---|---|
@@ -122,7 +122,7 @@ Rows `divider_upset_tripled` (no wrong period) and `divider_upset_single_periods
 
 ### Upsets in the locked loop
 
-The upset bench (`benches/upset.tcl`) starts both loop modes locked at N = 24 from the strike bench's snapshots (`benches/locked.tcl`, which both benches source) with the co-simulated divider compiled behind a wrapper (`benches/kulm_div_upset_cosim.sv`) that flips a flop's output nets for one clock of its own on a request from the deck. Copy a's count[3] is flipped at 215 ns, mid-count, and the prescaler's toggle flop at 0.4 us. The bench prints the slips (div_out edges against reference edges from 55 ns, and any phase error over half a reference period), the largest phase error between the two flips, the recovery from the prescaler's flip (until the phase error stays under 100 ps) and its peak. A run pauses at 1 us and goes on 0.25 us past the recovery, looked at every 0.1 us, or ends at 1.85 us. Rows `upset_slip_hard` and `upset_slip_normal` hold no slip and `upset_recovery_hard` and `upset_recovery_normal` a recovery within 1.2 us, at every corner.
+The upset bench (`benches/upset.tcl`) starts both loop modes locked at N = 24 from the strike bench's snapshots (`benches/locked.tcl`, which both benches source) with the co-simulated divider compiled behind a wrapper (`benches/kulm_div_upset_cosim.sv`) that flips a flop's output nets for one clock of its own on a request from the deck. Copy a's count[3] is flipped at 215 ns, mid-count, and the prescaler's toggle flop at 0.4 us. The bench prints the slips (div_out edges against reference edges from 55 ns, and any phase error over half a reference period), the largest phase error between the two flips, the recovery from the prescaler's flip (until the phase error stays under 100 ps) and its peak. A run pauses at 1 us and goes on 0.25 us past the recovery, looked at every 0.1 us, or ends at 1.85 us. Rows `upset_slip_hard` and `upset_slip_normal` hold no slip, `upset_count_phase_hard` and `upset_count_phase_normal` a phase error under 100 ps between the flips, and `upset_recovery_hard` and `upset_recovery_normal` a recovery within 1.2 us, at every corner.
 
 Before the tripling, the same bench on a copy of 26fe916 with the flip named for that netlist (`\count[3]`; `signoff sim signoff/kulm_clock.toml upset --corner tt`, recorded once) moved the phase by 25.8 ns hardened and 27.5 ns normal at the counter's flip, over half a reference period, so each mode counted one slip, and the loop settled 0.505 and 1.005 us after the prescaler's flip, which came during that recovery. On the tripled divider the counter's flip leaves the phase error at the loop's own spread.
 
