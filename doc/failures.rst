@@ -233,3 +233,8 @@ Upset bench: a masked flip and an abort at a source corner
 -----------------------------------------------------------
 
 The first upset runs flipped copy a's count[3] at 0.2 us, 5 ns before a reference edge, where the count sits in its last half-rate cycle before the reload: the reload overwrote the flipped bit, and the same run on the single divider moved the phase by 16 ps, no more than the hardened one (``signoff sim ... upset --corner tt`` on 538501e, and on a copy of 26fe916 with the bench added). The flip now comes at 215 ns, mid-count. In the same batch the hardened run at ss_hot aborted at 200 ns ("Timestep too small", at a step of 2.5e-23 s), exactly at the corner of the flip request's pwl source, as stops on time had aborted the lock bench there. The flip requests are now smooth sources with no breakpoint. In the next batch the normal-mode run at ss_hot aborted the same way at 979.95 ns, at a falling corner of the reference pulse, after the prescaler flip; the strike bench's runs pass the same corners. The upset bench's reference is now a smooth source with the pulse's 80 ps edges, and both modes ran at ss_hot (``signoff sim ... upset --corner ss_hot`` on the commit before 30aa902). The cause inside ngspice was not found.
+
+Planted patch left behind by the RTL
+------------------------------------
+
+The planted terminal-count bug was regenerated when the divider was first tripled, and the RTL then changed again (the load flag held inverted as ``counting``). In the CI run of 2826eb6 its patch no longer applied, and the faults check failed on it while every row was judged. The patch was regenerated against the present RTL and checked with ``patch --dry-run`` beside the other planted patches, and the divider bench on a patched copy counted 1,603 failed checks; the CI run of 611717b caught all four faults.

@@ -785,11 +785,13 @@ def main(argv):
         print(f"settling of {argv[3]}, MHz over each divider period (edge ns): {periods}")
         show("release_ns", figures["release_ns"])
         return 0
-    if len(argv) == 4 and argv[1] == "strike_next" and argv[3] in ("hard", "normal"):
-        folder, stem = Path(argv[2]), f"strike_{argv[3]}"
+    paused = {"strike_next": ("strike", strike_next_stop), "upset_next": ("upset", upset_next_stop)}
+    if len(argv) == 4 and argv[1] in paused and argv[3] in ("hard", "normal"):
+        bench, next_stop_of = paused[argv[1]]
+        folder, stem = Path(argv[2]), f"{bench}_{argv[3]}"
         try:
             waves = read_waveforms(folder / f"{stem}.dat", STRIKE_COLUMNS)
-            stop = strike_next_stop(waves, previous=read_end(folder / f"{stem}_next.end"))
+            stop = next_stop_of(waves, previous=read_end(folder / f"{stem}_next.end"))
         except WaveformError as error:
             # the deck's log then fails the bench, and the deck's loop ends
             write_stop(folder / f"{stem}_next.raw", 0.0)
@@ -797,21 +799,7 @@ def main(argv):
             return 1
         (folder / f"{stem}_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
         write_stop(folder / f"{stem}_next.raw", stop)
-        print(f"next stop at {stop * 1e6:.4f} us" if stop else "strike run ends")
-        return 0
-    if len(argv) == 4 and argv[1] == "upset_next" and argv[3] in ("hard", "normal"):
-        folder, stem = Path(argv[2]), f"upset_{argv[3]}"
-        try:
-            waves = read_waveforms(folder / f"{stem}.dat", STRIKE_COLUMNS)
-            stop = upset_next_stop(waves, previous=read_end(folder / f"{stem}_next.end"))
-        except WaveformError as error:
-            # the deck's log then fails the bench, and the deck's loop ends
-            write_stop(folder / f"{stem}_next.raw", 0.0)
-            print(f"Error: {error}")
-            return 1
-        (folder / f"{stem}_next.end").write_text(f"{float(waves['time'][-1]):.17e}\n")
-        write_stop(folder / f"{stem}_next.raw", stop)
-        print(f"next stop at {stop * 1e6:.4f} us" if stop else "upset run ends")
+        print(f"next stop at {stop * 1e6:.4f} us" if stop else f"{bench} run ends")
         return 0
     if len(argv) != 3 or argv[1] not in ("lock", "lock_next", "lock_reset", "strike", "upset", "vco", "clk_div",
                                          "clk_div_routed", "mode_change", "mode_change_pll"):
