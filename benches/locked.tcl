@@ -137,3 +137,36 @@ proc snapshots {} {
         puts "release_${mode}_ns = $start"
     }
 }
+
+# The .control lines of a run that pauses at 1 us and goes on to where measure.py's
+# BENCH_next says, up to the end time given: the run's waveforms are written at each pause,
+# with the lines of extra after them. The stops watch a ramp of the run's time, as in the lock
+# bench (design failures).
+proc paused_run {bench mode end {extra {}}} {
+    set stem ${bench}_$mode
+    set measure [file join $::root tools measure.py]
+    return "[step_options]shell rm -f ${stem}_next.raw ${stem}_next.end
+stop when v(run_us) > 1.0
+tran 5p $end 0 $::step(tmax)
+set ${bench}_plot = \$curplot
+set next_stop = 1
+while \$next_stop > 0
+  let vref = v(ref)
+  let vdiv = v(div_out)
+  let vctl = v(xpll.vc)
+  wrdata $stem.dat vref vdiv vctl
+${extra}  delete all
+  shell python3 $measure ${bench}_next . $mode
+  load ${stem}_next.raw
+  let stop_time = stop_at
+  let stop_us = stop_at * 1e6
+  set next_stop = \"\$&stop_time\"
+  set stop_us = \"\$&stop_us\"
+  setplot \$${bench}_plot
+  if \$next_stop > 0
+    stop when v(run_us) > \$stop_us
+    resume
+  end
+end
+"
+}

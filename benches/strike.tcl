@@ -29,7 +29,6 @@ snapshots
 # ten cycles of the lock value after it, and without a recovery at 2 us, which holds the
 # longest recovery a row allows (1.2 us, hardened) and those ten cycles. The stops watch a ramp
 # of the run's time, as in the lock bench (design failures).
-set measure [file join $root tools measure.py]
 foreach mode {hard normal} hard {1 0} {
     write_deck strike_$mode "strike bench" "[macro $hard [file join $dir snap_$mode.ic] [expr {$start_ns($mode) * 1e-9}]]
 vref ref_src 0 pulse(0 {vdd} 54.95n 100p 100p 24.9n 50n)
@@ -42,30 +41,7 @@ vrun run_us 0 pwl(0 0 2u 2)
 set wr_singlescale
 set wr_vecnames
 save v(run_us) v(ref) v(div_out) v(xpll.vc)[expr {$watch eq {} ? {} : " v($watch)"}]
-[step_options]shell rm -f strike_${mode}_next.raw strike_${mode}_next.end
-stop when v(run_us) > 1.0
-tran 5p 2.0u 0 $step(tmax)
-set strike_plot = \$curplot
-set next_stop = 1
-while \$next_stop > 0
-  let vref = v(ref)
-  let vdiv = v(div_out)
-  let vctl = v(xpll.vc)
-  wrdata strike_$mode.dat vref vdiv vctl
-[expr {$watch eq {} ? {} : "  let vwatch = v($watch)\n  wrdata strike_$mode.watch vwatch\n"}]  delete all
-  shell python3 $measure strike_next . $mode
-  load strike_${mode}_next.raw
-  let stop_time = stop_at
-  let stop_us = stop_at * 1e6
-  set next_stop = \"\$&stop_time\"
-  set stop_us = \"\$&stop_us\"
-  setplot \$strike_plot
-  if \$next_stop > 0
-    stop when v(run_us) > \$stop_us
-    resume
-  end
-end
-$usage
+[paused_run strike $mode 2.0u [expr {$watch eq {} ? {} : "  let vwatch = v($watch)\n  wrdata strike_$mode.watch vwatch\n"}]]$usage
 .endc" [divider_includes $cosim]
 }
 simulate {strike_hard strike_normal}

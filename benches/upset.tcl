@@ -44,30 +44,7 @@ vrun run_us 0 pwl(0 0 2u 2)
 set wr_singlescale
 set wr_vecnames
 save v(run_us) v(ref) v(div_out) v(xpll.vc)
-[step_options]shell rm -f upset_${mode}_next.raw upset_${mode}_next.end
-stop when v(run_us) > 1.0
-tran 5p 1.85u 0 $step(tmax)
-set upset_plot = \$curplot
-set next_stop = 1
-while \$next_stop > 0
-  let vref = v(ref)
-  let vdiv = v(div_out)
-  let vctl = v(xpll.vc)
-  wrdata upset_$mode.dat vref vdiv vctl
-  delete all
-  shell python3 $measure upset_next . $mode
-  load upset_${mode}_next.raw
-  let stop_time = stop_at
-  let stop_us = stop_at * 1e6
-  set next_stop = \"\$&stop_time\"
-  set stop_us = \"\$&stop_us\"
-  setplot \$upset_plot
-  if \$next_stop > 0
-    stop when v(run_us) > \$stop_us
-    resume
-  end
-end
-$usage
+[paused_run upset $mode 1.85u]$usage
 .endc" $includes
 }
 simulate {upset_hard upset_normal}

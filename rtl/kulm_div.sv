@@ -24,9 +24,10 @@ module kulm_div (
   // The half-rate state is tripled against single-event upsets: three copies of the reset
   // synchroniser, the count, the terminal count, the load flag and the output flop. Each copy
   // counts from its own state, so no voter sits in the counting loop, whose path leaves about
-  // 0.03 ns of the 2.72 ns half-rate period at ss_n40C_1v60, where a maj3 takes up to 0.95 ns. Each copy reloads on its own load flag, registered from the majority
-  // of the three terminal counts, so a copy that an upset has put out of step is outvoted and
-  // rewritten at the next reload.
+  // 0.03 ns of the 2.72 ns half-rate period at ss_n40C_1v60, where a maj3 takes up to 0.95 ns.
+  // Each copy reloads on its own load flag, registered from the majority of the three terminal
+  // counts, so a copy that an upset has put out of step is outvoted and rewritten at the next
+  // reload.
   logic [2:0] terminal;
   logic [2:0] load;
   logic [2:0] running;
@@ -67,8 +68,8 @@ module kulm_div (
 
   // The modulus for the next half-rate cycle, from the majority of the load flags, so that no
   // upset copy reaches it. It stays low until the copies run, as each copy's own flops do; an
-  // upset can only clear a copy's running flag, so any running copy will do, and an or is
-  // faster than a voter on a path with 0.15 ns to spare at ss_n40C_1v60. The modulus flop is
+  // upset can only clear a copy's running flag, so any running copy will do. A voter there
+  // missed setup by 0.149 ns at ss_n40C_1v60, and the or is faster. The modulus flop is
   // single: the prescaler reads it on a path with no room for a voter, and the flow gives it a
   // clock branch ahead of the half-rate root buffer. Its reset is rst_n itself, whose release
   // cannot meet a half_clk edge.
