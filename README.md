@@ -17,7 +17,7 @@ KULM-CLOCK is a charge-pump PLL hard macro for a processor's core clock on SKY13
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 611717b with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its gate netlist co-simulated in every whole-PLL run, its transistors in the vco bench and in the hardened lock runs' decks of the divider alone), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 60 minutes from build to verdict and 403 CPU minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 42 of its 45 rows passed, the three failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold, divider_upset_single_cycles) are on the pending list, and its four planted faults were caught. The rows `upset_count_phase_hard` and `upset_count_phase_normal` came after that run; they judge figures that it printed (8.1 to 64.8 ps against 100) and were not run in CI. The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the divider's upsets, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
+Every figure below is from one `.ci/run` on a clean clone of commit 611717b with an empty HOME, on 2026-12-25 (the CI run), with the four drawn blocks extracted, the ring on the specification's devices, the routed divider in every whole-PLL run (its gate netlist co-simulated in every whole-PLL run, its transistors in the vco bench and in the hardened lock runs' decks of the divider alone), and the other blocks as schematics; `tools/results.py` took the table from the run's folders. The run took 60 minutes from build to verdict and 403 CPU minutes and exited 0. The PLL's configuration ended SIGNOFF OPEN: 42 of its 45 rows passed, the three failures (model_analytic at ff_cold, vco_supply at ss_cold, ss_cold_hv and ff_cold, divider_upset_single_cycles) are on the pending list, and its four planted faults were caught. The rows `upset_count_phase_hard` and `upset_count_phase_normal` came after that run; they judge figures that it printed (8.1 to 64.8 ps against 100) and were not run in CI; `signoff sim signoff/kulm_clock.toml upset --corner tt` on 9baea42 met both (30.4 and 53.4 ps). The four drawn blocks' configurations ended SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the loop parameters of both modes at every corner, the mode change, the divider's upsets, the model's sweeps and the areas; its corner tables were refilled from this run by `make datasheet`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_cold_hv | ff_cold |
 |---|---|---|---|---|---|---|
