@@ -25,7 +25,7 @@ Pins
      - reference clock, 20 MHz, full swing
    * - n4 to n0
      - in
-     - divide ratio N, 16 to 31, held while the loop runs
+     - divide ratio N, 16 to 31 on the pins; the loop is specified at N = 24 and locks only where N x 20 MHz lies inside the VCO's range at the corner (VCO table), which at ss_cold excludes N above 26; held while the loop runs
    * - hard
      - in
      - 1 selects the hardened loop; may change while locked
@@ -47,7 +47,7 @@ Operation
 
 In lock the detector compares the rising edges of ``ref`` and ``div_out`` and gives an up and a down pulse of 0.26 to 0.46 ns every reference cycle (the reset pulse over the corners), so the pump has no dead zone. The divider divides by N = 2P + S, with P = n[4:1] from 8 to 15 and S = n[0]: a 2/3 prescaler runs at the VCO rate and a loadable 4-bit counter at half rate sets its modulus once an output cycle.
 
-While ``rst_n`` is low, ``div_out`` is still and the detector pumps vc up to the V-to-I's clamp, so every start from reset begins at the VCO's top frequency f_top, which is held within 530 to 660 MHz, under the divider's limit. After the release the loop pulls the VCO down to N times the reference. A strike on an NMOS drain at vc pulls vc down, away from the clamp.
+While ``rst_n`` is low, ``div_out`` is still and the detector pumps vc up to the V-to-I's clamp, so a reset with the bias settled starts at the VCO's top frequency f_top, which is held within 530 to 660 MHz, under the divider's limit. After the release the loop pulls the VCO down to N times the reference. After a power-up the ring stays starved, and clk_out slow, until the clamp's gates have charged through their 1 MOhm filter, which takes microseconds to tens of microseconds and longest at ss, -40 C, so a power-up does not reach lock within the lock-from-reset times. The lock-from-reset runs start from a DC operating point. A strike on an NMOS drain at vc pulls vc down, away from the clamp.
 
 The V-to-I's offset, clamp and sink mirror a reference diode of its own, fed by vco_bias, a cascoded 10 uA copy of ibias that the charge pump hands over. No bias node moves when ``hard`` changes: the idle slices' sources stay on pbias and ibias, and only their steering changes.
 
@@ -202,7 +202,7 @@ Each lock run starts from vc = 0.8 V and ends 0.8 us after its lock edge, or at 
 Strike response
 ---------------
 
-The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc last leaves a 3 mV band around the lock value, the mean of the run's last ten reference cycles. A transistor run ends 0.3 us after its recovery and that window, at 1.09 to 1.23 us in the CI run; the model runs go on to 2.0 us. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
+The strike is 0.2 pC in a double exponential (50 ps and 200 ps) into vc at 0.2 us, 5 ns before a reference edge, with the polarity of a hit on an NMOS drain. Recovery is the time from the strike until the cycle-averaged vc (one average over a reference period centred on each reference edge, with the band crossing interpolated between them) last leaves a 3 mV band around the lock value, the mean of the run's last ten reference cycles. A transistor run ends 0.3 us after its recovery and that window, at 1.09 to 1.23 us in the CI run; the model runs go on to 2.0 us. The transistor runs start from a snapshot of the locked macro; the model runs take their block parameters from the same bench's block simulations.
 
 .. table strike_response, filled by tools/datasheet.py
 .. list-table::
@@ -294,8 +294,9 @@ Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves
 Mode change
 -----------
 
-``hard`` may change while the loop is locked. Its two benches read the output's periods one by one. With vc held at 0.78 V and the pump's inputs still, the mode is raised at 150 ns and lowered at 400 ns; the row holds the largest move of any one period's frequency from the mean of the 100 ns before the toggle under 1 % at every corner (row ``mode_step``, the mode_change bench in the CI run).
+``hard`` may change while the loop is locked. Its two benches read the output's periods one by one. With vc held at 0.78 V and the pump's inputs still, the mode is raised at 150 ns and lowered at 400 ns; the row holds the largest move of any one period's frequency from the mean of the 100 ns before the toggle under 1 % at every corner (row ``mode_step``, the mode_change bench in the CI run). The frequency before each toggle is the mean of those 100 ns; 0.78 V is not V480 at any corner (VCO table), so these frequencies are not 480 MHz; the row reads only the move.
 
+.. table mode_change, filled by tools/datasheet.py
 .. list-table::
    :header-rows: 1
 
@@ -305,18 +306,18 @@ Mode change
      - ss_cold
      - ss_cold_hv
      - ff_cold
-   * - Output frequency, vc = 0.78 V (MHz)
-     - 464.4
-     - 444.7
-     - 412.7
-     - 408.5
-     - 443.7
+   * - Output frequency, normal / hardened, vc = 0.78 V (MHz)
+     - 541.7 / 541.7
+     - 524.6 / 524.6
+     - 397.1 / 397.1
+     - 442.5 / 442.5
+     - 543.0 / 543.0
    * - Largest move, mode raised / lowered (%), at most 1
-     - 0.11 / 0.13
-     - 0.08 / 0.08
-     - 0.12 / 0.15
-     - 0.13 / 0.18
-     - 0.13 / 0.17
+     - 0.14 / 0.16
+     - 0.11 / 0.12
+     - 0.16 / 0.19
+     - 0.20 / 0.25
+     - 0.21 / 0.25
 
 In a 1.2 us version of the same bench at tt, run on the circuit of 811d2f2 before the VCO was re-centred and not committed, single periods with the mode still spread over 0.075 % (467.29 to 467.64 MHz), so much of each move is the reading's own spread. Before the idle slices were kept biased, the move was 79.8 % at tt.
 
@@ -457,7 +458,7 @@ The pump's net charge per locked cycle, with the detector driving it from refere
 Supply current
 --------------
 
-The supply current is the mean over the last ten reference cycles of each hardened lock run, in which the divider's logic is co-simulated, plus the current of the routed divider's transistors alone, clocked at 480 MHz and counting N = 24, less that of its co-simulated stand-in (README, Co-simulated divider), in mA: tt 1.035 (0.830 co-simulated, 0.223 the divider alone, 0.019 its stand-in), ss_hot 0.998, ss_cold 0.922, ss_cold_hv 1.060, ff_cold 1.084. The normal-mode runs draw within about 0.012 mA of the hardened ones (0.819 against 0.830 mA co-simulated at tt), because the idle slices stay biased in normal mode. The row holds the hardened current at tt under 2 mA. It includes the divider and the clock-tree root in the bench. The tripled divider draws 0.223 mA alone at tt against the single divider's 0.100 mA.
+The supply current is the mean over the last ten reference cycles of each hardened lock run, in which the divider's logic is co-simulated, plus the current of the routed divider's transistors alone, clocked at 480 MHz and counting N = 24, less that of its co-simulated stand-in (README, Co-simulated divider), in mA: tt 1.035 (0.830 co-simulated, 0.223 the divider alone, 0.019 its stand-in), ss_hot 0.998, ss_cold 0.922, ss_cold_hv 1.060, ff_cold 1.084. The normal-mode runs draw within about 0.012 mA of the hardened ones (0.819 against 0.830 mA co-simulated at tt), because the idle slices stay biased in normal mode. The row holds the hardened current at tt under 2 mA. The divider's share is from the kit's cell netlists, which carry no junction areas or wiring inside the cells, so it reads low against extracted cells. The clock-tree root and the 10 uA bias are on the bench's own supply and are not included. The tripled divider draws 0.223 mA alone at tt against the single divider's 0.100 mA.
 
 Area
 ----

@@ -118,6 +118,12 @@ TABLES = {
         Row("Routed divider's ratio at f_top, 23.9 to 24.1",
             (runs.vco("div_ratio_top", "divider_at_vco_top"),), 3),
     )),
+    "mode_change": Table("Figure", (
+        Row("Output frequency, normal / hardened, vc = 0.78 V (MHz)",
+            (Figure("mode_change", "f_normal_mhz"), Figure("mode_change", "f_hardened_mhz")), 1),
+        Row("Largest move, mode raised / lowered (%), at most 1",
+            (Figure("mode_change", "mode_step_rise_pct"), Figure("mode_change", "mode_step_fall_pct")), 2),
+    )),
     "charge_pump": Table("Figure", (
         Row("CP mismatch, normal / hardened (%), at most 3", (runs.cp(0), runs.cp(1)), 2),
         Row("Buffer phase margin, vc 0.5 / 0.8 / 1.1 V (deg), at least 60",

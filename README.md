@@ -149,7 +149,7 @@ A deck that co-simulates reads a copy of the cells' netlist in which the routed 
 | vco | routed, transistors, at f_top | divider_at_vco_top, and the co-simulated divider beside it for div_cosim_delay |
 | lock from reset, mode change | co-simulated | none |
 
-The co-simulated divider draws only its clock pins' and output buffer's current, so each hardened lock run also simulates the divider alone, clocked at 480 MHz with 66 ps edges and counting N = 24: once as the routed transistors and once as the co-simulated stand-in, each averaged over two output periods. The supply current is the lock run's plus the difference (`idd_ma`; the lock run's own is `idd_cosim_ma`). At tt, before the CI run: 0.830 mA co-simulated, 0.223 mA the routed divider alone, 0.019 mA the stand-in, 1.035 mA in all, against 0.918 mA for the single divider as transistors in the CI run of 729b01f (`signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=0,1` on 43f1ba7). The normal-mode runs print no supply current.
+The co-simulated divider draws only its clock pins' and output buffer's current, so each hardened lock run also simulates the divider alone, clocked at 480 MHz with 66 ps edges and counting N = 24: once as the routed transistors and once as the co-simulated stand-in, each averaged over two output periods. The supply current is the lock run's plus the difference (`idd_ma`; the lock run's own is `idd_cosim_ma`). At tt, before the CI run: 0.830 mA co-simulated, 0.223 mA the routed divider alone, 0.019 mA the stand-in, 1.035 mA in all, against 0.918 mA for the single divider as transistors in the CI run of 729b01f (`signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=0,1` on 43f1ba7). The divider's share is from the kit's cell netlists, which carry no junction areas or wiring inside the cells, so it reads low against extracted cells. The clock-tree root and the 10 uA bias are on the bench's own supply and are not included. The normal-mode runs print no supply current.
 
 `make transistor-divider BENCH=strike CORNER=ss_cold` reruns a whole-PLL bench with the routed divider's transistors (`KULM_DIVIDER=transistors`). Icarus starts every flop at X and no snapshot can restore it. The prescaler's toggle flop has no reset and takes its value on a clk_div edge under reset, so every whole-PLL deck releases rst_n only after the ring's first edges: the lock bench at clk_div's first fall after 10 ns, midway between the rising edges that sample it, and the mode-change runs at 10 ns (design failures). After the release the first div_out edge comes on the ninth clk_div edge. The strike bench therefore holds rst_n low and the reference still until 55 ns, and releases rst_n midway between the clk_div edges that precede, by nine, the one which launches the held run's div_out edge at 55 ns; its held runs co-simulate too, and it prints the first div_out edge's distance from 55 ns. When ngspice rejects a step after Icarus has advanced, the shim applies a clock edge late and prints "time reversal"; every co-simulated bench prints how many (`div_reversals`) and the largest (`div_reversal_max_ps`). The two dividers were compared on one commit, the lock bench at ss_cold in both modes and the strike bench at tt and ss_cold (run-time record, equivalence): the lock times and peaks agree, the recoveries within 1.4 ns and the first div_out edges within 15 ps, and no run printed a time reversal, but each locked cycle's phase error differs by up to 20.5 ps, and the last-ten-cycle phase error reads 8 to 17 ps higher co-simulated. The input bridge posts clk_div's crossing at an analog time point, up to one 20 ps step late, and the co-simulated phase error rows carry that spread: at ss_cold they read 8 to 17 ps above the transistor runs (the other co-simulated corners were not compared). That miss stands in `signoff/pending`. The co-simulated runs took 0.40 to 0.45 of the transistor runs' CPU.
 
@@ -166,7 +166,7 @@ The co-simulated divider draws only its clock pins' and output buffer's current,
 | normal | 1.493 V | 2.555 us | 26.0 ps | 480.00 MHz | commit cf1e162 |
 | hardened | 1.614 V | 1.205 us | 12.9 ps | 480.00 MHz | commit cf1e162 |
 
-Both runs are on the circuit of the CI run (2026-12-24). In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top. Against the runs before the pump's and V-to-I's changes (ae8e5a6 and 700e7a2), the normal-mode lock came 0.25 us sooner and the hardened one at the same 1.205 us.
+Both runs are on the circuit of the CI run (2026-12-24). In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top, so a reset with the bias settled starts at the VCO's top frequency f_top. After a power-up the ring stays starved, and clk_out slow, until the clamp's gates have charged through their 1 MOhm filter, which takes microseconds to tens of microseconds and longest at ss, -40 C, so a power-up does not reach lock within the lock-from-reset times. The lock-from-reset runs start from a DC operating point. Against the runs before the pump's and V-to-I's changes (ae8e5a6 and 700e7a2), the normal-mode lock came 0.25 us sooner and the hardened one at the same 1.205 us.
 
 ## Mode change
 
