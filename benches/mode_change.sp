@@ -3,7 +3,7 @@ KULM-CLOCK VCO frequency across a change of loop mode
 
 vdd vdd 0 {vdd}
 
-* control voltage held near V480 at tt
+* control voltage held at 0.78 V, inside the corners' spread of V480 but at none of them
 vvc vc_src 0 0.78
 rvc vc_src vc 1k
 cvc vc 0 2p

@@ -191,7 +191,7 @@ The plan was read against the specification before any circuit existed, by revie
      - The co-simulation keeps 122 of the divider's transistors and costs 0.36 to 0.44 of a transistor run, not a quarter, so CI would not close after the rest of the core.
      - CI budget
      - Measured first: 400 ns of the lock deck at tt, co-simulated as it runs, took 333 s of one core against 349 s with the transistor divider, because ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices; with ``set xtrtol=7`` it took 160 s, 0.46 (design failures). The clock pins' equivalent capacitance as the ring's load was not tried.
-     - The profile and budget line in the run-time record; the CI time that ``.ci/run`` prints: 39 minutes and 261 CPU minutes in the CI run of d474908, within the plan's 50 minutes and 370 CPU minutes, once the strike bench's runs end 0.3 us after the recovery and its window (57 minutes and 351 CPU minutes in the CI run of cb6e326, when they ran to 2.0 us). The CI runs of 729b01f and 5d284ea took 54 and 52 minutes on a machine that ran the same decks about 40 % slower (pending row ``ci-time``). With the tripled divider every lock run co-simulates it, which saved about as much as the new upset bench costs: the CI run of 611717b took 60 minutes and 403 CPU minutes on the same machine.
+     - The profile and budget line in the run-time record; the CI time that ``.ci/run`` prints: 39 minutes and 261 CPU minutes in the CI run of d474908, within the plan's 50 minutes and 370 CPU minutes, once the strike bench's runs end 0.3 us after the recovery and its window (57 minutes and 351 CPU minutes in the CI run of cb6e326, when they ran to 2.0 us). The CI runs of 729b01f and 5d284ea took 54 and 52 minutes on a machine that ran the same decks about 40 % slower (pending row ``ci-time``). With the tripled divider every lock run co-simulates it, which saved about as much as the new upset bench costs: the CI run of 611717b took 60 minutes and 403 CPU minutes on the same machine, and that of 8b95a8d, the same circuit, 81 minutes and 580 CPU minutes on a day the machine ran slower.
    * - DR37
      - When ngspice rejects a step after Icarus has advanced, the shim takes the clock edge late by 5 to 15 ps.
      - equivalence cycles off, phase error rows
