@@ -35,8 +35,9 @@ xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd
 * clamp itop, 5.55 x the reference
 * a copy of the bias current, so f_top follows no resistor
 * the clamp's gates sit behind a low-pass, 1 MOhm into the 1.8 pF and the twelve gates' own
-* 400 um2, of several microseconds, so the clamp copies the mean of vco_bias. four slices pumping in acquisition lift vco_bias by some 13 mV for about 100 ns, which
-* raised an unfiltered clamp by a quarter and ran the ring 13% over f_top.
+* 400 um2, of several microseconds, so the clamp copies the mean of vco_bias. four slices
+* pumping in acquisition lift vco_bias by some 13 mV for about 100 ns, which raised an
+* unfiltered clamp by a quarter and ran the ring 13% over f_top.
 xrcl vco_bias bias_clamp vss sky130_fd_pr__res_high_po w=1 l=3400  $ about 1 MOhm
 xccl bias_clamp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF
 xtp0 pcl bias_clamp vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 5.55 units: with the standard pull-ups f_top moves about 0.7 % a percent of clamp current, and 5.55 puts ss_cold and ff_cold, the ends, just inside the window

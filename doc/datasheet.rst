@@ -294,7 +294,7 @@ Recovery rises with the charge from 0 at 0.05 pC (the cycle average never leaves
 Mode change
 -----------
 
-``hard`` may change while the loop is locked. Its two benches read the output's periods one by one. With vc held at 0.78 V and the pump's inputs still, the mode is raised at 150 ns and lowered at 400 ns; the row holds the largest move of any one period's frequency from the mean of the 100 ns before the toggle under 1 % at every corner (row ``mode_step``). The table is from the mode_change bench in the CI run of 8b95a8d, the same circuit as the CI run, whose other corner tables read the same to the printed digits. The frequency before each toggle is the mean of those 100 ns; 0.78 V is not V480 at any corner (VCO table), so these frequencies are not 480 MHz; the row reads only the move.
+``hard`` may change while the loop is locked. Its two benches read the output's periods one by one. With vc held at 0.78 V and the pump's inputs still, the mode is raised at 150 ns and lowered at 400 ns; the row holds the largest move of any one period's frequency from the mean of the 100 ns before the toggle under 1 % at every corner (row ``mode_step``). The table is from the mode_change bench in the CI run of 8b95a8d, on the circuit of the CI run; that run's folders give the other corner tables the same to the printed digits. The frequency before each toggle is the mean of those 100 ns; 0.78 V is not V480 at any corner (VCO table), so these frequencies are not 480 MHz; the row reads only the move.
 
 .. table mode_change, filled by tools/datasheet.py
 .. list-table::

@@ -166,7 +166,7 @@ The co-simulated divider draws only its clock pins' and output buffer's current,
 | normal | 1.493 V | 2.555 us | 26.0 ps | 480.00 MHz | commit cf1e162 |
 | hardened | 1.614 V | 1.205 us | 12.9 ps | 480.00 MHz | commit cf1e162 |
 
-Both runs are on the circuit of the CI run (2026-12-24). In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top, so a reset with the bias settled starts at the VCO's top frequency f_top. After a power-up the ring stays starved, and clk_out slow, until the clamp's gates have charged through their 1 MOhm filter, which takes microseconds to tens of microseconds and longest at ss, -40 C, so a power-up does not reach lock within the lock-from-reset times. The lock-from-reset runs start from a DC operating point. Against the runs before the pump's and V-to-I's changes (ae8e5a6 and 700e7a2), the normal-mode lock came 0.25 us sooner and the hardened one at the same 1.205 us.
+Both runs are on the circuit of the CI run (2026-12-24). In hardened mode the four slices pump vc to the rail before the release; in normal mode it is still rising at 1.49 V. Both lock from f_top: a reset with the bias settled starts at the VCO's top frequency f_top. After a power-up the ring stays starved, and clk_out slow, until the clamp's gates have charged through their 1 MOhm filter, which takes microseconds to tens of microseconds and longest at ss, -40 C, so a power-up does not reach lock within the lock-from-reset times. The lock-from-reset runs start from a DC operating point. Against the runs before the pump's and V-to-I's changes (ae8e5a6 and 700e7a2), the normal-mode lock came 0.25 us sooner and the hardened one at the same 1.205 us.
 
 ## Mode change
 
