@@ -35,7 +35,8 @@ xof1 xa vco_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd
 * clamp itop, 5.55 x the reference
 * a copy of the bias current, so f_top follows no resistor
 * the clamp's gates sit behind a low-pass, 1 MOhm into the 1.8 pF and the twelve gates' own
-* 400 um2, of several microseconds, so the clamp copies the mean of vco_bias. four slices
+* 400 um2: 4.7 us at tt, 3.7 at ff_cold, 5.6 at ss_cold (ac of this cell alone, vco_bias fed
+* 10 uA, vc 0.8 V, on 2c6242c), so the clamp copies the mean of vco_bias. four slices
 * pumping in acquisition lift vco_bias by some 13 mV for about 100 ns, which raised an
 * unfiltered clamp by a quarter and ran the ring 13% over f_top.
 xrcl vco_bias bias_clamp vss sky130_fd_pr__res_high_po w=1 l=3400  $ about 1 MOhm

@@ -200,5 +200,5 @@ The plan was read against the specification before any circuit existed, by revie
    * - DR38
      - In a hardened lock at tt, N = 28, from 0.8 V, the ring ran up to 700 MHz for about ten periods against an f_top of 619.7 MHz: vco_bias rose by 13 mV with the pump's pumping in acquisition, and the clamp copied it.
      - divider miscount in acquisition
-     - The clamp mirror's gates sit behind a 1 MOhm (res_high_po, 3,400 squares) and 1.8 pF (cap_mim_m3_1) low-pass from vco_bias, so the clamp copies its mean over several microseconds (the 1.8 pF and the clamp's own gates behind 1 MOhm) and no node that the pump moves in acquisition; the clamp is not lowered for it. The held-out case rerun on the present ring (a copy of the lock bench with N = 28, ``KULM_DIVIDER=cosim signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1`` on be81d95, not kept in the project) locked at 0.605 us to 560.00 MHz with a shortest single period of 657.7 MHz, against the vco bench's f_top of 658.5 MHz at tt; its bias nodes were not saved.
+     - The clamp mirror's gates sit behind a 1 MOhm (res_high_po, 3,400 squares) and 1.8 pF (cap_mim_m3_1) low-pass from vco_bias, so the clamp copies its mean over several microseconds (the 1.8 pF and the clamp's own gates behind 1 MOhm: a pole of 4.7 us at tt and 5.6 us at ss_cold in an ac run of the V-to-I alone on 2c6242c, vco_bias fed 10 uA, vc 0.8 V, a deck not kept in the project) and no node that the pump moves in acquisition; the clamp is not lowered for it. The held-out case rerun on the present ring (a copy of the lock bench with N = 28, ``KULM_DIVIDER=cosim signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1`` on be81d95, not kept in the project) locked at 0.605 us to 560.00 MHz with a shortest single period of 657.7 MHz, against the vco bench's f_top of 658.5 MHz at tt; its bias nodes were not saved.
      - Rows ``vco_fmax_tt``, ``vco_fmax_ss_hot``, ``vco_fmax_ss_cold``, ``vco_fmax_ss_cold_hv`` and ``vco_fmax_ff_cold`` (the lock bench's shortest single period in both modes, 5 % inside the divider's ceiling at the corner); the held-out N = 28 run above.

@@ -176,7 +176,7 @@ Clamp lifted by the pump in acquisition
 
 In a hardened lock run at tt from vc = 0.8 V (N = 28, on b71de9c, recorded in the design review), the ring ran at 686 to 700 MHz for about ten periods from 60 to 77 ns, 13 % over the 619.7 MHz that the vco bench read with vc held at vdd. vco_bias, the V-to-I's reference from the pump's leg, rose from 0.677 to 0.690 V over the first 60 ns of four-slice pumping and decayed over the next 100 ns. The clamp was a copy of vco_bias, so its current rose by about a quarter. No row saw it, because the run still locked.
 
-The clamp mirror's gates now sit behind a low-pass from vco_bias, a res_high_po of 3,400 squares (about 1 MOhm) and a cap_mim_m3_1 of 30 by 30 um (about 1.8 pF), so the clamp copies the mean of vco_bias over several microseconds, as the clamp's own gates, about 400 um2, add to the 1.8 pF. The offset still copies vco_bias directly, because the loop corrects whatever it does below the clamp. The filter moves no DC level: with vc held, f_top and V480 read 727.4 MHz and 0.707 V at tt before and after it (``signoff sim ... vco --corner tt`` on 38fe497 and c2c3fb5). In the hardened lock run at tt on c2c3fb5 (``signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1``, N = 24, locked at 0.755 us) the shortest single period of clk_out was 1,379.9 ps (724.7 MHz) at 25.6 ns, under that f_top. The same run on 5a696da, without the filter, gave 1,380.3 ps (724.5 MHz) over its first 0.9 us, so this run at N = 24 does not reproduce the overshoot, and it shows only that the filter does no harm. The N = 28 case has not been rerun on the new circuit.
+The clamp mirror's gates now sit behind a low-pass from vco_bias, a res_high_po of 3,400 squares (about 1 MOhm) and a cap_mim_m3_1 of 30 by 30 um (about 1.8 pF), so the clamp copies the mean of vco_bias over several microseconds, as the clamp's own gates, about 400 um2, add to the 1.8 pF (a pole of 4.7 us at tt, 3.7 us at ff_cold and 5.6 us at ss_cold in an ac run of the V-to-I alone on 2c6242c, vco_bias fed 10 uA, vc 0.8 V, a deck not kept in the project). The offset still copies vco_bias directly, because the loop corrects whatever it does below the clamp. The filter moves no DC level: with vc held, f_top and V480 read 727.4 MHz and 0.707 V at tt before and after it (``signoff sim ... vco --corner tt`` on 38fe497 and c2c3fb5). In the hardened lock run at tt on c2c3fb5 (``signoff sim signoff/kulm_clock.toml lock --corner tt --at hard=1``, N = 24, locked at 0.755 us) the shortest single period of clk_out was 1,379.9 ps (724.7 MHz) at 25.6 ns, under that f_top. The same run on 5a696da, without the filter, gave 1,380.3 ps (724.5 MHz) over its first 0.9 us, so this run at N = 24 does not reproduce the overshoot, and it shows only that the filter does no harm. The N = 28 case has not been rerun on the new circuit.
 
 Co-simulated divider chosen inside the macro
 --------------------------------------------

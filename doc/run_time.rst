@@ -12,7 +12,7 @@ The CI run of 2826eb6 (the same, 2026-12-25), the first with the tripled divider
 
 The CI run of 611717b, the same circuit and benches with the planted patch mended, exited 0 after 60 minutes from build to verdict and 403 CPU minutes. Its ngspice processes took at least 364.6 core-minutes for the same simulations (lock 93.1, strike 87.6, upset 88.3, vco 46.1), 13 % more than an hour earlier on the same machine, and its sign-off's 58.9 minutes of wall time held 23 % idle or outside ngspice. Its figures are those of the CI run of 2826eb6 to the printed digits.
 
-The CI run of 8b95a8d (a clean clone with an empty HOME, 2026-12-26), the same circuit and benches with two more rows on figures that the upset bench already printed, exited 0 after 81 minutes from build to verdict and 580 CPU minutes. Its ngspice processes took at least 529.5 core-minutes (455 of 565 logs print a figure): lock 160.2, strike 146.9, upset 98.1, vco 72.3, mode change 13.0, model 11.4, the pump's charge bench 7.6, pump samples 7.3, buffer 4.7, the faults 8.2. The lock runs took 10.9 to 30.7 core-minutes each, the two at tt 14.1 and 12.4 against 7.9 and 6.6 in the CI run of 2826eb6, and the hardened run at ff_cold 21.8. The sign-off's 79.3 minutes of wall time held 634.4 core-minutes, of which 104.9 (17 %) were idle or outside ngspice; up to 13 ngspice processes ran at once on the 8 cores, as the strike and upset benches start their two modes together. The machine ran slower that day: the mode-change bench's five decks, run alone beforehand on the idle machine (``signoff sim signoff/kulm_clock.toml mode_change`` on 8b95a8d), took 11.8 core-minutes and 13.0 in the CI run, against 9.2 in the CI run of 2826eb6. The figures of the README's results table and of the datasheet's corner tables are those of the CI run of 611717b to the printed digits.
+The CI run of 8b95a8d (a clean clone with an empty HOME, 2026-12-26), the same circuit and benches with two more rows on figures that the upset bench already printed, exited 0 after 81 minutes from build to verdict and 580 CPU minutes. Its ngspice processes took at least 529.5 core-minutes (455 of 565 logs print a figure): lock 160.2, strike 146.9, upset 98.1, vco 72.3, mode change 13.0, model 11.4, the pump's charge bench 7.6, pump samples 7.3, buffer 4.7, the faults 8.2. The lock runs took 10.9 to 30.7 core-minutes each, the two at tt 14.1 and 12.4 against 7.9 and 6.6 in the CI run of 2826eb6, and the hardened run at ff_cold 21.8. The sign-off's 79.3 minutes of wall time held 634.4 core-minutes, of which 104.9 (17 %) were idle or outside ngspice; up to 13 ngspice processes ran at once on the 8 cores, as the strike and upset benches start their two modes together. The machine ran slower that day: the mode-change bench's five decks, run alone beforehand on the idle machine (``signoff sim signoff/kulm_clock.toml mode_change`` on the tree committed as 8b95a8d, before its mode-change table was filled), took 11.8 core-minutes and 13.0 in the CI run, against 9.2 in the CI run of 2826eb6. The figures of the README's results table and of the datasheet's corner tables are those of the CI run of 611717b to the printed digits.
 
 The CI run of d474908 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 8 cores; beside it, one bench deck at nice 19 took 22 s of CPU before it was stopped) took 39 minutes from build to verdict and 261 CPU minutes, read by ``python3 tools/run_time.py build/signoff/kulm_clock build/signoff/kulm_cp build/signoff/kulm_cpbuf build/signoff/kulm_modesw build/signoff/kulm_rp --cores 8``. Its ngspice processes took at least 246.5 core-minutes (745 of 820 logs print a figure; the model bench's block decks print none): lock 106.8, strike 75.8, vco 27.8, mode change 8.8, pump samples 5.8, model 5.9, buffer 3.4, the faults 7.9, the drawn blocks' own benches 4.4. The sign-off's wall time, 38.3 minutes by the runs' file times, held 306.0 core-minutes, of which 59.5 (19 %) were idle or outside ngspice. The last run to end was the model bench of fault c1_units_half_size at ff_cold; the faults start once every row is judged, and took 3.7 minutes.
 

@@ -187,7 +187,7 @@ The phase error before a toggle is the largest over its last ten reference cycle
 
 ## Run time
 
-The CI run of 8b95a8d, the same circuit and benches, took 81 minutes from build to verdict on 8 cores and 580 CPU minutes. Its ngspice processes took at least 529.5 core-minutes: the lock bench 160.2 (the two runs at tt 14.1 and 12.4 core-minutes against 7.9 and 6.6 in the CI run of 2826eb6), the strike bench 146.9, the upset bench 98.1, the vco bench 72.3, the mode-change bench 13.0, the model bench 11.4, the faults 8.2, and 17 % of the sign-off's 79.3 minutes of wall time was idle or outside ngspice. The machine ran slower that day: the mode-change bench's five decks, run alone beforehand on an idle machine (`signoff sim signoff/kulm_clock.toml mode_change` on 8b95a8d), took 11.8 core-minutes against 9.2 in the CI run of 2826eb6. The CI run of 611717b took 60 minutes from build to verdict on 8 cores and 403 CPU minutes, over the plan's 50 minutes on the same slow machine, with the tripled divider and the new upset bench; the CI run of 2826eb6, the same simulations an hour earlier, took 53 minutes and 357 CPU minutes. By `tools/run_time.py` on the folders of the CI run of 2826eb6, which ran the same circuit and benches, the ngspice processes took at least 323 core-minutes: the lock bench 86 (149 with the single divider's transistors in its tt runs), the strike bench 77, the upset bench 75, the vco bench 42, the mode-change bench 9, the model bench 6, the faults 9. The upset bench starts about 30 minutes in, as its rows come last, and ends with the faults.
+The CI run of 8b95a8d, the same circuit and benches, took 81 minutes from build to verdict on 8 cores and 580 CPU minutes. Its ngspice processes took at least 529.5 core-minutes: the lock bench 160.2 (the two runs at tt 14.1 and 12.4 core-minutes against 7.9 and 6.6 in the CI run of 2826eb6), the strike bench 146.9, the upset bench 98.1, the vco bench 72.3, the mode-change bench 13.0, the model bench 11.4, the faults 8.2, and 17 % of the sign-off's 79.3 minutes of wall time was idle or outside ngspice. The machine ran slower that day: the mode-change bench's five decks, run alone beforehand on an idle machine (`signoff sim signoff/kulm_clock.toml mode_change` on the tree committed as 8b95a8d, before its mode-change table was filled), took 11.8 core-minutes against 9.2 in the CI run of 2826eb6. The CI run of 611717b took 60 minutes from build to verdict on 8 cores and 403 CPU minutes, over the plan's 50 minutes on the same slow machine, with the tripled divider and the new upset bench; the CI run of 2826eb6, the same simulations an hour earlier, took 53 minutes and 357 CPU minutes. By `tools/run_time.py` on the folders of the CI run of 2826eb6, which ran the same circuit and benches, the ngspice processes took at least 323 core-minutes: the lock bench 86 (149 with the single divider's transistors in its tt runs), the strike bench 77, the upset bench 75, the vco bench 42, the mode-change bench 9, the model bench 6, the faults 9. The upset bench starts about 30 minutes in, as its rows come last, and ends with the faults.
 
 The CI run of 729b01f took 54 minutes from build to verdict on 8 cores and 359 CPU minutes, over the plan's 50 minutes, on a machine that ran slower than for the CI run of d474908: its hardened lock run at ss_cold took the same 88,407 time points (88,414 then) for 553 s of CPU against 392 s, and a one-minute probe deck run beside it (the first 300 ns of a strike run of cb6e326 at ss_cold) took the same 69,868 Newton iterations in 165 s where it had taken 62 s that morning. Its ngspice processes took at least 341 core-minutes: the lock bench 149, the strike bench 97, the vco bench 40, the mode-change bench 13, the model bench 8, the pump's charge bench, new, 7 (10 runs), the pump's 300 samples 7. The CI run of d474908 took 39 minutes from build to verdict on 8 cores and 261 CPU minutes, against 57 minutes and 351 CPU minutes for the CI run of cb6e326 and 90 minutes and 648 CPU minutes for that of 1869548, within the plan's 50 minutes and its budget of about 370 CPU minutes. By `tools/run_time.py` on the run's folders its ngspice processes took at least 247 core-minutes: the lock bench 107, the strike bench 76 (141 before its runs ended early), the vco bench 28, the mode-change bench 9, the model bench 6, the charge pump's 300 samples 6, the faults 8. The sign-off's 38 minutes of wall time held 306 core-minutes, of which 60 (19 %) were idle or outside ngspice; the last runs were the faults, which start once every row is judged. The lock runs simulated the same time points as in the CI run of cb6e326 for 13 % less CPU, as the machine carried less load. The co-simulated lock runs cost 0.21 to 0.24 core-seconds a simulated nanosecond at ss_hot, ss_cold and ss_cold_hv but 0.48 at ff_cold, near the transistor runs at tt (0.56 to 0.57), and the strike bench 0.23 to 0.26 against 0.38 at ff_cold. A probe of the first 300 ns of the hardened strike run found ff_cold taking 5.0 Newton iterations a time point against 3.6 at ss_cold, at the same cost an iteration, and only 1.2 times ss_cold's iterations with vc held; which node needs them was not traced (the run-time record).
 
